@@ -1,0 +1,36 @@
+CONFIG := signoff/timeamp.toml
+SEED ?= 7
+PYTHON ?= python3
+SIGNOFF ?= signoff
+
+.PHONY: all typical corners mismatch trim test unit signoff pending clean
+
+all: cosim
+
+include mk/logic.mk mk/model.mk
+
+typical: cosim
+	$(SIGNOFF) sim $(CONFIG) sweep power --corner tt
+
+corners: cosim
+	$(SIGNOFF) sim $(CONFIG) sweep power --corner tt,ss_hot,ff_cold
+
+mismatch: cosim
+	$(SIGNOFF) sim $(CONFIG) mismatch --samples 30 --seed $(SEED)
+
+trim: cosim
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: cosim unit logic-test model logic signoff
+
+# the verdict is the last line; OPEN and PASS exit 0, FAIL and ERROR do not
+signoff: cosim
+	@echo "pending rows:"; grep -v '^\s*\(#\|$$\)' signoff/pending || true
+	$(SIGNOFF) run $(CONFIG) | tee build/signoff.log
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+clean:
+	rm -rf build

@@ -1,0 +1,65 @@
+* one mismatch sample: untwisted pulses, the test-mode read, the twist rule, twisted pulses
+
+.include chain_fixture.spice
+
+.param vdd=1.8 vddd=1.8
+.param period=25n width=12.5n rise=30p start=5n
+.param step=2p first=-2p
+.param test_at=76n edge_at=80n
+
+* three pulses at dT = -2, 0, +2 ps, then inputs low
+vsa src_a 0 pulse(0 {vdd} {start} {rise} {rise} {width} {period} 3)
+vsb src_b 0 pulse(0 {vdd} {start+first} {rise} {rise} {width} {period+step} 3)
+
+* test mode and arbiters on while the inputs are low, then one test edge
+vtm ctl_tm 0 pwl(0 0 {test_at} 0 {test_at+rise} {vdd})
+vae ctl_ae 0 pwl(0 0 {test_at} 0 {test_at+rise} {vdd})
+vte ctl_te 0 pwl(0 0 {edge_at} 0 {edge_at+rise} {vdd})
+vtw1 ctl_tw1 0 0
+vtw2 ctl_tw2 0 0
+vtw3 ctl_tw3 0 0
+vtw4 ctl_tw4 0 0
+
+.control
+save in_a in_b xchain.n0a xchain.n0b xchain.n1a xchain.n1b xchain.n2a xchain.n2b
++ xchain.n3a xchain.n3b xchain.n4a xchain.n4b out_a out_b af1 af2 af3 af4 bf1 bf2 bf3 bf4
+tran 1p 100n 0 20p
+set wr_singlescale
+set wr_vecnames
+wrdata mm_untwisted.txt in_a in_b xchain.n0a xchain.n0b xchain.n1a xchain.n1b xchain.n2a xchain.n2b
++ xchain.n3a xchain.n3b xchain.n4a xchain.n4b out_a out_b
+wrdata mm_test.txt af1 af2 af3 af4 bf1 bf2 bf3 bf4
+
+* arbiter reads and the twist rule
+meas tran read_a1 find v(af1) at=99.5n
+meas tran read_a2 find v(af2) at=99.5n
+meas tran read_a3 find v(af3) at=99.5n
+meas tran read_a4 find v(af4) at=99.5n
+let vdd_half = @vdda[dc] / 2
+let p1 = read_a1 gt vdd_half
+let p2 = read_a2 gt vdd_half
+let p3 = read_a3 gt vdd_half
+let p4 = read_a4 gt vdd_half
+let t2 = p1 eq p2
+let t3 = p2 eq p3
+let t4 = p3 eq p4
+let t1 = t2 ne (t3 ne t4)
+echo twist_applied_1 = $&t1
+echo twist_applied_2 = $&t2
+echo twist_applied_3 = $&t3
+echo twist_applied_4 = $&t4
+let level1 = t1 * vdd_half * 2
+let level2 = t2 * vdd_half * 2
+let level3 = t3 * vdd_half * 2
+let level4 = t4 * vdd_half * 2
+alter vtw1 dc = $&level1
+alter vtw2 dc = $&level2
+alter vtw3 dc = $&level3
+alter vtw4 dc = $&level4
+
+* the same schedule, twisted
+tran 1p 100n 0 20p
+wrdata mm_twisted.txt in_a in_b xchain.n0a xchain.n0b xchain.n1a xchain.n1b xchain.n2a xchain.n2b
++ xchain.n3a xchain.n3b xchain.n4a xchain.n4b out_a out_b af1 af2 af3 af4 bf1 bf2 bf3 bf4
+.endc
+.end

@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and arithmetic alone (kit Liberty delay
+ratios, kit mismatch and MIM corner parameters, the Lee-Abidi characteristic). A second reading
+of the plan added case S1. No limit of the specification was eased by any fix. The last column
+names the run or test that covers each case in this build, and says so plainly where that part
+is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ff_cold, gate and MIM delays shrink to about 0.70 of tt while the ±5 ps range does not,
+       so each stage's x = range/Toff grows. With Toff sized at tt the chain's fit error reaches
+       5.6 to 11.6 % and the least-squares gain 202.
+     - critical
+     - Toff sized at ff_cold with low C (30, 96, 300, 800 ps at tt). The gain is budgeted as the
+       least-squares slope, about α⁴(1 + 0.2Σx²).
+     - sweep bench at ff_cold (rows gain and linearity), which also prints each stage's input
+       range. The fast, cold, low-C crossing outside CI is not run yet.
+   * - R2
+     - 5 ns pulses at ss_hot are shortened by each stage's resolve latency, so edges are lost
+       before stage 4.
+     - critical
+     - Gain and linearity are measured at 40 MHz (12.5 ns pulses). Power is rated at 100 MHz at
+       tt, where the specification sets it.
+     - sweep and power benches print each stage's input-width ratio. The shortest working period
+       per corner is not measured yet.
+   * - R3
+     - ±10 ps points overflow stage 4 at ff_cold. Pairing edges by count then shifts every later
+       pair, and a failed .meas keeps an old value.
+     - major
+     - ±10 ps has its own bench (sweep_wide) for the stretch row only. Edges are paired per
+       source pulse in a fixed window, and a missing edge fails its point by name.
+     - unit test on the edge list in tests/cases with one edge removed (±5 ps gain unchanged
+       within 0.1 %, wide figure fails)
+   * - R4
+     - A mismatch sample holding the whole nine-edge trim costs about 6.3 CPU-min, so CI would
+       exceed its time on two cores.
+     - critical
+     - A mismatch sample is one deck with three untwisted pulses, one test-mode read, the twist
+       rule applied by alterparam-free source changes, and the same pulses twisted. The nine-edge
+       procedure runs only in the trim bench.
+     - CPU times of one mismatch sample, the trim bench and a whole CI run are recorded in the
+       README
+   * - R5
+     - The model's gain from small-signal α misses the chain's least-squares gain by 5 to 10 %.
+     - major
+     - α and β are the least-squares slope and intercept over each stage's own range.
+     - unit test of the extraction on a synthetic ln chain. The model bench is not built yet.
+   * - R6
+     - Corner runs have no mismatch, so every arbiter sees an exact tie. A dead arbiter or a
+       broken vote passes the gain rows.
+     - major
+     - Undecided stages are recorded. The trim bench prints the sequencer's polarity and twists
+       beside the rule applied to β measured in the same run.
+     - trim bench prints both. The project row with three mismatch samples at every corner and
+       its planted fault are not built yet.
+   * - R7
+     - With a two-flop synchroniser, a vote two cycles after the rising test edge reads the reset
+       value, so every twist is 1 whatever β is.
+     - major
+     - Test edge high for 4 cycles and low for 3, vote at the third clock edge after the rising
+       test edge, 67 cycles in all.
+     - sequencer testbench in Icarus with an arbiter model answering 4 ns after the test edge,
+       over alternating, equal and silent patterns; the early-vote patch in tests/faults fails it
+   * - R8
+     - Read errors of 1 ps (arbiter) and 0.3 ps × α (short) misread stage 1 about 20 % of the
+       time, so the fixed 30 samples miss the RMS-ratio row with about 5 % probability.
+     - major
+     - Reads budgeted against σβ1: arbiter offset σ ≤ 0.3 ps, short skew σ ≤ 0.1 ps, crossbar
+       pair in use ≤ 0.15 ps.
+     - the mismatch bench prints reads and misreads. The arbiter staircase copy and the model's
+       miss-probability run are not built yet.
+   * - R9
+     - Crossbar straight and crossed gates are independent draws that the polarity test does not
+       see; 1 µm switches give 1 to 2.4 ps of skew.
+     - major
+     - Crossbar skew budgeted per stage and state (0.1, 0.3, 1, 3 ps), stage-1 gates sized for
+       0.1 ps and to be drawn as a common-centroid quad.
+     - the mismatch bench's twisted pulses include the crossed pairs. Separate skew figures per
+       stage are not printed yet.
+   * - R10
+     - Leaving test mode while the inputs are high sends a runt into stage 1.
+     - minor
+     - ta_edge_in latches its enable only while both inputs are low.
+     - block run of ta_edge_in with the enable dropped and raised while an input is high. The
+       trim bench with the exit at eight phases is not built yet.
+   * - S1
+     - Stage gain may not track supply and temperature, because τ follows the latch's gm near
+       mid-rail while Toff follows fully driven gates. At ss, 1.7 V, −20 °C α may rise 20 %,
+       giving α⁴ above 200.
+     - major
+     - The whole chain's gain sweep is run at the supply and temperature crossings.
+     - see the crossing runs in the datasheet

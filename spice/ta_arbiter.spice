@@ -1,0 +1,53 @@
+.include ta_inv.spice
+
+* the inputs see only the first buffer inverter, so their load does not change with en
+.subckt ta_arbiter in_a in_b en a_first b_first vdd vss wn=1 wp=2 l=0.15 lwn=1 lwp=1 ll=0.15
+
+* input buffers
+xbuf1_a in_a in_a_b vdd vss ta_inv wn={wn} wp={wp} nlen={l} plen={l}
+xbuf1_b in_b in_b_b vdd vss ta_inv wn={wn} wp={wp} nlen={l} plen={l}
+xbuf2_a in_a_b race_a vdd vss ta_inv wn={wn} wp={wp} nlen={l} plen={l}
+xbuf2_b in_b_b race_b vdd vss ta_inv wn={wn} wp={wp} nlen={l} plen={l}
+
+* nand3 latch, both outputs held high while en is low
+xna1 q race_a sa vss sky130_fd_pr__nfet_01v8 w={lwn} l={ll} ad={lwn*0.29} as={lwn*0.29} pd={2*(lwn+0.29)} ps={2*(lwn+0.29)}
+xna2 sa q_b ta vss sky130_fd_pr__nfet_01v8 w={lwn} l={ll} ad={lwn*0.29} as={lwn*0.29} pd={2*(lwn+0.29)} ps={2*(lwn+0.29)}
+xna3 ta en vss vss sky130_fd_pr__nfet_01v8 w={lwn} l={ll} ad={lwn*0.29} as={lwn*0.29} pd={2*(lwn+0.29)} ps={2*(lwn+0.29)}
+xpa1 q race_a vdd vdd sky130_fd_pr__pfet_01v8 w={lwp} l={ll} ad={lwp*0.29} as={lwp*0.29} pd={2*(lwp+0.29)} ps={2*(lwp+0.29)}
+xpa2 q q_b vdd vdd sky130_fd_pr__pfet_01v8 w={lwp} l={ll} ad={lwp*0.29} as={lwp*0.29} pd={2*(lwp+0.29)} ps={2*(lwp+0.29)}
+xpa3 q en vdd vdd sky130_fd_pr__pfet_01v8 w={lwp} l={ll} ad={lwp*0.29} as={lwp*0.29} pd={2*(lwp+0.29)} ps={2*(lwp+0.29)}
+xnb1 q_b race_b sb vss sky130_fd_pr__nfet_01v8 w={lwn} l={ll} ad={lwn*0.29} as={lwn*0.29} pd={2*(lwn+0.29)} ps={2*(lwn+0.29)}
+xnb2 sb q tb vss sky130_fd_pr__nfet_01v8 w={lwn} l={ll} ad={lwn*0.29} as={lwn*0.29} pd={2*(lwn+0.29)} ps={2*(lwn+0.29)}
+xnb3 tb en vss vss sky130_fd_pr__nfet_01v8 w={lwn} l={ll} ad={lwn*0.29} as={lwn*0.29} pd={2*(lwn+0.29)} ps={2*(lwn+0.29)}
+xpb1 q_b race_b vdd vdd sky130_fd_pr__pfet_01v8 w={lwp} l={ll} ad={lwp*0.29} as={lwp*0.29} pd={2*(lwp+0.29)} ps={2*(lwp+0.29)}
+xpb2 q_b q vdd vdd sky130_fd_pr__pfet_01v8 w={lwp} l={ll} ad={lwp*0.29} as={lwp*0.29} pd={2*(lwp+0.29)} ps={2*(lwp+0.29)}
+xpb3 q_b en vdd vdd sky130_fd_pr__pfet_01v8 w={lwp} l={ll} ad={lwp*0.29} as={lwp*0.29} pd={2*(lwp+0.29)} ps={2*(lwp+0.29)}
+
+* metastability filter: a side goes high only once q sits a threshold below q_b
+xfpa won_a q q_b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xfna won_a q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfpb won_b q_b q vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xfnb won_b q_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* output drivers
+xout1_a won_a won_a_b vdd vss ta_inv wn=0.42 wp=0.84
+xout2_a won_a_b a_first vdd vss ta_inv wn=0.84 wp=1.68
+xout1_b won_b won_b_b vdd vss ta_inv wn=0.42 wp=0.84
+xout2_b won_b_b b_first vdd vss ta_inv wn=0.84 wp=1.68
+
+* wire loads
+cw_in_a_b in_a_b vss 1f
+cw_in_b_b in_b_b vss 1f
+cw_race_a race_a vss 1f
+cw_race_b race_b vss 1f
+cw_q q vss 1f
+cw_q_b q_b vss 1f
+cw_sa sa vss 1f
+cw_sb sb vss 1f
+cw_ta ta vss 1f
+cw_tb tb vss 1f
+cw_won_a won_a vss 1f
+cw_won_b won_b vss 1f
+cw_won_a_b won_a_b vss 1f
+cw_won_b_b won_b_b vss 1f
+.ends ta_arbiter

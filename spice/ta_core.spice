@@ -1,0 +1,32 @@
+.include ta_latch.spice
+.include ta_delay.spice
+.include ta_inv.spice
+
+.subckt ta_core in_a in_b out_a out_b vdd vss
++ wni=4 lni=0.15 wnf=0.42 lnf=1 wpi=0.42 wpf=0.42 lp=0.15 cw=3 cl=3
++ dni=4 dnf=0.42 dcw=2 dcl=2 dwn=1 dwp=2 dln=0.15 dlp=0.15 own=1 owp=2 oln=0.15 olp=0.15 wire=2f
+
+* offset delays
+xdelay_a in_a a_late vdd vss ta_delay wni={dni} lni={lni} wnf={dnf} lnf={lnf} wpi={wpi} wpf={wpf} lp={lp} cw={dcw} cl={dcl} wn={dwn} wp={dwp} iln={dln} ilp={dlp}
+xdelay_b in_b b_late vdd vss ta_delay wni={dni} lni={lni} wnf={dnf} lnf={lnf} wpi={wpi} wpf={wpf} lp={lp} cw={dcw} cl={dcl} wn={dwn} wp={dwp} iln={dln} ilp={dlp}
+
+* latch a races in_a against late b, latch b races late a against in_b
+xlatch_a in_a b_late win_a lose_a vdd vss ta_latch wni={wni} lni={lni} wnf={wnf} lnf={lnf} wpi={wpi} wpf={wpf} lp={lp} cw={cw} cl={cl}
+xlatch_b a_late in_b lose_b win_b vdd vss ta_latch wni={wni} lni={lni} wnf={wnf} lnf={lnf} wpi={wpi} wpf={wpf} lp={lp} cw={cw} cl={cl}
+
+* output inverters, with dummies on the losing nodes to keep each latch balanced
+xout_a win_a out_a vdd vss ta_inv wn={own} wp={owp} nlen={oln} plen={olp}
+xout_b win_b out_b vdd vss ta_inv wn={own} wp={owp} nlen={oln} plen={olp}
+xdummy_a lose_a dummy_a vdd vss ta_inv wn={own} wp={owp} nlen={oln} plen={olp}
+xdummy_b lose_b dummy_b vdd vss ta_inv wn={own} wp={owp} nlen={oln} plen={olp}
+
+* wire loads
+cw_a_late a_late vss {wire}
+cw_b_late b_late vss {wire}
+cw_win_a win_a vss {wire}
+cw_win_b win_b vss {wire}
+cw_lose_a lose_a vss {wire}
+cw_lose_b lose_b vss {wire}
+cw_dummy_a dummy_a vss 1f
+cw_dummy_b dummy_b vss 1f
+.ends ta_core

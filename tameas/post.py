@@ -1,0 +1,351 @@
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasureError
+from .edges import Edges, MissingEdge, format_edge_list, line_pair
+from .fit import fit_error_pct
+from .noise import Contribution, band_noise, edge_at, total_jitter
+from .stages import (STAGES, boundary_columns, chain_fit, input_range, polarity_score,
+                     read_arbiters, stage_fits, twist_rule, width_ratio)
+from .waves import read_waves
+
+PS = 1e-12
+
+# windows open 1 ns before their in_a edge, far more than any dTin, so that an edge
+# arriving late at 100 MHz still lands in its own pulse's window
+GUARD = 1e-9
+
+# a point stepped to exactly +-5 ps can measure a little beyond it at the pins
+INNER_LIMIT = 5.25 * PS
+
+NOMINAL_TOLERANCE = 0.5 * PS
+FINE_TIME = 1e-16
+
+
+def note(text):
+    print(f"note: {text}", file=sys.stderr)
+
+
+def pair(edges, columns):
+    """Pulses of the file, with no window longer than the smallest gap between pulses."""
+    sources = edges.rising("in_a")
+    span = float(np.diff(sources).min()) if len(sources) > 1 else None
+    return edges.pulses(columns, guard=GUARD, span=span)
+
+
+def load(path, vdd, columns):
+    waves = read_waves(path)
+    waves.require(columns)
+    if waves.resolution > FINE_TIME:
+        note(f"{path}: times are written in steps of {waves.resolution:.0e} s "
+             "(set numdgt=15 before wrdata for finer edges)")
+    edges = Edges(waves, vdd)
+    pulses = pair(edges, columns)
+    for pulse in pulses:
+        pulse.time("in_b")
+    return edges, pulses
+
+
+def require_all(pulses, columns):
+    for pulse in pulses:
+        for column in columns:
+            pulse.time(column)
+
+
+def expect_inputs(pulses, nominal, path):
+    """Check that a file holds exactly the pulses that the deck was meant to apply."""
+    listed = ", ".join(f"{value / PS:+g}" for value in nominal)
+    if len(pulses) != len(nominal):
+        raise MeasureError(f"{path}: {len(pulses)} pulses, expected {len(nominal)} (dTin {listed} ps)")
+    for pulse, value in zip(pulses, nominal):
+        if abs(pulse.dt("in") - value) > NOMINAL_TOLERANCE:
+            raise MeasureError(
+                f"{path}: {pulse.label} has dTin {pulse.dt('in') / PS:+.3f} ps, "
+                f"expected {value / PS:+g} ps")
+
+
+def sweep(run_dir, vdd):
+    path = run_dir / "sweep.txt"
+    columns = boundary_columns()
+    edges, pulses = load(path, vdd, columns)
+    if len(pulses) < 3:
+        raise MeasureError(f"{path}: {len(pulses)} pulses, need at least 3 for a fit")
+    require_all(pulses, columns)
+
+    line, error = fit_error_pct([p.dt("in") for p in pulses], [p.dt("out") for p in pulses], 5 * PS)
+    figures = [("gain", line.slope), ("fit_error_pct", error)]
+    for k, stage in enumerate(stage_fits(pulses), 1):
+        figures += [
+            (f"alpha_{k}", stage.slope),
+            (f"range_{k}_ps", input_range(pulses, k) / PS),
+            (f"width_ratio_{k}", min(width_ratio(edges, pulse, k) for pulse in pulses)),
+        ]
+    return figures
+
+
+def sweep_wide(run_dir, vdd):
+    path = run_dir / "sweep_wide.txt"
+    _, pulses = load(path, vdd, ["in_a", "in_b", "out_a", "out_b"])
+    complete = [p for p in pulses if p.has("out_a", "out_b")]
+    saturated = [p for p in pulses if not p.has("out_a", "out_b")]
+
+    inner = [p for p in complete if abs(p.dt("in")) <= INNER_LIMIT]
+    if len(inner) < 2:
+        raise MeasureError(f"{path}: {len(inner)} points within 5 ps have both output edges, need 2")
+    figures = [("gain_inner", chain_fit(inner).slope), ("saturated_points", len(saturated))]
+
+    # a saturated point has no output to fit, so the figure is printed as nan and fails
+    # while the bench still reports
+    if saturated:
+        for pulse in saturated:
+            lost = " ".join(c for c in ("out_a", "out_b") if not pulse.has(c))
+            print(f"saturated: {pulse.label}, dTin {pulse.dt('in') / PS:+.2f} ps, no edge on {lost}",
+                  file=sys.stderr)
+        figures.append(("fit_error_pct", math.nan))
+    else:
+        _, error = fit_error_pct([p.dt("in") for p in pulses], [p.dt("out") for p in pulses],
+                                 10 * PS)
+        figures.append(("fit_error_pct", error))
+    return figures
+
+
+def power(run_dir, vdd):
+    path = run_dir / "power.txt"
+    columns = boundary_columns()
+    edges, pulses = load(path, vdd, columns + ["i_vdda", "i_vddd"])
+    if len(pulses) < 2:
+        raise MeasureError(f"{path}: {len(pulses)} pulse, need 2 to average over whole periods")
+
+    waves = edges.waves
+    first, last = pulses[0].source, pulses[-1].source
+    current = waves.average("i_vdda", first, last) + waves.average("i_vddd", first, last)
+    if current <= 0:
+        raise MeasureError(
+            f"{path}: mean supply current {current:.4g} A is not positive; "
+            "i_vdda and i_vddd must be the currents into the circuit")
+
+    out = sum(p.has("out_a", "out_b") for p in pulses)
+    ratios = []
+    for pulse in pulses:
+        for k in range(1, STAGES + 1):
+            try:
+                ratios.append(width_ratio(edges, pulse, k))
+            except MissingEdge:
+                pass
+    if not ratios:
+        note(f"{path}: no pulse has the edges for a width ratio")
+    return [
+        ("power_mw", vdd * current * 1e3),
+        ("edges_out", out),
+        ("edges_missing", len(pulses) - out),
+        ("width_ratio_min", min(ratios) if ratios else math.nan),
+    ]
+
+
+def applied_twists(run_dir):
+    log = run_dir / "run.log"
+    if not log.is_file():
+        return {}
+    found = re.findall(r"^\s*twist_applied_(\d+)\s*=\s*(\S+)", log.read_text(errors="replace"), re.M)
+    return {int(k): round(float(value)) for k, value in found}
+
+
+def mismatch(run_dir, vdd):
+    columns = boundary_columns()
+    path = run_dir / "mm_untwisted.txt"
+    _, untwisted = load(path, vdd, columns)
+    expect_inputs(untwisted, [-2 * PS, 0.0, 2 * PS], path)
+    require_all(untwisted, columns)
+    fits = stage_fits(untwisted)
+    gain = chain_fit(untwisted).slope
+    if gain <= 0:
+        raise MeasureError(f"{path}: chain gain {gain:.4g} is not positive")
+
+    test = read_waves(run_dir / "mm_test.txt")
+    reads = read_arbiters(test, vdd)
+    twists = twist_rule([read.polarity for read in reads])
+
+    # the twisted transient repeats the untwisted schedule, so its middle pulse is at 0 ps
+    path = run_dir / "mm_twisted.txt"
+    _, twisted = load(path, vdd, ["in_a", "in_b", "out_a", "out_b"])
+    expect_inputs(twisted, [-2 * PS, 0.0, 2 * PS], path)
+    require_all(twisted, ["out_a", "out_b"])
+
+    # the deck sets the twists itself, so a rule that differs would judge another circuit
+    applied = applied_twists(run_dir)
+    if applied:
+        for k, twist in enumerate(twists, 1):
+            if applied.get(k) != twist:
+                raise MeasureError(
+                    f"{run_dir / 'run.log'}: the deck applied twist_{k} = {applied.get(k)}, "
+                    f"the rule gives {twist}")
+
+    before = untwisted[1].dt("out") / PS
+    after = twisted[1].dt("out") / PS
+    score = polarity_score([fit.intercept for fit in fits], reads)
+    figures = [
+        ("offset_in_before_ps", abs(before) / gain),
+        ("offset_in_after_ps", abs(after) / gain),
+        ("offset_power_margin_ps2", 0.81 * before**2 - after**2),
+        ("polarity_margin", score.margin),
+    ]
+    for k, (fit, read, twist) in enumerate(zip(fits, reads, twists), 1):
+        figures += [
+            (f"alpha_{k}", fit.slope),
+            (f"beta_{k}_ps", fit.intercept / PS),
+            (f"read_{k}", read.code),
+            (f"twist_{k}", twist),
+        ]
+    figures += [("eligible", score.eligible), ("matches", score.matches),
+                ("misreads", score.misreads), ("gain", gain),
+                ("gain_twisted", chain_fit(twisted).slope)]
+    return figures
+
+
+def trim(run_dir, vdd):
+    path = run_dir / "trim.txt"
+    columns = boundary_columns()
+    _, pulses = load(path, vdd, columns)
+    expect_inputs(pulses, [-2 * PS, 0.0, 2 * PS, -3 * PS, 3 * PS], path)
+    before = pulses[:3]
+    require_all(before, columns)
+    low, high = pulses[3:]
+    require_all([low, high], ["out_a", "out_b"])
+
+    betas = [fit.intercept for fit in stage_fits(before)]
+    gain = (high.dt("out") - low.dt("out")) / (high.dt("in") - low.dt("in"))
+    figures = [("gain", gain)]
+    figures += [(f"beta_{k}_ps", beta / PS) for k, beta in enumerate(betas, 1)]
+    rule = twist_rule([beta > 0 for beta in betas])
+    figures += [(f"rule_twist_{k}", twist) for k, twist in enumerate(rule, 1)]
+
+    # the sequencer's result, read at the end of the run
+    waves = read_waves(path)
+    sequencer = ["trim_done"] + [f"{name}{k}" for name in ("pol", "und", "twist") for k in range(1, STAGES + 1)]
+    waves.require(sequencer)
+    bits = {name: int(waves.final(name) > vdd / 2) for name in sequencer}
+    if not bits["trim_done"]:
+        raise MeasureError(f"{path}: trim_done is low at the end of the run")
+    for k in range(1, STAGES + 1):
+        figures += [(f"seq_polarity_{k}", bits[f"pol{k}"]), (f"seq_undecided_{k}", bits[f"und{k}"]),
+                    (f"seq_twist_{k}", bits[f"twist{k}"])]
+    figures.append(("twist_differences", sum(bits[f"twist{k}"] != rule[k - 1] for k in range(1, STAGES + 1))))
+    return figures
+
+
+def noise(run_dir, vdd):
+    path = run_dir / "noise_tran.txt"
+    columns = boundary_columns()
+    edges, pulses = load(path, vdd, columns + [f"win{k}" for k in range(1, STAGES + 1)])
+    expect_inputs(pulses, [-2 * PS, 2 * PS], path)
+    require_all(pulses, columns)
+    alphas = [fit.slope for fit in stage_fits(pulses)]
+    waves, first = edges.waves, pulses[0]
+
+    def part(name, node, rising, gain):
+        edge = edge_at(waves.time, waves[node], vdd, rising, first.start, origin=f"{path}: {node}")
+        spectrum_path = run_dir / f"noise_{name}.txt"
+        spectrum = read_waves(spectrum_path, scale="frequency")
+        # an edge only sees noise faster than its own transition
+        low = 1 / (2 * math.pi * edge.transition)
+        rms = band_noise(spectrum.time, spectrum["onoise_spectrum"], low, spectrum.time[-1],
+                         origin=str(spectrum_path))
+        return Contribution(name, rms, edge.slew, gain)
+
+    parts = [part("edge_in", "n0a", True, 1.0)]
+    ahead = 1.0
+    for k, alpha in enumerate(alphas, 1):
+        ahead *= alpha
+        parts += [part(f"latch{k}", f"win{k}", False, ahead), part(f"out{k}", f"n{k}a", True, ahead)]
+    parts.append(part("edge_out", "out_a", True, ahead))
+
+    figures = [("jitter_in_ps", total_jitter(parts) / PS)]
+    figures += [(f"jitter_{part.name}_fs", part.jitter_in / 1e-15) for part in parts]
+    figures += [(f"alpha_{k}", alpha) for k, alpha in enumerate(alphas, 1)]
+    return figures
+
+
+BENCHES = {"sweep": sweep, "sweep_wide": sweep_wide, "power": power,
+           "mismatch": mismatch, "trim": trim, "noise": noise}
+
+
+def check(arguments):
+    if not arguments or len(arguments) > 2:
+        raise MeasureError("usage: python3 -m tameas.post check FILE [VDD]")
+    vdd = voltage(arguments[1], "VDD") if len(arguments) == 2 else supply()
+    waves = read_waves(arguments[0])
+    columns = [name for name in waves.names[1:] if not name.lower().startswith("i_")]
+    edges = Edges(waves, vdd)
+    pulses = pair(edges, columns)
+    columns = list(pulses[0].edges)
+    print(f"# {waves.path}: {len(pulses)} pulses, threshold {vdd / 2:g} V, edge times in ns")
+    print(format_edge_list(pulses, columns), end="")
+
+    stems = [stem for stem in ("in", *(f"n{k}" for k in range(STAGES + 1)), "out")
+             if all(name in waves for name in line_pair(stem))]
+    if stems:
+        print("# dT = t(b) - t(a) in ps")
+        print("# pulse " + " ".join(f"dt_{stem}" for stem in stems))
+        for pulse in pulses:
+            cells = []
+            for stem in stems:
+                try:
+                    cells.append(f"{pulse.dt(stem) / PS:+.4f}")
+                except MissingEdge:
+                    cells.append("-")
+            print(f"# {pulse.number} " + " ".join(cells))
+
+
+def voltage(text, name):
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise MeasureError(f"{name} = {text!r} is not a voltage") from None
+    if not vdd > 0:
+        raise MeasureError(f"{name} = {text} is not a positive voltage")
+    return vdd
+
+
+def supply():
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    return voltage(text, "SIGNOFF_VDD")
+
+
+def show(value):
+    if isinstance(value, (bool, int, np.integer)):
+        return str(int(value))
+    return f"{float(value):.6g}"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    name = argv[0] if argv else ""
+    try:
+        if name == "check":
+            check(argv[1:])
+            return 0
+        if name not in BENCHES or len(argv) != 1:
+            raise MeasureError(
+                f"usage: python3 -m tameas.post {{{','.join(BENCHES)}}} | check FILE [VDD]")
+        run_dir = os.environ.get("SIGNOFF_DIR")
+        if not run_dir:
+            raise MeasureError("SIGNOFF_DIR is not set")
+        figures = BENCHES[name](Path(run_dir), supply())
+    except MeasureError as error:
+        print(f"post {name}: {error}", file=sys.stderr)
+        return 1
+
+    for figure, value in figures:
+        print(f"{figure} = {show(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
