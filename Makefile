@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 
 all: cosim
 
-include mk/logic.mk mk/model.mk
+include mk/logic.mk mk/model.mk mk/flow.mk
 
 typical: cosim
 	$(SIGNOFF) sim $(CONFIG) sweep power --corner tt
