@@ -3,22 +3,22 @@
 .subckt ta_edge_in a b en ya yb vdd vss
 
 * gate a: nand with the latched enable, then a driver
-* 1 um input pair keeps the load on the 50 ohm source near 3 fF
-xna1 na en_l vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xna2 na a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xna3 na a sa vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xna4 sa en_l vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* driver for the stage-1 switch and core, about 30 fF
-xya1 ya na vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xya2 ya na vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* wide devices hold the a to b skew near 0.1 ps rms, at about 90 fF on the 50 ohm source
+xna1 na en_l vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.960 as=6.960 pd=48.58 ps=48.58
+xna2 na a vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.960 as=6.960 pd=48.58 ps=48.58
+xna3 na a sa vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.280 as=9.280 pd=64.58 ps=64.58
+xna4 sa en_l vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.280 as=9.280 pd=64.58 ps=64.58
+* driver for the stage-1 switch and core, about 60 fF
+xya1 ya na vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.920 as=13.920 pd=96.58 ps=96.58
+xya2 ya na vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.960 as=6.960 pd=48.58 ps=48.58
 
 * gate b, a mirror of gate a
-xnb1 nb en_l vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnb2 nb b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnb3 nb b sb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnb4 sb en_l vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xyb1 yb nb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xyb2 yb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb1 nb en_l vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.960 as=6.960 pd=48.58 ps=48.58
+xnb2 nb b vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.960 as=6.960 pd=48.58 ps=48.58
+xnb3 nb b sb vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.280 as=9.280 pd=64.58 ps=64.58
+xnb4 sb en_l vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.280 as=9.280 pd=64.58 ps=64.58
+xyb1 yb nb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.920 as=13.920 pd=96.58 ps=96.58
+xyb2 yb nb vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.960 as=6.960 pd=48.58 ps=48.58
 
 * both inputs low: nor of a and b opens the enable latch
 * the nor is taken from the inputs through minimum devices so that both sides see the same small load
@@ -43,8 +43,8 @@ xl9 fb open held vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 xl10 fb open_b held vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * estimated wire loads
-cw1 na vss 2f
-cw2 nb vss 2f
+cw1 na vss 4f
+cw2 nb vss 4f
 cw3 sa vss 1f
 cw4 sb vss 1f
 cw5 o1 vss 1f

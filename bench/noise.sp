@@ -1,0 +1,98 @@
+* added jitter, estimated from .noise at each timing node biased at its crossing and the slew there
+
+.include chain_fixture.spice
+.include controls_idle.spice
+
+.param vdd=1.8 vddd=1.8
+.param period=25n width=12.5n rise=30p start=5n
+.param step=4p first=-2p
+
+* two pulses at -2 and +2 ps give each stage's gain and the slews
+vsa src_a 0 pulse(0 {vdd} {start} {rise} {rise} {width} {period} 2)
+vsb src_b 0 pulse(0 {vdd} {start+first} {rise} {rise} {width} {period+step} 2)
+
+* static copies: stages with both inputs high, so each latch rests at its metastable point
+vhigh high 0 dc {vdd} ac 1
+xcopy1 high high 0 0 0 0 c1a c1b c1f c1g vdda 0 ta_stage1
+xcopy2 high high 0 0 0 0 c2a c2b c2f c2g vdda 0 ta_stage2
+xcopy3 high high 0 0 0 0 c3a c3b c3f c3g vdda 0 ta_stage3
+xcopy4 high high 0 0 0 0 c4a c4b c4f c4g vdda 0 ta_stage4
+.nodeset v(xcopy1.xcore.win_a)={vdd/2} v(xcopy1.xcore.lose_a)={vdd/2}
++ v(xcopy1.xcore.win_b)={vdd/2} v(xcopy1.xcore.lose_b)={vdd/2}
++ v(xcopy2.xcore.win_a)={vdd/2} v(xcopy2.xcore.lose_a)={vdd/2}
++ v(xcopy2.xcore.win_b)={vdd/2} v(xcopy2.xcore.lose_b)={vdd/2}
++ v(xcopy3.xcore.win_a)={vdd/2} v(xcopy3.xcore.lose_a)={vdd/2}
++ v(xcopy3.xcore.win_b)={vdd/2} v(xcopy3.xcore.lose_b)={vdd/2}
++ v(xcopy4.xcore.win_a)={vdd/2} v(xcopy4.xcore.lose_a)={vdd/2}
++ v(xcopy4.xcore.win_b)={vdd/2} v(xcopy4.xcore.lose_b)={vdd/2}
+
+* static copies of the edge buffers, inputs at the threshold found below, loaded as in the chain
+vbias_in bias_in 0 dc {vdd/2} ac 1
+xcopy_in bias_in bias_in vdda e0a e0b vdda 0 ta_edge_in
+xload_in e0a e0b 0 0 0 0 l1a l1b l1f l1g vdda 0 ta_stage1
+vbias_out bias_out 0 dc {vdd/2} ac 1
+xcopy_out bias_out bias_out e5a e5b vdda 0 ta_edge_out
+ce5a e5a 0 20f
+ce5b e5b 0 20f
+
+.control
+* buffer thresholds, kept in global variables because each analysis opens its own plot
+let top = @vdda[dc]
+let half = top / 2
+set half_volts = "$&half"
+dc vbias_in 0.6 1.4 10m
+meas dc threshold_in when v(e0a)=$half_volts
+set input_threshold = "$&threshold_in"
+dc vbias_out 0.6 1.4 10m
+meas dc threshold_out when v(e5a)=$half_volts
+set output_threshold = "$&threshold_out"
+alter vbias_in dc = $input_threshold
+alter vbias_out dc = $output_threshold
+
+* spectra: each noise run leaves its integral as the current plot and its density just before it
+set wr_singlescale
+set wr_vecnames
+noise v(e0a) vbias_in dec 20 1e6 1e11
+setplot previous
+wrdata noise_edge_in.txt onoise_spectrum
+noise v(xcopy1.xcore.win_a) vhigh dec 20 1e6 1e11
+setplot previous
+wrdata noise_latch1.txt onoise_spectrum
+noise v(c1a) vhigh dec 20 1e6 1e11
+setplot previous
+wrdata noise_out1.txt onoise_spectrum
+noise v(xcopy2.xcore.win_a) vhigh dec 20 1e6 1e11
+setplot previous
+wrdata noise_latch2.txt onoise_spectrum
+noise v(c2a) vhigh dec 20 1e6 1e11
+setplot previous
+wrdata noise_out2.txt onoise_spectrum
+noise v(xcopy3.xcore.win_a) vhigh dec 20 1e6 1e11
+setplot previous
+wrdata noise_latch3.txt onoise_spectrum
+noise v(c3a) vhigh dec 20 1e6 1e11
+setplot previous
+wrdata noise_out3.txt onoise_spectrum
+noise v(xcopy4.xcore.win_a) vhigh dec 20 1e6 1e11
+setplot previous
+wrdata noise_latch4.txt onoise_spectrum
+noise v(c4a) vhigh dec 20 1e6 1e11
+setplot previous
+wrdata noise_out4.txt onoise_spectrum
+noise v(e5a) vbias_out dec 20 1e6 1e11
+setplot previous
+wrdata noise_edge_out.txt onoise_spectrum
+
+* slews and stage gains from the chain
+save in_a in_b xchain.n0a xchain.n0b xchain.n1a xchain.n1b xchain.n2a xchain.n2b
++ xchain.n3a xchain.n3b xchain.n4a xchain.n4b out_a out_b
++ xchain.xs1.xcore.win_a xchain.xs2.xcore.win_a xchain.xs3.xcore.win_a xchain.xs4.xcore.win_a
+tran 1p 52n 0 20p
+let win1 = v(xchain.xs1.xcore.win_a)
+let win2 = v(xchain.xs2.xcore.win_a)
+let win3 = v(xchain.xs3.xcore.win_a)
+let win4 = v(xchain.xs4.xcore.win_a)
+wrdata noise_tran.txt in_a in_b xchain.n0a xchain.n0b xchain.n1a xchain.n1b xchain.n2a xchain.n2b
++ xchain.n3a xchain.n3b xchain.n4a xchain.n4b out_a out_b win1 win2 win3 win4
+.endc
+.end
