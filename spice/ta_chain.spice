@@ -6,6 +6,7 @@
 .include ta_stage3.spice
 .include ta_stage4.spice
 .include ta_edge_out.spice
+.include ta_inv.spice
 
 .subckt ta_chain in_a in_b out_a out_b test_mode test_edge twist1 twist2 twist3 twist4 arb_en
 + a_first1 a_first2 a_first3 a_first4 b_first1 b_first2 b_first3 b_first4 vdda vssa vddd vssd
@@ -20,12 +21,24 @@ xdtw3 twist3 vssd vssd vddd vddd tw3 sky130_fd_sc_hd__buf_2
 xdtw4 twist4 vssd vssd vddd vddd tw4 sky130_fd_sc_hd__buf_2
 xdae arb_en vssd vssd vddd vddd ae sky130_fd_sc_hd__buf_2
 
+* test edge drivers, one a stage, each twice the driver that feeds that stage in normal use
+* because it drives both lines, so that the core sees the same slew in test mode and its
+* offset keeps its sign
+xtp1 te tp1 vdda vssa ta_inv wn=4 wp=8
+xtd1 tp1 te1 vdda vssa ta_inv wn=48 wp=96
+xtp2 te tp2 vdda vssa ta_inv wn=0.42 wp=0.84
+xtd2 tp2 te2 vdda vssa ta_inv wn=4 wp=16
+xtp3 te tp3 vdda vssa ta_inv wn=0.42 wp=0.84 nlen=0.2 plen=0.2
+xtd3 tp3 te3 vdda vssa ta_inv wn=1.2 wp=6 nlen=0.2 plen=0.2
+xtp4 te tp4 vdda vssa ta_inv wn=0.42 wp=0.84 nlen=0.35 plen=0.35
+xtd4 tp4 te4 vdda vssa ta_inv wn=0.84 wp=4 nlen=0.35 plen=0.35
+
 * signal path
 xin in_a in_b en n0a n0b vdda vssa ta_edge_in
-xs1 n0a n0b te tw1 tm ae n1a n1b af1 bf1 vdda vssa ta_stage1
-xs2 n1a n1b te tw2 tm ae n2a n2b af2 bf2 vdda vssa ta_stage2
-xs3 n2a n2b te tw3 tm ae n3a n3b af3 bf3 vdda vssa ta_stage3
-xs4 n3a n3b te tw4 tm ae n4a n4b af4 bf4 vdda vssa ta_stage4
+xs1 n0a n0b te1 tw1 tm ae n1a n1b af1 bf1 vdda vssa ta_stage1
+xs2 n1a n1b te2 tw2 tm ae n2a n2b af2 bf2 vdda vssa ta_stage2
+xs3 n2a n2b te3 tw3 tm ae n3a n3b af3 bf3 vdda vssa ta_stage3
+xs4 n3a n3b te4 tw4 tm ae n4a n4b af4 bf4 vdda vssa ta_stage4
 xout n4a n4b out_a out_b vdda vssa ta_edge_out
 
 * arbiter outputs to the digital side
@@ -52,6 +65,14 @@ cw4b n4b vssa 2f
 cwtm tm vssa 15f
 cwen en vssa 2f
 cwte te vssa 15f
+cwtp1 tp1 vssa 2f
+cwtp2 tp2 vssa 1f
+cwtp3 tp3 vssa 1f
+cwtp4 tp4 vssa 1f
+cwte1 te1 vssa 3f
+cwte2 te2 vssa 2f
+cwte3 te3 vssa 2f
+cwte4 te4 vssa 2f
 cwae ae vssa 15f
 cwt1 tw1 vssa 4f
 cwt2 tw2 vssa 4f
