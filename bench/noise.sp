@@ -26,7 +26,9 @@ xcopy4 high high 0 0 0 0 c4a c4b c4f c4g vdda 0 ta_stage4
 + v(xcopy4.xcore.win_a)={vdd/2} v(xcopy4.xcore.lose_a)={vdd/2}
 + v(xcopy4.xcore.win_b)={vdd/2} v(xcopy4.xcore.lose_b)={vdd/2}
 
-* static copies of the edge buffers, inputs at the threshold found below, loaded as in the chain
+* static copies of the edge buffers, inputs at the threshold found below, loaded as in the chain;
+* the input copy's enable latch is opaque once its inputs are high, so its held level is set
+.nodeset v(xcopy_in.held)={vdd} v(xcopy_in.fb)={vdd} v(xcopy_in.en_l)={vdd} v(xcopy_in.held_b)=0
 vbias_in bias_in 0 dc {vdd/2} ac 1
 xcopy_in bias_in bias_in vdda e0a e0b vdda 0 ta_edge_in
 xload_in e0a e0b 0 0 0 0 l1a l1b l1f l1g vdda 0 ta_stage1
@@ -36,16 +38,58 @@ ce5a e5a 0 20f
 ce5b e5b 0 20f
 
 .control
-* buffer thresholds, kept in global variables because each analysis opens its own plot
+* buffer thresholds by bisection on operating points, because a dc sweep loses the latch
+* copies' metastable point; the bounds live in global variables since each op opens a plot
 let top = @vdda[dc]
 let half = top / 2
 set half_volts = "$&half"
-dc vbias_in 0.6 1.4 10m
-meas dc threshold_in when v(e0a)=$half_volts
-set input_threshold = "$&threshold_in"
-dc vbias_out 0.6 1.4 10m
-meas dc threshold_out when v(e5a)=$half_volts
-set output_threshold = "$&threshold_out"
+set top_volts = "$&top"
+
+set low_volts = 0
+set high_volts = $top_volts
+repeat 16
+  let middle = ($low_volts + $high_volts) / 2
+  set middle_volts = "$&middle"
+  alter vbias_in dc = $middle_volts
+  op
+  let level = v(e0a)
+  if level gt $half_volts
+    set high_volts = $middle_volts
+  else
+    set low_volts = $middle_volts
+  end
+end
+set input_threshold = $middle_volts
+
+set low_volts = 0
+set high_volts = $top_volts
+repeat 16
+  let middle = ($low_volts + $high_volts) / 2
+  set middle_volts = "$&middle"
+  alter vbias_out dc = $middle_volts
+  op
+  let level = v(e5a)
+  if level gt $half_volts
+    set high_volts = $middle_volts
+  else
+    set low_volts = $middle_volts
+  end
+end
+set output_threshold = $middle_volts
+echo threshold_in = $input_threshold
+echo threshold_out = $output_threshold
+
+* a bisection that ends at a rail found no threshold, so the run must not count
+foreach found $input_threshold $output_threshold
+  let margin = $found - 0.001
+  let headroom = $top_volts - 0.001 - $found
+  if margin lt 0
+    echo Error: a buffer copy never crossed half supply
+  end
+  if headroom lt 0
+    echo Error: a buffer copy never crossed half supply
+  end
+end
 alter vbias_in dc = $input_threshold
 alter vbias_out dc = $output_threshold
 

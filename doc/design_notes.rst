@@ -36,3 +36,27 @@ stage's short. The core's offset comes mostly from threshold mismatch divided by
 slew, plus a part that does not depend on slew, so a different slew can change its sign. Each
 stage now gets its own test edge driver, twice the driver that feeds that stage in normal use
 since it drives both lines. The same four seeds then read all eleven eligible stages right.
+
+Offset after trim and polarity reads, first attempt
+---------------------------------------------------
+
+The first whole CI run (30 mismatch samples at tt, schematic) met the RMS-ratio row but missed
+two rows. The offset after trim was 3.70 ps in the worst sample, with three samples above
+3 ps, and the polarity figure was −0.095, with 76 of 83 eligible stages read right. The
+output-referred offset spread of the stages was 3.3, 11.0, 25.0 and 61.4 ps rms against
+budgets of 1.6, 5, 16 and 50 ps, so stages 1 and 2 dominate the residual that the twists
+cannot cancel, and the misreads fall on stages 2 to 4 where |β| is 4 to 13 ps and the test-mode
+offset still differs from the offset in normal use. The next attempt is to size the core input
+buffers and latch devices of stages 1 and 2 for their offset budgets and to match the slew of
+each stage's test edge driver to its normal driver at the core input. Both rows stand in the
+pending list with these figures.
+
+Noise bench thresholds at ff_cold
+---------------------------------
+
+The noise bench first found each edge buffer's threshold with a dc sweep. At ff_cold the
+sweep needed gmin stepping at every point, because the stage copies rest at their latches'
+metastable point, and ended with no crossing, so the jitter row had no value at that corner.
+The threshold is now found by bisection on operating points, each of which starts from the
+node sets. The input buffer copy's enable latch is opaque once its inputs are high, so its held
+level is set by a node set as well, or the bisection could settle on a disabled buffer.

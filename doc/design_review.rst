@@ -46,8 +46,8 @@ is not built yet.
        exceed its time on two cores.
      - critical
      - A mismatch sample is one deck with three untwisted pulses, one test-mode read, the twist
-       rule applied by alterparam-free source changes, and the same pulses twisted. The nine-edge
-       procedure runs only in the trim bench.
+       rule applied by changing the control sources between two transients, and the same pulses
+       twisted. The nine-edge procedure runs only in the trim bench.
      - CPU times of one mismatch sample, the trim bench and a whole CI run are recorded in the
        README
    * - R5
@@ -77,8 +77,8 @@ is not built yet.
      - major
      - Reads budgeted against σβ1: arbiter offset σ ≤ 0.3 ps, short skew σ ≤ 0.1 ps, crossbar
        pair in use ≤ 0.15 ps.
-     - the mismatch bench prints reads and misreads. The arbiter staircase copy and the model's
-       miss-probability run are not built yet.
+     - the mismatch bench prints reads and misreads, and the polarity row judges them. The
+       arbiter staircase copy and the model's miss-probability run are not built yet.
    * - R9
      - Crossbar straight and crossed gates are independent draws that the polarity test does not
        see; 1 µm switches give 1 to 2.4 ps of skew.
@@ -98,5 +98,9 @@ is not built yet.
        mid-rail while Toff follows fully driven gates. At ss, 1.7 V, −20 °C α may rise 20 %,
        giving α⁴ above 200.
      - major
-     - The whole chain's gain sweep is run at the supply and temperature crossings.
-     - see the crossing runs in the datasheet
+     - The delay is built from the latch's own NAND gate and capacitor, driven the way a latch
+       output is before the race, so Toff follows the same devices as τ. The chain's sweep at
+       ss, 1.7 V, −20 °C gave a gain of 54.7, so the gain falls rather than rises there and
+       stays inside 50 to 200, 9 % above the lower limit.
+     - project rows gain_slow_cold (ss, 1.7 V, −20 °C) and gain_fast_hot_low_supply (ff, 1.7 V,
+       100 °C) of the sweep bench in every CI run

@@ -4,33 +4,34 @@
 
 .subckt ta_stage1 in_a in_b edge twist test arb_en out_a out_b a_first b_first vdd vss
 
-* crossbar and short gates sized for their skew budgets
+* crossbar and short nmos 8 um: the rising edge passes through the nmos, sized for 0.1 ps skew
 xswitch in_a in_b edge twist test core_a core_b vdd vss ta_switch
-+ wn=8 wp=8 l=0.15 sn=8 sp=8 sl=0.15
++ wn=8 wp=2 l=0.15 sn=8 sp=2 sl=0.15
 
 xcore core_a core_b out_a out_b vdd vss ta_core
-* input nmos: a wide switch so that the feedback device sets the current
-+ wni=4 lni=0.15
-* input buffers: first nmos and second pmos set the edge timing, sized for matching
-+ fwn=2 fwp=4 fln=0.3 flp=0.15 swn=3 swp=12 sln=0.15 slp=0.15
-* feedback nmos: with the node capacitance it sets tau, sized for matching
-+ wnf=5.255 lnf=1.051
-* input pmos: reset pull-up, kept weak so that the pulse widens a little
+* first buffer: 4 um nmos times the rising input, weak pmos only resets
++ fwn=4 fwp=0.84 fln=0.15 flp=0.15
+* second buffer: 8 um pmos times the edge into the latch and delay gates
++ swn=1 swp=8 sln=0.15 slp=0.15
+* latch input nmos: wide switch above the feedback device, 0.2 um for matching
++ wni=6 lni=0.2
+* feedback nmos 4.7/0.94: gate area sets tau with little mim, ratio sets the current
++ wnf=4.7 lnf=0.94
+* input pmos: reset pull-up, slow enough to widen the pulse by about 0.7 ns
 + wpi=0.84 lpi=0.15
-* feedback pmos: its strength flattens the gain over temperature
+* feedback pmos: minimum, a 2 um one moved the corner drift by only 1 to 4 %
 + wpf=0.42 lpf=0.15
-* latch mim: trims the gain to 3.16
-+ cw=1.0 cl=1.0
-* delay gate: the latch gate at twice the width
-+ dni=8 dnf=10.51
-* delay mim: trims Toff
+* latch mim: minimum, so that latch and delay hold the same share of mim
++ cw=1 cl=1
+* delay gate: 1.5x latch input, 2x feedback width, same lengths, for Toff of 55 ps
++ dni=9 dnf=9.4
+* delay mim: minimum, same share as the latch
 + dcw=1 dcl=1
-* delay inverter: same lengths as the output inverter so that Toff tracks
+* delay inverter: short channel, fast edge into the latch
 + dwn=2 dwp=8 dln=0.15 dlp=0.15
-* output inverter: pmos area for matching, its threshold sets the output crossing
-+ own=2 owp=8 oln=0.15 olp=0.15
+* output inverter: 16/0.3 um pmos for matching, it times the output edge
++ own=2 owp=16 oln=0.15 olp=0.3
 
-* arbiter on the stage outputs
 xarbiter out_a out_b arb_en a_first b_first vdd vss ta_arbiter
 
 * wire loads

@@ -1,0 +1,198 @@
+radtwist-timeamp datasheet
+==========================
+
+radtwist-timeamp amplifies the time difference ΔT = t(b) − t(a) between two rising edges by
+about 100, for on-chip jitter BIST beside an ADPLL on SKY130 (nfet_01v8, pfet_01v8, and
+sky130_fd_sc_hd for the sequencer). It runs from 1.7 to 1.9 V and from −20 to 100 °C.
+
+Four Lee–Abidi stages are cascaded. Each stage races its two input edges in two cross-coupled
+NAND latches, one against a copy of the other edge delayed by Toff, so the difference of the
+two resolve times is about τ·ln((Toff + ΔT)/(Toff − ΔT)), with a gain of about 2τ/Toff near
+zero. The delay is built from the latch's own gate and capacitor kinds, so τ/Toff tracks
+process, supply and temperature. A transmission-gate crossbar at each stage input can swap the
+two lines, which negates every offset accumulated ahead of that stage. A symmetric test short
+drives both core inputs of a stage from its own test edge driver, and a balanced SR-latch
+arbiter with a metastability filter reads the sign of the stage's output offset. Each stage is
+reset by the falling edges of its inputs, so the inputs are pulses.
+
+Every figure below comes from the schematic (no block is drawn yet) and names its run. "CI"
+is ``signoff run signoff/timeamp.toml`` in a clean clone, which runs every bench at tt,
+ss_hot and ff_cold and the mismatch rows with 30 fixed-seed samples at tt.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - in_a, in_b
+     - input
+     - edge pulses, ΔT positive when in_a leads
+   * - out_a, out_b
+     - output
+     - amplified edges, 20 fF load rated
+   * - test_mode
+     - input (vddd)
+     - shorts every stage input, enables the arbiters' path, blocks in_a and in_b
+   * - test_edge
+     - input (vddd)
+     - test edge, buffered once for each stage
+   * - twist1 to twist4
+     - input (vddd)
+     - crossbar of stage k crossed when high
+   * - arb_en
+     - input (vddd)
+     - arbiter enable
+   * - a_first1 to a_first4, b_first1 to b_first4
+     - output (vddd)
+     - sign of each stage's offset in test mode (a_first when output a led)
+   * - vdda, vssa, vddd, vssd
+     - supply
+     - analog and digital supplies
+
+Characteristics
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Source
+   * - total gain, least-squares slope over ±5 ps
+     - 50 to 200
+     - 97.7
+     - 116.5
+     - 94.6
+     - CI, sweep bench, schematic
+   * - deviation from the best-fit line, % of full scale
+     - ≤ 5
+     - 0.79
+     - 0.45
+     - 2.11
+     - CI, sweep bench, schematic
+   * - stage gains α1 to α4
+     -
+     - 3.00, 3.43, 3.11, 3.16
+     - 3.17, 3.53, 3.18, 3.35
+     - 3.21, 3.57, 3.06, 2.88
+     - CI, sweep bench, schematic
+   * - gain after the trim by the sequencer (d_cosim)
+     - 50 to 200
+     - 96.8
+     - 115.9
+     - 92.2
+     - CI, trim bench, schematic
+   * - power at 100 MHz, mW
+     - ≤ 1
+     - 0.641
+     -
+     -
+     - CI, power bench, schematic
+   * - shortest stage input high time over its resolve latency, 100 MHz
+     - ≥ 1.5 (plan)
+     - 1.50
+     -
+     -
+     - CI, power bench, schematic
+   * - deviation over ±10 ps, % (stretch)
+     - ≤ 5
+     - 3.42
+     - 1.57
+     - 11.0
+     - CI, sweep_wide bench, schematic
+   * - added jitter, input-referred, ps rms (.noise estimate)
+     - ≤ 1.5 (0.7 stretch at tt)
+     - 0.055
+     - see README
+     - see README
+     - CI, noise bench, schematic
+
+The gain at the crossings of the supply and temperature ranges is 54.7 at ss, 1.7 V, −20 °C
+(high R and C) and 86.8 at ff, 1.7 V, 100 °C (low R and C), both from CI rows of the sweep
+bench on the schematic. The slow, cold crossing is the lowest gain seen, 9 % above the limit.
+
+Offset and trim
+---------------
+
+The mismatch bench simulates one sample a deck: three untwisted pulses at −2, 0 and +2 ps
+give each stage's α and β at every stage boundary, one test-mode edge is read by the
+arbiters, the twist rule sets the crossbars, and the same pulses run twisted. Over the 30
+samples of CI at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+     - Status
+   * - input-referred offset before trim, worst sample (stretch)
+     - ≤ 3 ps
+     - 4.92 ps
+     - missed
+   * - input-referred offset after trim, worst sample
+     - ≤ 3 ps
+     - 3.70 ps (3 of 30 samples above 3 ps)
+     - missed
+   * - mean of 0.81·before² − after² (RMS ratio ≤ 0.9)
+     - ≥ 0
+     - 11617 ps²
+     - met
+   * - mean of matches − 0.95·eligible
+     - ≥ 0
+     - −0.095 (76 of 83 eligible stages read right)
+     - missed
+   * - σβ output-referred, stages 1 to 4 (plan budget 1.6, 5, 16, 50 ps)
+     -
+     - 3.3, 11.0, 25.0, 61.4 ps
+     - above budget
+
+The misreads are on stages 2 to 4 with |β| between 4 and 13 ps. Stages 1 and 2 carry about
+twice their offset budget, which is what leaves the offset after trim above 3 ps in three
+samples.
+
+Trim procedure
+--------------
+
+After reset every twist is 0. On trim_start the sequencer asserts test_mode and arb_en and
+fires nine test edges, each high for 4 clock cycles and low for 3. The arbiter outputs pass a
+two-flop synchroniser and are voted at the third clock edge after each rising test edge. A
+stage with neither a_first nor b_first at a vote counts as 0 and sets its undecided bit. The
+majority of nine gives p_k, then twist_k = ~(p_k−1 ^ p_k) for k = 2 to 4 and twist_1 =
+twist_2 ^ twist_3 ^ twist_4, which keeps the gain positive. test_mode then drops and
+trim_done rises, 67 cycles after the start (0.67 µs at 100 MHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sequencer figure
+     - Result
+     - Source
+   * - self-checking bench around the real-number model
+     - 0 failures (175 checks)
+     - CI, logic bench, Icarus
+   * - outputs unknown after reset
+     - 0
+     - CI, logic bench, Icarus
+   * - setup and hold slack, slow and fast corners, 5 % derate
+     - 1.374 ns, 0.123 ns
+     - CI, flow bench, routed sky130_fd_sc_hd netlist
+   * - routing and DRC violations
+     - 0
+     - CI, flow bench
+   * - area
+     - 278 logic cells, 53 % of a 100 µm × 100 µm die
+     - flow bench report
+
+Area
+----
+
+The analog macro is not drawn yet, so it has no area figure. The sequencer's routed block is
+100 µm × 100 µm.
