@@ -109,9 +109,10 @@ Characteristics
      - CI, sweep_wide bench, schematic
    * - added jitter, input-referred, ps rms (.noise estimate)
      - ≤ 1.5 (0.7 stretch at tt)
-     - 0.055
-     - see README
-     - see README
+     - 0.057
+     - 0.089
+     - no value, the run is void
+
      - CI, noise bench, schematic
 
 The gain at the crossings of the supply and temperature ranges is 54.7 at ss, 1.7 V, −20 °C
