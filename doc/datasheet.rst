@@ -67,57 +67,57 @@ Characteristics
      - Source
    * - total gain, least-squares slope over ±5 ps
      - 50 to 200
-     - 97.7
-     - 116.5
-     - 94.6
+     - 99.1
+     - 113.6
+     - 96.8
      - CI, sweep bench, schematic
    * - deviation from the best-fit line, % of full scale
      - ≤ 5
-     - 0.79
-     - 0.45
-     - 2.11
+     - 0.60
+     - 0.40
+     - 1.78
      - CI, sweep bench, schematic
    * - stage gains α1 to α4
      -
-     - 3.00, 3.43, 3.11, 3.16
-     - 3.17, 3.53, 3.18, 3.35
-     - 3.21, 3.57, 3.06, 2.88
+     - 3.22, 3.27, 3.13, 3.18
+     - 3.28, 3.38, 3.17, 3.38
+     - 3.47, 3.36, 3.12, 2.91
      - CI, sweep bench, schematic
    * - gain after the trim by the sequencer (d_cosim)
      - 50 to 200
-     - 96.8
-     - 115.9
-     - 92.2
+     - 98.4
+     - 113.2
+     - 94.8
      - CI, trim bench, schematic
    * - power at 100 MHz, mW
      - ≤ 1
-     - 0.641
+     - 0.665
      -
      -
      - CI, power bench, schematic
    * - shortest stage input high time over its resolve latency, 100 MHz
      - ≥ 1.5 (plan)
-     - 1.50
+     - 3.70
      -
      -
      - CI, power bench, schematic
    * - deviation over ±10 ps, % (stretch)
      - ≤ 5
-     - 3.42
-     - 1.57
-     - 11.0
+     - 2.51
+     - 0.97
+     - 9.13
      - CI, sweep_wide bench, schematic
    * - added jitter, input-referred, ps rms (.noise estimate)
      - ≤ 1.5 (0.7 stretch at tt)
-     - 0.057
-     - 0.089
+     - 0.052
+     - 0.088
      - no value, the run is void
 
      - CI, noise bench, schematic
 
-The gain at the crossings of the supply and temperature ranges is 54.7 at ss, 1.7 V, −20 °C
-(high R and C) and 86.8 at ff, 1.7 V, 100 °C (low R and C), both from CI rows of the sweep
-bench on the schematic. The slow, cold crossing is the lowest gain seen, 9 % above the limit.
+The gain at the crossings of the supply and temperature ranges is 51.5 at ss, 1.7 V, −20 °C
+(high R and C) and 99.7 at ff, 1.7 V, 100 °C (low R and C), both from CI rows of the sweep
+bench on the schematic. The slow, cold crossing is the lowest gain seen, 3 % above the limit.
 
 Offset and trim
 ---------------
@@ -136,28 +136,28 @@ samples of CI at tt:
      - Status
    * - input-referred offset before trim, worst sample (stretch)
      - ≤ 3 ps
-     - 4.92 ps
+     - 5.09 ps
      - missed
    * - input-referred offset after trim, worst sample
      - ≤ 3 ps
-     - 3.70 ps (3 of 30 samples above 3 ps)
+     - 3.93 ps (1 of 30 samples above 3 ps)
      - missed
    * - mean of 0.81·before² − after² (RMS ratio ≤ 0.9)
      - ≥ 0
-     - 11617 ps²
+     - 10176 ps²
      - met
    * - mean of matches − 0.95·eligible
      - ≥ 0
-     - −0.095 (76 of 83 eligible stages read right)
+     - −0.062 (77 of 83 eligible stages read right)
      - missed
    * - σβ output-referred, stages 1 to 4 (plan budget 1.6, 5, 16, 50 ps)
      -
-     - 3.3, 11.0, 25.0, 61.4 ps
+     - 2.6, 12.1, 29.4, 60.3 ps
      - above budget
 
-The misreads are on stages 2 to 4 with |β| between 4 and 13 ps. Stages 1 and 2 carry about
-twice their offset budget, which is what leaves the offset after trim above 3 ps in three
-samples.
+The misreads are on stages 2 to 4 with |β| of a few picoseconds above the 4 ps threshold.
+Stages 1 and 2 carry more than their offset budgets, which is what leaves the offset after
+trim above 3 ps in one sample.
 
 Trim procedure
 --------------

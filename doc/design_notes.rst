@@ -48,8 +48,9 @@ budgets of 1.6, 5, 16 and 50 ps, so stages 1 and 2 dominate the residual that th
 cannot cancel, and the misreads fall on stages 2 to 4 where |β| is 4 to 13 ps and the test-mode
 offset still differs from the offset in normal use. The next attempt is to size the core input
 buffers and latch devices of stages 1 and 2 for their offset budgets and to match the slew of
-each stage's test edge driver to its normal driver at the core input. Both rows stand in the
-pending list with these figures.
+each stage's test edge driver to its normal driver at the core input. The second whole run, after the stage sizes were retuned,
+gave 3.93 ps (one sample above 3 ps) and −0.062 (77 of 83). Both rows stand in the pending
+list with the second run's figures.
 
 Noise bench thresholds at ff_cold
 ---------------------------------
@@ -60,3 +61,27 @@ metastable point, and ended with no crossing, so the jitter row had no value at 
 The threshold is now found by bisection on operating points, each of which starts from the
 node sets. The input buffer copy's enable latch is opaque once its inputs are high, so its held
 level is set by a node set as well, or the bisection could settle on a disabled buffer.
+
+Stage design
+------------
+
+These were met while sizing the stages on their own benches (each stage driven by the driver
+ahead of it and loaded by the next stage, schematic).
+
+* The latch's latency came out at 6 to 8 times Toff, because the uncontested discharge of the
+  latch node dominates. A wide input switch at the top of each NAND stack and a weaker, longer
+  feedback device at the bottom shortened it, but every stage is still slower than the plan
+  (0.34, 0.69, 1.83 and 3.61 ns at tt against 0.1, 0.3, 0.9 and 2.4 ns).
+* The gain drifted by 9 to 17 % across corners. A latch loaded mostly by a capacitor tracked a
+  delay loaded mostly by parasitics badly over the capacitor corners, and a long-channel latch
+  with a short delay tracked temperature and process badly. Both now carry the same minimum
+  MIM capacitor share and the same device lengths, and the feedback PMOS width trims the
+  temperature coefficient.
+* Stage-1 gain swung from 3.1 to 7.9 with the shape of the driving edge. Two inverters now
+  buffer each core input line.
+* Stage 1's offset was 5 to 8 ps, from slow internal edges and short NMOS devices. The buffers
+  are skewed so that the devices that time the rising edge are longer and wider.
+* A subcircuit parameter named ln fails in ngspice, because it clashes with the log function.
+* Stage 1's Toff is 55 ps rather than 30 ps, because the NAND and inverter delay does not go
+  much below 45 ps here. Stage-1 power is 185 µW at 100 MHz against its 120 µW share, though
+  the chain stays within its power row.

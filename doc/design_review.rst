@@ -100,7 +100,7 @@ is not built yet.
      - major
      - The delay is built from the latch's own NAND gate and capacitor, driven the way a latch
        output is before the race, so Toff follows the same devices as τ. The chain's sweep at
-       ss, 1.7 V, −20 °C gave a gain of 54.7, so the gain falls rather than rises there and
-       stays inside 50 to 200, 9 % above the lower limit.
+       ss, 1.7 V, −20 °C gave a gain of 51.5, so the gain falls rather than rises there and
+       stays inside 50 to 200, 3 % above the lower limit.
      - project rows gain_slow_cold (ss, 1.7 V, −20 °C) and gain_fast_hot_low_supply (ff, 1.7 V,
        100 °C) of the sweep bench in every CI run

@@ -29,24 +29,24 @@ Every figure comes from the schematic (no block is drawn yet). "CI" is the whole
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| total gain over ±5 ps | 50 to 200 | 94.6 (97.7 at tt, 116.5 at ss_hot) | ff_cold | CI, sweep | met |
-| deviation from the best-fit line | ≤ 5 % | 2.11 % | ff_cold | CI, sweep | met |
-| input-referred offset after trim | ≤ 3 ps | 3.70 ps | tt, sample 11 of 30 | CI, mismatch | missed, pending |
-| RMS offset after over before trim | ≤ 0.9 (mean margin ≥ 0) | margin 11617 ps² | tt, 30 samples | CI, mismatch | met |
-| polarity test matches β sign | ≥ 95 % (margin ≥ 0) | −0.095 (76 of 83) | tt, 30 samples | CI, mismatch | missed, pending |
-| added jitter, .noise estimate | ≤ 1.5 ps | no value at ff_cold; 0.089 ps at ss_hot, 0.057 ps at tt | ss_hot | CI, noise | pending, ff_cold run void |
-| power at 100 MHz | ≤ 1 mW | 0.641 mW | tt | CI, power | met |
-| gain after the sequencer's trim (d_cosim) | 50 to 200 | 92.2 (96.8 at tt) | ff_cold | CI, trim | met |
+| total gain over ±5 ps | 50 to 200 | 96.8 (99.1 at tt, 113.6 at ss_hot) | ff_cold | CI, sweep | met |
+| deviation from the best-fit line | ≤ 5 % | 1.78 % | ff_cold | CI, sweep | met |
+| input-referred offset after trim | ≤ 3 ps | 3.93 ps | tt, sample 11 of 30 | CI, mismatch | missed, pending |
+| RMS offset after over before trim | ≤ 0.9 (mean margin ≥ 0) | margin 10176 ps² | tt, 30 samples | CI, mismatch | met |
+| polarity test matches β sign | ≥ 95 % (margin ≥ 0) | −0.062 (77 of 83) | tt, 30 samples | CI, mismatch | missed, pending |
+| added jitter, .noise estimate | ≤ 1.5 ps | no value at ff_cold; 0.088 ps at ss_hot, 0.052 ps at tt | ss_hot | CI, noise | pending, ff_cold run void |
+| power at 100 MHz | ≤ 1 mW | 0.665 mW | tt | CI, power | met |
+| gain after the sequencer's trim (d_cosim) | 50 to 200 | 94.8 (98.4 at tt) | ff_cold | CI, trim | met |
 | model gain against transistors | ≤ 5 % | none | | | pending, model bench not built |
 | sequencer bench around the model, failures | 0 | 0 | | CI, logic (Icarus) | met |
 | sequencer outputs unknown after reset | 0 | 0 | | CI, logic (Icarus) | met |
 | routed sequencer setup and hold slack | ≥ 0 | 1.374 ns, 0.123 ns | slow and fast, 5 % derate | CI, flow | met |
 | routed sequencer violations | 0 | 0 | | CI, flow | met |
-| gain at ss, 1.7 V, −20 °C (project row) | 50 to 200 | 54.7 | | CI, sweep | met |
-| gain at ff, 1.7 V, 100 °C (project row) | 50 to 200 | 86.8 | | CI, sweep | met |
-| offset before trim (stretch) | ≤ 3 ps | 4.92 ps | tt, 30 samples | CI, mismatch | missed |
-| jitter at tt (stretch) | ≤ 0.7 ps | 0.057 ps | tt | CI, noise | met |
-| deviation over ±10 ps (stretch) | ≤ 5 % | 11.0 % | ff_cold | CI, sweep_wide | missed |
+| gain at ss, 1.7 V, −20 °C (project row) | 50 to 200 | 51.5 | | CI, sweep | met |
+| gain at ff, 1.7 V, 100 °C (project row) | 50 to 200 | 99.7 | | CI, sweep | met |
+| offset before trim (stretch) | ≤ 3 ps | 5.09 ps | tt, 30 samples | CI, mismatch | missed |
+| jitter at tt (stretch) | ≤ 0.7 ps | 0.052 ps | tt | CI, noise | met |
+| deviation over ±10 ps (stretch) | ≤ 5 % | 9.13 % | ff_cold | CI, sweep_wide | missed |
 
 The last line of `signoff run` is SIGNOFF OPEN while the rows above marked pending stand in
 signoff/pending, together with the parts not built yet (the layout of stage 1, the model
