@@ -23,7 +23,8 @@ xdae arb_en vssd vssd vddd vddd ae sky130_fd_sc_hd__buf_2
 
 * test edge drivers, one a stage, each twice the driver that feeds that stage in normal use
 * because it drives both lines, so that the core sees the same slew in test mode and its
-* offset keeps its sign
+* offset keeps its sign. xtd2 still copies the earlier stage-1 output inverter (2/8 um at
+* 0.15 um); that inverter is now 2/16 um with a 0.3 um pmos, so stage 2 sees a faster test edge
 xtp1 te tp1 vdda vssa ta_inv wn=4 wp=8
 xtd1 tp1 te1 vdda vssa ta_inv wn=48 wp=96
 xtp2 te tp2 vdda vssa ta_inv wn=0.42 wp=0.84
