@@ -17,14 +17,14 @@ xcopy1 high high 0 0 0 0 c1a c1b c1f c1g vdda 0 ta_stage1
 xcopy2 high high 0 0 0 0 c2a c2b c2f c2g vdda 0 ta_stage2
 xcopy3 high high 0 0 0 0 c3a c3b c3f c3g vdda 0 ta_stage3
 xcopy4 high high 0 0 0 0 c4a c4b c4f c4g vdda 0 ta_stage4
-.nodeset v(xcopy1.xcore.win_a)={vdd/2} v(xcopy1.xcore.lose_a)={vdd/2}
-+ v(xcopy1.xcore.win_b)={vdd/2} v(xcopy1.xcore.lose_b)={vdd/2}
-+ v(xcopy2.xcore.win_a)={vdd/2} v(xcopy2.xcore.lose_a)={vdd/2}
-+ v(xcopy2.xcore.win_b)={vdd/2} v(xcopy2.xcore.lose_b)={vdd/2}
-+ v(xcopy3.xcore.win_a)={vdd/2} v(xcopy3.xcore.lose_a)={vdd/2}
-+ v(xcopy3.xcore.win_b)={vdd/2} v(xcopy3.xcore.lose_b)={vdd/2}
-+ v(xcopy4.xcore.win_a)={vdd/2} v(xcopy4.xcore.lose_a)={vdd/2}
-+ v(xcopy4.xcore.win_b)={vdd/2} v(xcopy4.xcore.lose_b)={vdd/2}
+.nodeset v(xcopy1.win_a)={vdd/2} v(xcopy1.lose_a)={vdd/2}
++ v(xcopy1.win_b)={vdd/2} v(xcopy1.lose_b)={vdd/2}
++ v(xcopy2.win_a)={vdd/2} v(xcopy2.lose_a)={vdd/2}
++ v(xcopy2.win_b)={vdd/2} v(xcopy2.lose_b)={vdd/2}
++ v(xcopy3.win_a)={vdd/2} v(xcopy3.lose_a)={vdd/2}
++ v(xcopy3.win_b)={vdd/2} v(xcopy3.lose_b)={vdd/2}
++ v(xcopy4.win_a)={vdd/2} v(xcopy4.lose_a)={vdd/2}
++ v(xcopy4.win_b)={vdd/2} v(xcopy4.lose_b)={vdd/2}
 
 * static copies of the edge buffers, inputs at the threshold found below, loaded as in the chain;
 * the input copy's enable latch is opaque once its inputs are high, so its held level is set
@@ -99,25 +99,25 @@ set wr_vecnames
 noise v(e0a) vbias_in dec 20 1e6 1e11
 setplot previous
 wrdata noise_edge_in.txt onoise_spectrum
-noise v(xcopy1.xcore.win_a) vhigh dec 20 1e6 1e11
+noise v(xcopy1.win_a) vhigh dec 20 1e6 1e11
 setplot previous
 wrdata noise_latch1.txt onoise_spectrum
 noise v(c1a) vhigh dec 20 1e6 1e11
 setplot previous
 wrdata noise_out1.txt onoise_spectrum
-noise v(xcopy2.xcore.win_a) vhigh dec 20 1e6 1e11
+noise v(xcopy2.win_a) vhigh dec 20 1e6 1e11
 setplot previous
 wrdata noise_latch2.txt onoise_spectrum
 noise v(c2a) vhigh dec 20 1e6 1e11
 setplot previous
 wrdata noise_out2.txt onoise_spectrum
-noise v(xcopy3.xcore.win_a) vhigh dec 20 1e6 1e11
+noise v(xcopy3.win_a) vhigh dec 20 1e6 1e11
 setplot previous
 wrdata noise_latch3.txt onoise_spectrum
 noise v(c3a) vhigh dec 20 1e6 1e11
 setplot previous
 wrdata noise_out3.txt onoise_spectrum
-noise v(xcopy4.xcore.win_a) vhigh dec 20 1e6 1e11
+noise v(xcopy4.win_a) vhigh dec 20 1e6 1e11
 setplot previous
 wrdata noise_latch4.txt onoise_spectrum
 noise v(c4a) vhigh dec 20 1e6 1e11
@@ -130,12 +130,12 @@ wrdata noise_edge_out.txt onoise_spectrum
 * slews and stage gains from the chain
 save in_a in_b xchain.n0a xchain.n0b xchain.n1a xchain.n1b xchain.n2a xchain.n2b
 + xchain.n3a xchain.n3b xchain.n4a xchain.n4b out_a out_b
-+ xchain.xs1.xcore.win_a xchain.xs2.xcore.win_a xchain.xs3.xcore.win_a xchain.xs4.xcore.win_a
++ xchain.xs1.win_a xchain.xs2.win_a xchain.xs3.win_a xchain.xs4.win_a
 tran 1p 52n 0 20p
-let win1 = v(xchain.xs1.xcore.win_a)
-let win2 = v(xchain.xs2.xcore.win_a)
-let win3 = v(xchain.xs3.xcore.win_a)
-let win4 = v(xchain.xs4.xcore.win_a)
+let win1 = v(xchain.xs1.win_a)
+let win2 = v(xchain.xs2.win_a)
+let win3 = v(xchain.xs3.win_a)
+let win4 = v(xchain.xs4.win_a)
 wrdata noise_tran.txt in_a in_b xchain.n0a xchain.n0b xchain.n1a xchain.n1b xchain.n2a xchain.n2b
 + xchain.n3a xchain.n3b xchain.n4a xchain.n4b out_a out_b win1 win2 win3 win4
 .endc

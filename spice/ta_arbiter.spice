@@ -1,7 +1,8 @@
 .include ta_inv.spice
 
 * the inputs see only the first buffer inverter, so their load does not change with en
-.subckt ta_arbiter in_a in_b en a_first b_first vdd vss fwn=4 fln=0.4 fwp=0.84 swn=0.84 swp=6 slp=0.3 lwn=2 lwp=1 ll=0.15 lpl=0.5
+.subckt ta_arbiter in_a in_b en a_first b_first in_a_b in_b_b race_a race_b q q_b won_a won_b won_a_b won_b_b vdd vss
++ fwn=4 fln=0.4 fwp=0.84 swn=0.84 swp=6 slp=0.3 lwn=2 lwp=1 ll=0.15 lpl=0.5
 
 * input buffers
 xbuf1_a in_a in_a_b vdd vss ta_inv wn={fwn} wp={fwp} nlen={fln} plen=0.15
@@ -34,20 +35,4 @@ xout1_a won_a won_a_b vdd vss ta_inv wn=0.42 wp=0.84
 xout2_a won_a_b a_first vdd vss ta_inv wn=0.84 wp=1.68
 xout1_b won_b won_b_b vdd vss ta_inv wn=0.42 wp=0.84
 xout2_b won_b_b b_first vdd vss ta_inv wn=0.84 wp=1.68
-
-* wire loads
-cw_in_a_b in_a_b vss 1f
-cw_in_b_b in_b_b vss 1f
-cw_race_a race_a vss 1f
-cw_race_b race_b vss 1f
-cw_q q vss 1f
-cw_q_b q_b vss 1f
-cw_sa sa vss 1f
-cw_sb sb vss 1f
-cw_ta ta vss 1f
-cw_tb tb vss 1f
-cw_won_a won_a vss 1f
-cw_won_b won_b vss 1f
-cw_won_a_b won_a_b vss 1f
-cw_won_b_b won_b_b vss 1f
 .ends ta_arbiter

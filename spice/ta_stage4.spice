@@ -5,10 +5,11 @@
 .subckt ta_stage4 in_a in_b edge twist test arb_en out_a out_b a_first b_first vdd vss
 
 * crossbar 1 um for 3 ps skew, short 4 um for 0.1 ps
-xswitch in_a in_b edge twist test core_a core_b vdd vss ta_switch
+xswitch in_a in_b edge twist test core_a core_b twist_b test_b straight straight_b cross cross_b vdd vss ta_switch
 + wn=1 wp=1 l=0.15 sn=4 sp=4 sl=0.15
 
-xcore core_a core_b out_a out_b vdd vss ta_core
+xcore core_a core_b out_a out_b a_mid b_mid a_early b_early a_slow b_slow a_late b_late win_a win_b lose_a lose_b
++ vdd vss ta_core
 * first buffer: small, the stage-3 output edge is already fast
 + fwn=0.84 fwp=1.68 fln=0.15 flp=0.15
 * second buffer: 4 um pmos times the edge into the latch and delay gates
@@ -33,10 +34,39 @@ xcore core_a core_b out_a out_b vdd vss ta_core
 + own=0.42 owp=2 oln=0.5 olp=0.5
 
 * small arbiter buffers: the stage offset dwarfs their skew, and slow edges would draw crowbar current
-xarbiter out_a out_b arb_en a_first b_first vdd vss ta_arbiter
+xarbiter out_a out_b arb_en a_first b_first arb_in_a_b arb_in_b_b arb_race_a arb_race_b arb_q arb_q_b arb_won_a arb_won_b arb_won_a_b arb_won_b_b
++ vdd vss ta_arbiter
 + fwn=0.84 fln=0.15 fwp=0.84 swn=0.42 swp=2 slp=0.15 lwn=1
 
-* wire loads
+* estimated wire loads
 cw_core_a core_a vss 2f
 cw_core_b core_b vss 2f
+cw_twist_b twist_b vss 1f
+cw_test_b test_b vss 2f
+cw_straight straight vss 2f
+cw_straight_b straight_b vss 2f
+cw_cross cross vss 2f
+cw_cross_b cross_b vss 2f
+cw_a_mid a_mid vss 1f
+cw_b_mid b_mid vss 1f
+cw_a_early a_early vss 2f
+cw_b_early b_early vss 2f
+cw_a_slow a_slow vss 1f
+cw_b_slow b_slow vss 1f
+cw_a_late a_late vss 2f
+cw_b_late b_late vss 2f
+cw_win_a win_a vss 2f
+cw_win_b win_b vss 2f
+cw_lose_a lose_a vss 2f
+cw_lose_b lose_b vss 2f
+cw_arb_in_a_b arb_in_a_b vss 1f
+cw_arb_in_b_b arb_in_b_b vss 1f
+cw_arb_race_a arb_race_a vss 1f
+cw_arb_race_b arb_race_b vss 1f
+cw_arb_q arb_q vss 1f
+cw_arb_q_b arb_q_b vss 1f
+cw_arb_won_a arb_won_a vss 1f
+cw_arb_won_b arb_won_b vss 1f
+cw_arb_won_a_b arb_won_a_b vss 1f
+cw_arb_won_b_b arb_won_b_b vss 1f
 .ends ta_stage4

@@ -2,7 +2,8 @@
 .include ta_inv.spice
 .include ta_nand2.spice
 
-.subckt ta_switch in_a in_b edge twist test out_a out_b vdd vss wn=4 wp=4 l=0.15 sn=4 sp=4 sl=0.15
+.subckt ta_switch in_a in_b edge twist test out_a out_b twist_b test_b straight straight_b cross cross_b vdd vss
++ wn=4 wp=4 l=0.15 sn=4 sp=4 sl=0.15
 
 * local decode
 xtwist_inv twist twist_b vdd vss ta_inv wn=0.42 wp=0.84
@@ -21,12 +22,4 @@ xswap_b in_b out_a cross cross_b vdd vss ta_tgate wn={wn} wp={wp} l={l}
 * test short, one edge node into both lines
 xshort_a edge out_a test test_b vdd vss ta_tgate wn={sn} wp={sp} l={sl}
 xshort_b edge out_b test test_b vdd vss ta_tgate wn={sn} wp={sp} l={sl}
-
-* wire loads
-cw_twist_b twist_b vss 1f
-cw_test_b test_b vss 2f
-cw_straight straight vss 2f
-cw_straight_b straight_b vss 2f
-cw_cross cross vss 2f
-cw_cross_b cross_b vss 2f
 .ends ta_switch
