@@ -3,11 +3,11 @@ SEED ?= 7
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all typical corners mismatch trim test unit signoff pending clean
+.PHONY: all typical corners mismatch trim test unit signoff clean
 
 all: cosim
 
-include mk/logic.mk mk/model.mk mk/flow.mk
+include mk/logic.mk mk/model.mk mk/flow.mk mk/characterise.mk
 
 typical: cosim
 	$(SIGNOFF) sim $(CONFIG) sweep power --corner tt
@@ -24,7 +24,8 @@ trim: cosim
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: cosim unit logic-test model logic signoff
+# signoff runs the logic bench and the flow once each
+test: cosim unit logic-test model signoff
 
 # the verdict is the last line; OPEN and PASS exit 0, FAIL and ERROR do not
 signoff: cosim

@@ -2,7 +2,6 @@
 
 .include chain_fixture.spice
 
-.param vdd=1.8 vddd=1.8
 .param period=25n width=12.5n rise=30p start=5n
 .param step=2p first=-2p
 .param test_at=76n edge_at=80n

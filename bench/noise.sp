@@ -3,7 +3,6 @@
 .include chain_fixture.spice
 .include controls_idle.spice
 
-.param vdd=1.8 vddd=1.8
 .param period=25n width=12.5n rise=30p start=5n
 .param step=4p first=-2p
 
@@ -11,35 +10,47 @@
 vsa src_a 0 pulse(0 {vdd} {start} {rise} {rise} {width} {period} 2)
 vsb src_b 0 pulse(0 {vdd} {start+first} {rise} {rise} {width} {period+step} 2)
 
-* static copies: stages with both inputs high, so each latch rests at its metastable point
+* static copies: stages with both inputs high, so that each latch can rest at its metastable
+* point. Node sets do not hold a latch there, because the first Newton iterations leave it, so
+* each copy's latch outputs are fed from a source through a large inductor. The inductor sets
+* the operating point and is open across the noise band, and the source is moved to the point
+* where the two latch outputs are equal, so that it carries no current. Every copy has its own
+* supply, which is switched off for the transient
+vcopies copies 0 dc {vdd}
 vhigh high 0 dc {vdd} ac 1
-xcopy1 high high 0 0 0 0 c1a c1b c1f c1g vdda 0 ta_stage1
-xcopy2 high high 0 0 0 0 c2a c2b c2f c2g vdda 0 ta_stage2
-xcopy3 high high 0 0 0 0 c3a c3b c3f c3g vdda 0 ta_stage3
-xcopy4 high high 0 0 0 0 c4a c4b c4f c4g vdda 0 ta_stage4
-.nodeset v(xcopy1.win_a)={vdd/2} v(xcopy1.lose_a)={vdd/2}
-+ v(xcopy1.win_b)={vdd/2} v(xcopy1.lose_b)={vdd/2}
-+ v(xcopy2.win_a)={vdd/2} v(xcopy2.lose_a)={vdd/2}
-+ v(xcopy2.win_b)={vdd/2} v(xcopy2.lose_b)={vdd/2}
-+ v(xcopy3.win_a)={vdd/2} v(xcopy3.lose_a)={vdd/2}
-+ v(xcopy3.win_b)={vdd/2} v(xcopy3.lose_b)={vdd/2}
-+ v(xcopy4.win_a)={vdd/2} v(xcopy4.lose_a)={vdd/2}
-+ v(xcopy4.win_b)={vdd/2} v(xcopy4.lose_b)={vdd/2}
+xcopy1 high high 0 0 0 0 c1a c1b c1f c1g copies 0 ta_stage1
+xcopy2 high high 0 0 0 0 c2a c2b c2f c2g copies 0 ta_stage2
+xcopy3 high high 0 0 0 0 c3a c3b c3f c3g copies 0 ta_stage3
+xcopy4 high high 0 0 0 0 c4a c4b c4f c4g copies 0 ta_stage4
+vmeta1 meta1 0 dc {vdd/2}
+vmeta2 meta2 0 dc {vdd/2}
+vmeta3 meta3 0 dc {vdd/2}
+vmeta4 meta4 0 dc {vdd/2}
+lmeta1a meta1 xcopy1.win_a 1k
+lmeta1b meta1 xcopy1.win_b 1k
+lmeta2a meta2 xcopy2.win_a 1k
+lmeta2b meta2 xcopy2.win_b 1k
+lmeta3a meta3 xcopy3.win_a 1k
+lmeta3b meta3 xcopy3.win_b 1k
+lmeta4a meta4 xcopy4.win_a 1k
+lmeta4b meta4 xcopy4.win_b 1k
 
-* static copies of the edge buffers, inputs at the threshold found below, loaded as in the chain;
-* the input copy's enable latch is opaque once its inputs are high, so its held level is set
-.nodeset v(xcopy_in.held)={vdd} v(xcopy_in.fb)={vdd} v(xcopy_in.en_l)={vdd} v(xcopy_in.held_b)=0
+* static copies of the edge buffers, inputs at the threshold found below, loaded as in the chain.
+* The input copy's enable latch is opaque once its inputs are high, so its stored level is held
+* at the enabled rail the same way
 vbias_in bias_in 0 dc {vdd/2} ac 1
-xcopy_in bias_in bias_in vdda e0a e0b vdda 0 ta_edge_in
-xload_in e0a e0b 0 0 0 0 l1a l1b l1f l1g vdda 0 ta_stage1
+xcopy_in bias_in bias_in copies e0a e0b copies 0 ta_edge_in
+vheld held 0 dc {vdd}
+lheld held xcopy_in.held 1k
+xload_in e0a e0b 0 0 0 0 l1a l1b l1f l1g copies 0 ta_stage1
 vbias_out bias_out 0 dc {vdd/2} ac 1
-xcopy_out bias_out bias_out e5a e5b vdda 0 ta_edge_out
+xcopy_out bias_out bias_out e5a e5b copies 0 ta_edge_out
 ce5a e5a 0 20f
 ce5b e5b 0 20f
 
 .control
-* buffer thresholds by bisection on operating points, because a dc sweep loses the latch
-* copies' metastable point; the bounds live in global variables since each op opens a plot
+* buffer thresholds by bisection on operating points; the bounds live in global variables
+* because each op opens a plot
 let top = @vdda[dc]
 let half = top / 2
 set half_volts = "$&half"
@@ -76,6 +87,60 @@ repeat 16
   end
 end
 set output_threshold = $middle_volts
+
+* metastable point of each stage copy, all four in one bisection: below it the losing output
+* sits above the winning one
+set low1 = 0
+set high1 = $top_volts
+set low2 = 0
+set high2 = $top_volts
+set low3 = 0
+set high3 = $top_volts
+set low4 = 0
+set high4 = $top_volts
+repeat 16
+  let middle = ($low1 + $high1) / 2
+  set middle1 = "$&middle"
+  alter vmeta1 dc = $middle1
+  let middle = ($low2 + $high2) / 2
+  set middle2 = "$&middle"
+  alter vmeta2 dc = $middle2
+  let middle = ($low3 + $high3) / 2
+  set middle3 = "$&middle"
+  alter vmeta3 dc = $middle3
+  let middle = ($low4 + $high4) / 2
+  set middle4 = "$&middle"
+  alter vmeta4 dc = $middle4
+  op
+  let above = v(xcopy1.lose_a) - v(xcopy1.win_a)
+  if above gt 0
+    set low1 = $middle1
+  else
+    set high1 = $middle1
+  end
+  let above = v(xcopy2.lose_a) - v(xcopy2.win_a)
+  if above gt 0
+    set low2 = $middle2
+  else
+    set high2 = $middle2
+  end
+  let above = v(xcopy3.lose_a) - v(xcopy3.win_a)
+  if above gt 0
+    set low3 = $middle3
+  else
+    set high3 = $middle3
+  end
+  let above = v(xcopy4.lose_a) - v(xcopy4.win_a)
+  if above gt 0
+    set low4 = $middle4
+  else
+    set high4 = $middle4
+  end
+end
+echo metastable_1 = $middle1
+echo metastable_2 = $middle2
+echo metastable_3 = $middle3
+echo metastable_4 = $middle4
 echo threshold_in = $input_threshold
 echo threshold_out = $output_threshold
 
@@ -99,6 +164,9 @@ set wr_vecnames
 noise v(e0a) vbias_in dec 20 1e6 1e11
 setplot previous
 wrdata noise_edge_in.txt onoise_spectrum
+noise v(e5a) vbias_out dec 20 1e6 1e11
+setplot previous
+wrdata noise_edge_out.txt onoise_spectrum
 noise v(xcopy1.win_a) vhigh dec 20 1e6 1e11
 setplot previous
 wrdata noise_latch1.txt onoise_spectrum
@@ -123,11 +191,17 @@ wrdata noise_latch4.txt onoise_spectrum
 noise v(c4a) vhigh dec 20 1e6 1e11
 setplot previous
 wrdata noise_out4.txt onoise_spectrum
-noise v(e5a) vbias_out dec 20 1e6 1e11
-setplot previous
-wrdata noise_edge_out.txt onoise_spectrum
 
-* slews and stage gains from the chain
+* slews and stage gains from the chain, with the copies at rest
+alter vcopies dc = 0
+alter vhigh dc = 0
+alter vheld dc = 0
+alter vbias_in dc = 0
+alter vbias_out dc = 0
+alter vmeta1 dc = 0
+alter vmeta2 dc = 0
+alter vmeta3 dc = 0
+alter vmeta4 dc = 0
 save in_a in_b xchain.n0a xchain.n0b xchain.n1a xchain.n1b xchain.n2a xchain.n2b
 + xchain.n3a xchain.n3b xchain.n4a xchain.n4b out_a out_b
 + xchain.xs1.win_a xchain.xs2.win_a xchain.xs3.win_a xchain.xs4.win_a

@@ -3,17 +3,20 @@
 .include chain_fixture.spice
 .include controls_idle.spice
 
-.param vdd=1.8 vddd=1.8
-.param period=10n width=5n rise=30p start=5n
+.param period=10n width={period/2} rise=30p start=5n
 .param step=1p first=-5p
 
-vsa src_a 0 pulse(0 {vdd} {start} {rise} {rise} {width} {period})
-vsb src_b 0 pulse(0 {vdd} {start+first} {rise} {rise} {width} {period+step})
+* eleven pulses, and time after the last for the slowest corner's latency through the chain
+.param stop={start+10*period+20n}
+.csparam stop={stop}
+
+vsa src_a 0 pulse(0 {vdd} {start} {rise} {rise} {width} {period} 11)
+vsb src_b 0 pulse(0 {vdd} {start+first} {rise} {rise} {width} {period+step} 11)
 
 .control
 save in_a in_b xchain.n0a xchain.n0b xchain.n1a xchain.n1b xchain.n2a xchain.n2b
 + xchain.n3a xchain.n3b xchain.n4a xchain.n4b out_a out_b vdda#branch vddd#branch
-tran 1p 113n 0 20p
+tran 1p $&stop 0 20p
 let i_vdda = -vdda#branch
 let i_vddd = -vddd#branch
 set wr_singlescale

@@ -3,7 +3,6 @@
 .include chain_fixture.spice
 .include controls_idle.spice
 
-.param vdd=1.8 vddd=1.8
 .param period=25n width=12.5n rise=30p start=5n
 .param step=2p first=-10p
 

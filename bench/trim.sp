@@ -2,7 +2,6 @@
 
 .include chain_fixture.spice
 
-.param vdd=1.8 vddd=1.8
 .param clock=10n rise=30p width=12.5n
 .param before=5n gap=25n start_at=82n after=800n
 

@@ -85,3 +85,40 @@ ahead of it and loaded by the next stage, schematic).
 * Stage 1's Toff is 55 ps rather than 30 ps, because the NAND and inverter delay does not go
   much below 45 ps here. Stage-1 power is 185 µW at 100 MHz against its 120 µW share, though
   the chain stays within its power row.
+
+Corner supply overridden by the benches
+---------------------------------------
+
+Every bench deck set ``.param vdd=1.8 vddd=1.8`` after the sign-off header, and ngspice keeps the
+last definition of a parameter, so the ss_hot and ff_cold runs of the first circuit were
+simulated at 1.8 V with the right process and temperature. The runs with a supply of their own
+(the crossing rows, which set it with ``at``) were not affected, because signoff writes those
+parameters after the deck. A copy of the noise bench run at ff_cold showed the supply at 1.8 V.
+The decks no longer define vdd or vddd, so every run takes the supply of its corner. The ss_hot
+and ff_cold figures of the first circuit in the tables of this project are therefore at 1.8 V.
+
+Estimated wire loads inside the shared cells
+--------------------------------------------
+
+The shared cells (ta_core, ta_switch, ta_arbiter, ta_delay, ta_nand2) carried their estimated
+wire loads as ideal capacitors, which the drawn stage cannot keep because LVS refuses ideal
+elements. The routed nets of those cells are now ports, and every stage file loads them with its
+own planned routes, so stage 1 can drop its estimates once it is drawn while stages 2 to 4 keep
+theirs. The 1 fF loads on the nodes between series NMOS devices were dropped, since those nodes
+are shared diffusion with no route and their junctions are already in each device's ad and as.
+That alone lowered the gain at tt from 99.1 to 87.4 (sweep at tt, schematic, before any other
+change), mostly through a smaller time constant in the latches.
+
+Noise bench operating points
+----------------------------
+
+The noise bench biased each stage copy at its latches' metastable point, and the input buffer
+copy with its enable latch holding the enabled level, by node sets. A copy of the bench at
+ff_cold showed that ngspice drops node sets after the first Newton iterations: the latches of
+stages 2 to 4 had resolved to the rails, and the input buffer's enable latch had settled in the
+disabled state, so no threshold was found. A resolved latch gives a quiet rail instead of its
+crossing noise, so the jitter figures of the first circuit may be low. Each copy's latch outputs
+are now fed from a source through a 1 kH inductor, which sets the operating point and is open
+over the noise band. A bisection moves the source to the point where the two latch outputs are
+equal, so that it carries no current there. The input buffer's stored enable level is held at
+the rail the same way.

@@ -3,7 +3,10 @@ Design review
 
 The plan was reviewed before design work by reading and arithmetic alone (kit Liberty delay
 ratios, kit mismatch and MIM corner parameters, the Lee-Abidi characteristic). A second reading
-of the plan added case S1. No limit of the specification was eased by any fix. The last column
+of the plan added case S1. After the first circuit was measured (a clean-clone CI run and runs
+outside CI, schematic), the plan and the next work were read again against that run's data and
+the sign-off command's behaviour, which added R11 to R17 and three measured cases (M1 to M3).
+No limit of the specification was eased by any fix. The last column
 names the run or test that covers each case in this build, and says so plainly where that part
 is not built yet.
 
@@ -104,3 +107,81 @@ is not built yet.
        stays inside 50 to 200, 3 % above the lower limit.
      - project rows gain_slow_cold (ss, 1.7 V, −20 °C) and gain_fast_hot_low_supply (ff, 1.7 V,
        100 °C) of the sweep bench in every CI run
+   * - R11
+     - ta_edge_out had no offset budget. Its first inverter (1/0.5 µm), driven by the slow stage-4
+       output edge, added −58, −50 and +16 ps at the output in three samples, up to 0.6 ps at the
+       input, after every twist.
+     - major
+     - Budget of 10 ps at its own input (0.1 ps at the chain input), first inverter sized for
+       matching.
+     - mismatch bench prints each sample's output buffer skew at its input and referred to the
+       chain input; rms against the budget in the datasheet
+   * - R12
+     - The planned corner trim row compared the sequencer's test-mode read with normal-use β at
+       zero tolerance, so crossbar skew and the test-mode difference fail a correct design; an
+       undecided read votes 0, so a dead arbiter passes whenever β < −4 ps; swapped twist lines
+       keep the gain positive and pass.
+     - critical
+     - The trim row counts a stage whose own test-mode output difference exceeds 4 ps while the
+       sequencer's polarity disagrees or is undecided, plus every applied twist line that differs
+       from the rule on the sequencer's own polarity bits.
+     - trim row with three mismatch samples at every corner, and its planted fault
+   * - R13
+     - signoff draws the same seeds at every corner, so the trim row sees mismatch samples 1 to 3
+       only. A swapped arbiter in stage 1 or 2 is caught only if that stage is eligible. A patch
+       to a drawn cell's schematic changes nothing that the chain simulates.
+     - major
+     - The arbiter swap is planted in stage 4, after the eligible stages of samples 1 to 3 were
+       printed. No fault goes into the drawn stage's schematic.
+     - the fault entry of the trim row, run in CI
+   * - R14
+     - The model cannot meet 5 % with four stages alone, because the input side passed only 0.944
+       of ΔT at tt and 0.919 at ff_cold.
+     - major
+     - The model cascades six blocks (both edge buffers get their own α and β), and the input
+       side's loss is traced and restored.
+     - sweep prints each stage's slope; the model bench is not built yet
+   * - R15
+     - Extraction moves the gain at the slow, cold crossing, which had 3 % margin, and 0.1 fF of
+       imbalance between the a and b delay nodes gives about 0.1 ps of offset in every sample.
+     - major
+     - Planned route capacitance entered in the schematic before drawing, equal on a and b. The
+       corner margins (57.5 to 174) are closed with the stage extracted.
+     - sweep at the crossings on the extracted stage; the extracted node capacitances against
+       their estimates and the extracted stage's offset with no mismatch, printed by the stage-1
+       bench
+   * - R16
+     - signoff renames a probe of an extracted cell's inner net only where the deck places that
+       cell, so the noise bench's probes through the chain void every run once stage 1 is drawn.
+     - major
+     - The timing nets are ports of the shared cells, so every probed net is a net of the stage
+       itself, which keeps its name in the extraction.
+     - noise bench at every corner with the stage extracted
+   * - R17
+     - CI time grows past 30 minutes on 8 cores with the trim row, its fault, the model bench and
+       the extracted stage.
+     - major
+     - The mismatch deck's twisted run ends after its 0 ps pulse, the flow runs once in make test,
+       and every bench, row and fault is timed in the README.
+     - CI wall time of the clean-clone run
+   * - M1
+     - Stage 3's offset was above its budget too (0.90 ps rms at the input against 0.5 ps), and
+       the worst sample after trim carried 2.2 ps from stage 3.
+     - major
+     - Stage 3's timing devices are sized for matching with stages 1 and 2.
+     - mismatch bench per-stage β referred to the input, rms in the datasheet
+   * - M2
+     - The power bench ended at 113 ns, before the last pulse left stage 4 at ss_hot, so it
+       reported two missing output edges there.
+     - minor
+     - The run now lasts 20 ns past its eleventh pulse, and edges are paired in order when every
+       line has one edge for each source pulse, so a latency longer than the period is measured
+       correctly.
+     - make period (power bench over periods at every corner); unit test of the ordered pairing
+   * - M3
+     - The gain at ss, 1.7 V, −20 °C was 51.5, 3 % above the limit, because the stage-1 gain falls
+       at low temperature and supply.
+     - major
+     - Every crossing is held at least 15 % inside 50 to 200 (57.5 to 174) with the stage
+       extracted, by flattening the temperature and supply slope of the stage-1 gain.
+     - project rows gain_slow_cold and gain_fast_hot_low_supply, and make crossings

@@ -6,7 +6,7 @@ LOGIC_SOURCES   := rtl/ta_sequencer.sv model/ta_model.sv
 IVERILOG ?= iverilog
 VVP      ?= vvp
 
-.PHONY: model logic
+.PHONY: model logic logic-bench
 
 # real-number model and its unit test
 $(MODEL_DIR)/ta_model_tb.vvp: $(MODEL_SOURCES) model/ta_model_tb.sv
@@ -29,9 +29,12 @@ $(LOGIC_BENCH_DIR)/reset_test.vvp: rtl/ta_sequencer.sv tb/ta_sequencer_reset_tb.
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -o $@ -s ta_sequencer_reset_tb $^
 
+# the sequencer's bench and the flow
+logic: logic-bench flow
+
 # the two figures are the last lines, and a failing bench still exits 0
 # because the figures carry the verdict
-logic: $(LOGIC_BENCH_DIR)/ta_logic_tb.vvp $(LOGIC_BENCH_DIR)/reset_test.vvp
+logic-bench: $(LOGIC_BENCH_DIR)/ta_logic_tb.vvp $(LOGIC_BENCH_DIR)/reset_test.vvp
 	$(VVP) -n $(LOGIC_BENCH_DIR)/ta_logic_tb.vvp > $(LOGIC_BENCH_DIR)/ta_logic_tb.log
 	$(VVP) -n $(LOGIC_BENCH_DIR)/reset_test.vvp > $(LOGIC_BENCH_DIR)/reset_test.log
 	@grep -h -e '^FAIL' -e '^unknown output' \

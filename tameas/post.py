@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError
-from .edges import Edges, MissingEdge, format_edge_list, line_pair
+from .edges import Edges, MissingEdge, Pulse, format_edge_list, line_pair
 from .fit import fit_error_pct
 from .noise import Contribution, band_noise, edge_at, total_jitter
 from .stages import (STAGES, boundary_columns, chain_fit, input_range, polarity_score,
@@ -117,18 +117,20 @@ def sweep_wide(run_dir, vdd):
 def power(run_dir, vdd):
     path = run_dir / "power.txt"
     columns = boundary_columns()
-    edges, pulses = load(path, vdd, columns + ["i_vdda", "i_vddd"])
-    if len(pulses) < 2:
-        raise MeasureError(f"{path}: {len(pulses)} pulse, need 2 to average over whole periods")
+    edges, windowed = load(path, vdd, columns + ["i_vdda", "i_vddd"])
+    if len(windowed) < 2:
+        raise MeasureError(f"{path}: {len(windowed)} pulse, need 2 to average over whole periods")
 
     waves = edges.waves
-    first, last = pulses[0].source, pulses[-1].source
+    first, last = windowed[0].source, windowed[-1].source
     current = waves.average("i_vdda", first, last) + waves.average("i_vddd", first, last)
     if current <= 0:
         raise MeasureError(
             f"{path}: mean supply current {current:.4g} A is not positive; "
             "i_vdda and i_vddd must be the currents into the circuit")
 
+    ordered = in_order(edges, columns, path)
+    pulses = ordered or windowed
     out = sum(p.has("out_a", "out_b") for p in pulses)
     ratios = []
     for pulse in pulses:
@@ -139,12 +141,43 @@ def power(run_dir, vdd):
                 pass
     if not ratios:
         note(f"{path}: no pulse has the edges for a width ratio")
+
+    gain = error = math.nan
+    if ordered:
+        line, error = fit_error_pct([p.dt("in") for p in ordered], [p.dt("out") for p in ordered],
+                                    5 * PS)
+        gain = line.slope
     return [
         ("power_mw", vdd * current * 1e3),
         ("edges_out", out),
         ("edges_missing", len(pulses) - out),
         ("width_ratio_min", min(ratios) if ratios else math.nan),
+        ("edges_complete", int(bool(ordered))),
+        ("gain_ordered", gain),
+        ("fit_error_ordered_pct", error),
     ]
+
+
+def in_order(edges, columns, path):
+    """Pulses with the n-th rising edge of every line paired, or None where a line lost one.
+
+    A window per source pulse pairs an output edge with the wrong pulse once the chain's
+    latency exceeds the period, so at short periods every line must carry exactly one rising
+    edge for each source pulse.
+    """
+    sources = edges.rising("in_a")
+    lost = {column: len(edges.rising(column)) for column in columns
+            if len(edges.rising(column)) != len(sources)}
+    if lost:
+        listed = ", ".join(f"{column} {found}" for column, found in lost.items())
+        note(f"{path}: {len(sources)} source pulses but {listed} rising edges")
+        return None
+    pulses = []
+    for j, source in enumerate(sources):
+        pulse = Pulse(j + 1, float(source), float(source), math.inf, origin=str(path))
+        pulse.edges = {column: float(edges.rising(column)[j]) for column in columns}
+        pulses.append(pulse)
+    return pulses
 
 
 def applied_twists(run_dir):

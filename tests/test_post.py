@@ -193,6 +193,28 @@ def test_power_counts_a_missing_output_edge(run_dir, capsys):
     assert figures["edges_out"] == 10 and figures["edges_missing"] == 1
 
 
+def test_power_pairs_edges_in_order_when_the_latency_exceeds_the_period(run_dir, capsys):
+    slow = {stem: 2.4 * latency for stem, latency in LATENCY.items()}
+    edges = chain_edges(SWEEP, linear_stage(ALPHAS, BETAS), period=10 * NS, latency=slow)
+    write_waves(run_dir / "power.txt", edges, falls=high_times(edges, width=5 * NS),
+                extra=supply_currents())
+    status, figures, _ = run(capsys, "power")
+    assert status == 0
+    assert figures["edges_complete"] == 1
+    assert figures["gain_ordered"] == pytest.approx(np.prod(ALPHAS), rel=1e-5)
+    assert figures["fit_error_ordered_pct"] < 1e-4
+
+
+def test_power_with_a_lost_edge_is_not_complete(run_dir, capsys):
+    edges = drop(power_edges(), 11, "n3a")
+    write_waves(run_dir / "power.txt", edges, falls=high_times(edges, width=5 * NS),
+                extra=supply_currents())
+    status, figures, error = run(capsys, "power")
+    assert status == 0
+    assert figures["edges_complete"] == 0 and math.isnan(figures["gain_ordered"])
+    assert "n3a 10 rising edges" in error
+
+
 def test_power_with_the_source_sign_fails(run_dir, capsys):
     edges = power_edges()
     currents = {name: (lambda f: lambda t: -f(t))(f) for name, f in supply_currents().items()}
