@@ -27,11 +27,18 @@ unit:
 # signoff runs the logic bench and the flow once each
 test: cosim unit logic-test model signoff
 
-# the verdict is the last line; OPEN and PASS exit 0, FAIL and ERROR do not
+# every configuration in signoff/, each verdict on its own last line; OPEN and PASS exit 0,
+# FAIL and ERROR do not
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: cosim
 	@echo "pending rows:"; grep -v '^\s*\(#\|$$\)' signoff/pending || true
-	$(SIGNOFF) run $(CONFIG) | tee build/signoff.log
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+	  log=build/signoff_$$(basename $$config .toml).log; \
+	  $(SIGNOFF) run $$config | tee $$log; \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -142,19 +142,25 @@ def power(run_dir, vdd):
     if not ratios:
         note(f"{path}: no pulse has the edges for a width ratio")
 
-    gain = error = math.nan
-    if ordered:
-        line, error = fit_error_pct([p.dt("in") for p in ordered], [p.dt("out") for p in ordered],
+    # the first pulse after the idle time starts from fully reset latches, so the steady
+    # transfer is fitted without it and its own deviation is printed apart
+    gain = error = first = math.nan
+    if ordered and len(ordered) >= 3:
+        steady = ordered[1:]
+        line, error = fit_error_pct([p.dt("in") for p in steady], [p.dt("out") for p in steady],
                                     5 * PS)
         gain = line.slope
+        head = ordered[0]
+        first = (head.dt("out") - line.slope * head.dt("in") - line.intercept) / (gain * 5 * PS) * 100
     return [
         ("power_mw", vdd * current * 1e3),
         ("edges_out", out),
         ("edges_missing", len(pulses) - out),
         ("width_ratio_min", min(ratios) if ratios else math.nan),
         ("edges_complete", int(bool(ordered))),
-        ("gain_ordered", gain),
-        ("fit_error_ordered_pct", error),
+        ("gain_steady", gain),
+        ("fit_error_steady_pct", error),
+        ("first_pulse_error_pct", first),
     ]
 
 

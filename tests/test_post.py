@@ -201,8 +201,21 @@ def test_power_pairs_edges_in_order_when_the_latency_exceeds_the_period(run_dir,
     status, figures, _ = run(capsys, "power")
     assert status == 0
     assert figures["edges_complete"] == 1
-    assert figures["gain_ordered"] == pytest.approx(np.prod(ALPHAS), rel=1e-5)
-    assert figures["fit_error_ordered_pct"] < 1e-4
+    assert figures["gain_steady"] == pytest.approx(np.prod(ALPHAS), rel=1e-5)
+    assert figures["fit_error_steady_pct"] < 1e-4
+    assert abs(figures["first_pulse_error_pct"]) < 1e-4
+
+
+def test_power_separates_the_first_pulse_after_idle(run_dir, capsys):
+    edges = power_edges()
+    edges[0]["out_b"] += 2 * PS
+    write_waves(run_dir / "power.txt", edges, falls=high_times(edges, width=5 * NS),
+                extra=supply_currents())
+    status, figures, _ = run(capsys, "power")
+    assert status == 0
+    assert figures["gain_steady"] == pytest.approx(np.prod(ALPHAS), rel=1e-5)
+    assert figures["first_pulse_error_pct"] == pytest.approx(2 / (np.prod(ALPHAS) * 5) * 100,
+                                                             rel=1e-4)
 
 
 def test_power_with_a_lost_edge_is_not_complete(run_dir, capsys):
@@ -211,7 +224,7 @@ def test_power_with_a_lost_edge_is_not_complete(run_dir, capsys):
                 extra=supply_currents())
     status, figures, error = run(capsys, "power")
     assert status == 0
-    assert figures["edges_complete"] == 0 and math.isnan(figures["gain_ordered"])
+    assert figures["edges_complete"] == 0 and math.isnan(figures["gain_steady"])
     assert "n3a 10 rising edges" in error
 
 
