@@ -1,24 +1,25 @@
 CONFIG := signoff/timeamp.toml
+CONFIGS := signoff/timeamp.toml signoff/ta_stage1.toml
 SEED ?= 7
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
 .PHONY: all typical corners mismatch trim test unit signoff pending clean
 
-all: cosim
+all: cosim layout
 
-include mk/logic.mk mk/model.mk mk/flow.mk
+include mk/logic.mk mk/model.mk mk/flow.mk mk/layout.mk
 
-typical: cosim
+typical: cosim layout
 	$(SIGNOFF) sim $(CONFIG) sweep power --corner tt
 
-corners: cosim
+corners: cosim layout
 	$(SIGNOFF) sim $(CONFIG) sweep power --corner tt,ss_hot,ff_cold
 
-mismatch: cosim
+mismatch: cosim layout
 	$(SIGNOFF) sim $(CONFIG) mismatch --samples 30 --seed $(SEED)
 
-trim: cosim
+trim: cosim layout
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt
 
 unit:
@@ -27,10 +28,13 @@ unit:
 test: cosim unit logic-test model logic signoff
 
 # the verdict is the last line; OPEN and PASS exit 0, FAIL and ERROR do not
-signoff: cosim
+signoff: cosim layout
 	@echo "pending rows:"; grep -v '^\s*\(#\|$$\)' signoff/pending || true
-	$(SIGNOFF) run $(CONFIG) | tee build/signoff.log
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	@for config in $(CONFIGS); do \
+	  log=build/signoff-$$(basename $$config .toml).log; \
+	  $(SIGNOFF) run $$config | tee $$log; \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
 
 clean:
 	rm -rf build

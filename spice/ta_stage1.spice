@@ -35,36 +35,4 @@ xcore core_a core_b out_a out_b a_mid b_mid a_early b_early a_slow b_slow a_late
 
 xarbiter out_a out_b arb_en a_first b_first arb_in_a_b arb_in_b_b arb_race_a arb_race_b arb_q arb_q_b arb_won_a arb_won_b arb_won_a_b arb_won_b_b
 + vdd vss ta_arbiter
-
-* estimated wire loads
-cw_core_a core_a vss 2f
-cw_core_b core_b vss 2f
-cw_twist_b twist_b vss 1f
-cw_test_b test_b vss 2f
-cw_straight straight vss 2f
-cw_straight_b straight_b vss 2f
-cw_cross cross vss 2f
-cw_cross_b cross_b vss 2f
-cw_a_mid a_mid vss 1f
-cw_b_mid b_mid vss 1f
-cw_a_early a_early vss 2f
-cw_b_early b_early vss 2f
-cw_a_slow a_slow vss 1f
-cw_b_slow b_slow vss 1f
-cw_a_late a_late vss 2f
-cw_b_late b_late vss 2f
-cw_win_a win_a vss 2f
-cw_win_b win_b vss 2f
-cw_lose_a lose_a vss 2f
-cw_lose_b lose_b vss 2f
-cw_arb_in_a_b arb_in_a_b vss 1f
-cw_arb_in_b_b arb_in_b_b vss 1f
-cw_arb_race_a arb_race_a vss 1f
-cw_arb_race_b arb_race_b vss 1f
-cw_arb_q arb_q vss 1f
-cw_arb_q_b arb_q_b vss 1f
-cw_arb_won_a arb_won_a vss 1f
-cw_arb_won_b arb_won_b vss 1f
-cw_arb_won_a_b arb_won_a_b vss 1f
-cw_arb_won_b_b arb_won_b_b vss 1f
 .ends ta_stage1

@@ -11,7 +11,7 @@ from .edges import Edges, MissingEdge, format_edge_list, line_pair
 from .fit import fit_error_pct
 from .noise import Contribution, band_noise, edge_at, total_jitter
 from .stages import (STAGES, boundary_columns, chain_fit, input_range, polarity_score,
-                     read_arbiters, stage_fits, twist_rule, width_ratio)
+                     read_arbiters, stage_fit, stage_fits, twist_rule, width_ratio)
 from .waves import read_waves
 
 PS = 1e-12
@@ -24,6 +24,8 @@ GUARD = 1e-9
 INNER_LIMIT = 5.25 * PS
 
 NOMINAL_TOLERANCE = 0.5 * PS
+
+STAGE1_POINTS = [-4 * PS, -2 * PS, 0.0, 2 * PS, 4 * PS]
 FINE_TIME = 1e-16
 
 
@@ -86,6 +88,20 @@ def sweep(run_dir, vdd):
             (f"width_ratio_{k}", min(width_ratio(edges, pulse, k) for pulse in pulses)),
         ]
     return figures
+
+
+def stage1(run_dir, vdd):
+    """Stage 1 alone between its input buffer and a copy of stage 2."""
+    path = run_dir / "stage1.txt"
+    columns = ["in_a", "in_b", "n0a", "n0b", "n1a", "n1b"]
+    _, pulses = load(path, vdd, columns)
+    expect_inputs(pulses, STAGE1_POINTS, path)
+    require_all(pulses, columns)
+    line = stage_fit(pulses, 1)
+    if line.slope <= 0:
+        raise MeasureError(f"{path}: stage gain {line.slope:.4g} is not positive")
+    return [("alpha_1", line.slope), ("beta_1_ps", line.intercept / PS),
+            ("offset_in_ps", line.intercept / line.slope / PS)]
 
 
 def sweep_wide(run_dir, vdd):
@@ -271,7 +287,7 @@ def noise(run_dir, vdd):
 
 
 BENCHES = {"sweep": sweep, "sweep_wide": sweep_wide, "power": power,
-           "mismatch": mismatch, "trim": trim, "noise": noise}
+           "mismatch": mismatch, "trim": trim, "noise": noise, "stage1": stage1}
 
 
 def check(arguments):

@@ -439,3 +439,51 @@ def test_noise_without_a_spectrum_fails(run_dir, capsys):
     write_noise(run_dir, {}, missing="latch3")
     status, _, error = run(capsys, "noise")
     assert status == 1 and "noise_latch3.txt: cannot read" in error
+
+
+# stage 1 alone
+
+STAGE1_POINTS = [j * PS for j in (-4, -2, 0, 2, 4)]
+
+
+def stage1_edges(alpha, beta, points=STAGE1_POINTS):
+    pulses = chain_edges(points, linear_stage([alpha, 3, 3, 3], [beta, 0, 0, 0]))
+    keep = ("in_a", "in_b", "n0a", "n0b", "n1a", "n1b")
+    return [{name: edges[name] for name in keep} for edges in pulses]
+
+
+def stage1_falls(pulses):
+    return [{name: t + 12.5 * NS for name, t in edges.items() if t is not None} for edges in pulses]
+
+
+@pytest.mark.parametrize("beta", [0.6 * PS, -0.6 * PS])
+def test_stage1_gain_and_offset(run_dir, capsys, beta):
+    pulses = stage1_edges(3.2, beta)
+    write_waves(run_dir / "stage1.txt", pulses, falls=stage1_falls(pulses))
+    status, figures, _ = run(capsys, "stage1")
+    assert status == 0
+    assert figures["alpha_1"] == pytest.approx(3.2, rel=1e-5)
+    assert figures["beta_1_ps"] == pytest.approx(beta / PS, rel=1e-4)
+    assert figures["offset_in_ps"] == pytest.approx(beta / PS / 3.2, rel=1e-4)
+
+
+def test_stage1_missing_output_edge_fails(run_dir, capsys):
+    pulses = drop(stage1_edges(3.2, 0.0), 4, "n1b")
+    write_waves(run_dir / "stage1.txt", pulses, falls=stage1_falls(stage1_edges(3.2, 0.0)))
+    status, _, error = run(capsys, "stage1")
+    assert status == 1
+    assert "n1b" in error
+
+
+def test_stage1_needs_every_input_point(run_dir, capsys):
+    pulses = stage1_edges(3.2, 0.0, STAGE1_POINTS[:4])
+    write_waves(run_dir / "stage1.txt", pulses, falls=stage1_falls(pulses))
+    status, _, error = run(capsys, "stage1")
+    assert status == 1
+    assert "4 pulses, expected 5" in error
+
+
+def test_stage1_without_waves_fails(run_dir, capsys):
+    status, _, error = run(capsys, "stage1")
+    assert status == 1
+    assert "stage1.txt" in error
