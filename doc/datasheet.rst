@@ -15,9 +15,11 @@ drives both core inputs of a stage from its own test edge driver, and a balanced
 arbiter with a metastability filter reads the sign of the stage's output offset. Each stage is
 reset by the falling edges of its inputs, so the inputs are pulses.
 
-Every figure below comes from the schematic (no block is drawn yet) and names its run. "CI"
-is ``signoff run signoff/timeamp.toml`` in a clean clone, which runs every bench at tt,
-ss_hot and ff_cold and the mismatch rows with 30 fixed-seed samples at tt.
+Every figure below names its run. "CI" is ``signoff run signoff/timeamp.toml`` in a clean
+clone, which runs every bench at tt, ss_hot and ff_cold and the mismatch rows with 30
+fixed-seed samples at tt. The CI figures were taken on the schematic, with its estimated wire
+loads, before stage 1 was drawn. Every chain bench now simulates the extracted stage 1, which
+lowers the gain (see Stage 1 layout).
 
 Pins
 ----
@@ -192,8 +194,139 @@ trim_done rises, 67 cycles after the start (0.67 µs at 100 MHz).
      - 278 logic cells, 53 % of a 100 µm × 100 µm die
      - flow bench report
 
+Stage 1 layout
+--------------
+
+Stage 1 (ta_stage1, with its crossbar, test short and arbiter) is drawn by ``make layout``,
+which runs layout/ta_stage1.tcl in Magic and writes build/layout/ta_stage1.gds. Every device
+comes from the kit's generators as a single finger, wider devices are parallel fingers, and
+every route is drawn from coordinates in the script. The sizes are one table at the top of the
+script and the placement follows them. The script writes no GDS when routes of two nets come
+closer than the metal spacing, which a change of size can cause.
+
+.. image:: ta_stage1.png
+   :width: 35%
+
+The a half of the stage is on the left and the b half is its mirror image on the right. From
+the bottom, the bands hold the switch decode, the crossbar and test short, the input buffers,
+the two delays, the two latch bands, the output inverters and the arbiter.
+
+* The crossbar and the short are an array of six columns in two rows. Each transmission gate
+  has one finger in each row, on a diagonal, so the four crossbar gates share one centroid.
+* The latches are a cross-coupled quad. Each latch has its set gate in one latch band and its
+  reset gate diagonally across in the other, its two capacitors are on a diagonal as well, and
+  each latch row ends in a dummy input finger tied to vss.
+* The two delays interleave their input and feedback fingers a b a b across the centre line,
+  with their capacitors mirrored.
+* A net that crosses the centre line runs on a track next to its mirror net, between two vdd
+  shields, so that both see the same neighbours, and the access lines of both run to the
+  farther of the two tracks.
+
+Magic's full rules and the kit's KLayout deck find no error, and netgen matches the extracted
+stage to spice/ta_stage1.spice. Extraction is capacitance only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Source
+   * - stage gain α1 over ±4 ps, 40 MHz
+     - 2.8 to 3.55 (plan)
+     - 2.47
+     - 2.52
+     - 2.53
+     - stage1 bench, extracted stage
+   * - the same before drawing, with the estimated wire loads
+     -
+     - 3.14
+     - 3.20
+     - 3.37
+     - stage1 bench, schematic
+   * - stage offset with no mismatch, input-referred, ps
+     - ≤ 0.1 (plan)
+     - −0.095
+     - −0.123
+     - −0.076
+     - stage1 bench, extracted stage
+   * - chain gain over ±5 ps
+     - 50 to 200
+     - 63.7
+     - 75.4
+     -
+     - sweep bench, extracted stage 1
+   * - chain gain at −20 °C
+     - 50 to 200
+     - 47.9
+     - 35.8
+     -
+     - sweep bench, extracted stage 1
+   * - added jitter, ps rms (.noise estimate)
+     - ≤ 1.5
+     - 0.067
+     -
+     -
+     - noise bench, extracted stage 1
+
+The stage bench drives stage 1 through the input buffer, 50 Ω and 30 ps edges, and loads it
+with a copy of stage 2. The extracted stage misses the gain band at every corner, and the chain
+misses its gain limit at the slow, cold crossing, because the wiring on the timing nets is 3 to
+8 times the schematic's estimates (table below). The delay nodes set the gain. On the
+schematic at tt, five times the estimated load on a_slow and a_late alone takes α1 from 3.14 to
+2.08, while five times the load on the latch nodes raises it to 3.55. The stage sizes have not
+been revised for the extracted loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted, fF
+     - Estimate, fF
+     - a − b, fF
+     - Route, µm
+   * - win_a
+     - 13.40
+     - 2
+     - 0.000
+     - 55.9
+   * - lose_a
+     - 13.84
+     - 2
+     - −0.001
+     - 59.3
+   * - a_slow
+     - 8.10
+     - 1
+     - 0.003
+     - 30.1
+   * - a_late
+     - 6.81
+     - 2
+     - −0.001
+     - 28.1
+   * - a_early
+     - 13.15
+     - 2
+     - 0.074
+     - 66.2
+   * - core_a
+     - 13.92
+     - 2
+     - −0.029
+     - 42.5
+
+The extracted figure is the net's whole wiring capacitance, coupling to other nets included,
+and the route is the length of the lines that the script draws for that net. The b nets carry
+the same figures with the sign of the difference turned. ``python3 layout/extracted_caps.py``
+prints the table from build/extracted/ta_stage1.spice, which ``signoff extract
+signoff/ta_stage1.toml ta_stage1`` writes.
+
 Area
 ----
 
-The analog macro is not drawn yet, so it has no area figure. The sequencer's routed block is
+Stage 1 is 2888 µm² (28.6 µm × 101.1 µm, ta_stage1.area_um2 from signoff). The rest of the
+analog macro is not drawn yet. The sequencer's routed block is
 100 µm × 100 µm.

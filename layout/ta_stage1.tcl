@@ -50,6 +50,13 @@ set gap 0.5
 set pitch 0.46
 set edge_gap 0.33
 
+# m3 lines near the centre line, distance from it in um; the mim capacitors keep 1.34 um
+# clear of every m3 but their own, which sets how far out they sit
+set line(win) 0.45
+set line(lose) 1.75
+set line(early) 2.55
+set line(late) 5.2
+
 # nets of the a side and their mirror images on the b side
 set pairs {
   in_a in_b core_a core_b a_mid b_mid a_early b_early a_slow b_slow a_late b_late
@@ -60,21 +67,21 @@ set pairs {
 }
 foreach {a b} $pairs { set mirror($a) $b; set mirror($b) $a }
 set shields {}
-proc m {net} { global mirror; expr {[info exists mirror($net)] ? $mirror($net) : $net} }
-proc n {side net} { expr {$side < 0 ? $net : [m $net]} }
-proc sfx {side} { expr {$side < 0 ? "_a" : "_b"} }
+proc image {net} { global mirror; expr {[info exists mirror($net)] ? $mirror($net) : $net} }
+proc net_of {side net} { expr {$side < 0 ? $net : [image $net]} }
+proc suffix {side} { expr {$side < 0 ? "_a" : "_b"} }
 
 drc off
 snap internal
 cellname rename (UNNAMED) ta_stage1
 load ta_stage1
 
-proc iu {v} { expr {int(round($v * 200.0))} }
+proc internal {v} { expr {int(round($v * 200.0))} }
 proc rect {layer x1 y1 x2 y2 {net ""} {kind route}} {
   global shapes
   set xa [expr {min($x1,$x2)}]; set xb [expr {max($x1,$x2)}]
   set ya [expr {min($y1,$y2)}]; set yb [expr {max($y1,$y2)}]
-  box values [iu $xa] [iu $ya] [iu $xb] [iu $yb]
+  box values [internal $xa] [internal $ya] [internal $xb] [internal $yb]
   paint $layer
   if {$net ne ""} { lappend shapes($layer) [list $xa $ya $xb $yb $net $kind] }
 }
@@ -95,7 +102,7 @@ proc via3 {x y net} {
   rect m4 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}] $net via
 }
 
-# kit devices, one cell per kind and size, gate contact toward the channel
+# kit devices, one cell per size
 proc proto {kind w l} {
   global protos
   set key $kind/$w/$l
@@ -113,76 +120,77 @@ proc proto {kind w l} {
 proc halfwidth {l} { expr {$l / 2.0 + 0.29} }
 proc padhalf {l} { expr {max(0.17, $l - 0.16) / 2.0 + 0.06} }
 
-# a device with its diffusion edge away from the channel at yb; side is +1 when the channel is above
+# yb is the diffusion edge away from the channel, side +1 puts the channel above; the kit
+# generator sets the diffusion 0.155 um (n) or 0.18 um (p) off centre, away from its gate contact
 proc place {name kind w l x yb side} {
   global dev
   set offset [expr {$kind eq "n" ? 0.155 : 0.18}]
   set yo [expr {$yb + $side * ($w / 2.0 + $offset)}]
   set def [proto $kind $w $l]
   if {($kind eq "n") == ($side > 0)} {
-    getcell $def child 0 0 parent [iu $x] [iu $yo]
+    getcell $def child 0 0 parent [internal $x] [internal $yo]
   } else {
-    getcell $def v child 0 0 parent [iu $x] [iu $yo]
+    getcell $def v child 0 0 parent [internal $x] [internal $yo]
   }
   identify $name
   set dev($name) [dict create kind $kind w $w l $l x $x yb $yb s $side]
 }
-proc g {name key} { global dev; dict get $dev($name) $key }
-proc stripex {name d} { expr {[g $name x] + $d * ([g $name l] / 2.0 + 0.145)} }
-proc edgey {name} { expr {[g $name yb] + [g $name s] * [g $name w]} }
+proc prop {name key} { global dev; dict get $dev($name) $key }
+proc stripex {name d} { expr {[prop $name x] + $d * ([prop $name l] / 2.0 + 0.145)} }
+proc edgey {name} { expr {[prop $name yb] + [prop $name s] * [prop $name w]} }
 proc padreach {kind} { expr {$kind eq "n" ? 0.39 : 0.435} }
 
-# record the m1 of a device's stripes and gate contact, for the short check
+# device m1 for the short check
 proc record {name lnet rnet gnet} {
   global shapes
-  set yb [g $name yb]; set ye [edgey $name]; set s [g $name s]
+  set yb [prop $name yb]; set ye [edgey $name]; set s [prop $name s]
   foreach d {-1 1} net [list $lnet $rnet] {
     set xs [stripex $name $d]
     lappend shapes(m1) [list [expr {$xs-0.115}] [expr {min($yb,$ye)}] [expr {$xs+0.115}] [expr {max($yb,$ye)}] $net device]
   }
-  set x [g $name x]; set ph [padhalf [g $name l]]
-  set y1 [expr {$ye + $s * ([g $name kind] eq "n" ? 0.16 : 0.205)}]
-  set y2 [expr {$ye + $s * [padreach [g $name kind]]}]
+  set x [prop $name x]; set ph [padhalf [prop $name l]]
+  set y1 [expr {$ye + $s * ([prop $name kind] eq "n" ? 0.16 : 0.205)}]
+  set y2 [expr {$ye + $s * [padreach [prop $name kind]]}]
   lappend shapes(m1) [list [expr {$x-$ph}] [expr {min($y1,$y2)}] [expr {$x+$ph}] [expr {max($y1,$y2)}] $gnet device]
 }
 
-# m1 from the gate contact into the channel
+# gate line into the channel
 proc padline {name y net} {
-  set x [g $name x]; set s [g $name s]
-  set y0 [expr {[edgey $name] + $s * ([g $name kind] eq "n" ? 0.2 : 0.245)}]
+  set x [prop $name x]; set s [prop $name s]
+  set y0 [expr {[edgey $name] + $s * ([prop $name kind] eq "n" ? 0.2 : 0.245)}]
   rect m1 [expr {$x-0.07}] $y0 [expr {$x+0.07}] $y $net
   return $x
 }
-# m1 from a stripe into the channel, stepped outward past the gate contact
+# stripe line into the channel, stepped outward past the gate contact
 proc extline {name d y net} {
-  set x [g $name x]; set s [g $name s]; set ph [padhalf [g $name l]]
+  set x [prop $name x]; set s [prop $name s]; set ph [padhalf [prop $name l]]
   set x1 [expr {$x + $d * ($ph + 0.14)}]; set x2 [expr {$x + $d * ($ph + 0.28)}]
-  set overlap [expr {min(0.3, [g $name w] - 0.27)}]
+  set overlap [expr {min(0.3, [prop $name w] - 0.27)}]
   rect m1 $x1 [expr {[edgey $name] - $s * $overlap}] $x2 $y $net
   return [expr {($x1 + $x2) / 2.0}]
 }
-# m1 from a stripe to the rail
+# stripe line to the rail
 proc railline {name d yr net} {
   set xs [stripex $name $d]
-  rect m1 [expr {$xs-0.115}] [expr {[g $name yb] + [g $name s] * 0.1}] [expr {$xs+0.115}] $yr $net
+  rect m1 [expr {$xs-0.115}] [expr {[prop $name yb] + [prop $name s] * 0.1}] [expr {$xs+0.115}] $yr $net
 }
 # m1 across the ends of two facing stripes, away from the channel, at the base of the wider
 # device so that it stays clear of lines leaving the narrower one
 proc jumper {n1 d1 n2 d2 net} {
-  set s [g $n1 s]
-  set yb [expr {$s > 0 ? min([g $n1 yb], [g $n2 yb]) : max([g $n1 yb], [g $n2 yb])}]
+  set s [prop $n1 s]
+  set yb [expr {$s > 0 ? min([prop $n1 yb], [prop $n2 yb]) : max([prop $n1 yb], [prop $n2 yb])}]
   set xa [stripex $n1 $d1]; set xb [stripex $n2 $d2]
   foreach name [list $n1 $n2] x [list $xa $xb] {
-    if {[g $name yb] != $yb} { rect m1 [expr {$x-0.115}] $yb [expr {$x+0.115}] [g $name yb] $net }
+    if {[prop $name yb] != $yb} { rect m1 [expr {$x-0.115}] $yb [expr {$x+0.115}] [prop $name yb] $net }
   }
   rect m1 [expr {min($xa,$xb)-0.115}] [expr {$yb - $s*0.17}] [expr {max($xa,$xb)+0.115}] [expr {$yb + $s*0.06}] $net
 }
 
 # a dummy gate tied to its rail around the outer side of the device
 proc tie {name d yr net} {
-  set x [g $name x]; set s [g $name s]; set ph [padhalf [g $name l]]
+  set x [prop $name x]; set s [prop $name s]
   set yp [expr {[edgey $name] + $s * 0.62}]
-  set xo [expr {$x + $d * ([halfwidth [g $name l]] + 0.3)}]
+  set xo [expr {$x + $d * ([halfwidth [prop $name l]] + 0.3)}]
   rect m1 [expr {$x-0.07}] [expr {[edgey $name] + $s*0.2}] [expr {$x+0.07}] $yp $net
   rect m1 [expr {$x-0.07*$d}] [expr {$yp-0.07}] [expr {$xo+0.07*$d}] [expr {$yp+0.07}] $net
   rect m1 [expr {$xo-0.07}] $yp [expr {$xo+0.07}] $yr $net
@@ -215,8 +223,8 @@ proc sjoin {side n1 w1 n2 w2 net} {
   lappend band($cur,joins) [list $n1 $d1 $n2 $d2 $net]
 }
 # column centres packed outward from start; each column lists the size keys of its devices.
-# Diffusions of one type keep the gap, but never 0.60 to 0.66 um apart, where the implant
-# that magic grows around each leaves a gap just under the psdm and nsdm spacing rule.
+# diffusions of one type keep the gap but are never 0.60 to 0.66 um apart, because the
+# implant that magic grows around each would leave a gap just under the psdm and nsdm rule
 proc colx {start cols} {
   global gap size
   set out {}
@@ -295,7 +303,6 @@ proc band_begin {name orient y0} {
   set band($name,y0) $y0
   set band($name,devs) {}
   set band($name,joins) {}
-  set band($name,ties) {}
 }
 proc band_end {tracks} {
   global cur band size pitch edge_gap track
@@ -329,7 +336,6 @@ proc band_end {tracks} {
   set base($r2) [expr {$tlast + $edge_gap + [padreach $r2] + $wmax($r2)}]; set side($r2) -1
   set rail($r2) [expr {$base($r2) + 0.55}]
   set band($cur,top) $rail($r2)
-  set band($cur,rail,n) $rail(n); set band($cur,rail,p) $rail(p)
 
   # devices
   set xmin 0; set xmax 0
@@ -359,25 +365,25 @@ proc band_end {tracks} {
     foreach dir {-1 1} net [list $lnet $rnet] mode [list $lmode $rmode] {
       switch -- $mode {
         rail { railline $name $dir $rail($row) $net }
-        ch { via1 [extline $name $dir [reach $net $row] $net] $track($cur,$net) $net; point $net [extx $name $dir] v1 }
+        ch { via1 [extline $name $dir [reach $net $row] $net] $track($cur,$net) $net; point $cur $net [extx $name $dir] v1 }
       }
     }
     switch -- $gmode {
-      ch { via1 [padline $name [reach $gnet $row] $gnet] $track($cur,$gnet) $gnet; point $gnet $x v1 }
+      ch { via1 [padline $name [reach $gnet $row] $gnet] $track($cur,$gnet) $gnet; point $cur $gnet $x v1 }
       tie { tie $name [expr {$x < 0 ? -1 : 1}] $rail($row) $gnet }
     }
   }
   foreach j $band($cur,joins) { jumper {*}$j }
 }
 proc extx {name d} {
-  set ph [padhalf [g $name l]]
-  expr {[g $name x] + $d * ($ph + 0.21)}
+  set ph [padhalf [prop $name l]]
+  expr {[prop $name x] + $d * ($ph + 0.21)}
 }
 # an access line of a crossing net runs as far as its mirror's, so that both carry the same m1
 proc reach {net row} {
   global cur track band
   set y $track($cur,$net)
-  set mnet [m $net]
+  set mnet [image $net]
   if {$mnet ne $net && [info exists track($cur,$mnet)]} {
     set ym $track($cur,$mnet)
     set toward [expr {(($row eq "n") == ($band($cur,orient) > 0)) ? 1 : -1}]
@@ -386,34 +392,31 @@ proc reach {net row} {
   }
   return $y
 }
-proc point {net x kind} {
-  global cur points
-  lappend points($cur,$net) [list $x $kind]
+# a via on a track, which sets how far the track runs
+proc point {b net x kind} {
+  global points
+  lappend points($b,$net) [list $x $kind]
 }
 
 # m3 line through the tracks of one net in several bands; pairs share their extent
 proc vline {net x bands {extent {}}} {
   global track
   set ys {}
-  foreach b $bands { lappend ys $track($b,$net); point_in $b $net $x }
+  foreach b $bands { lappend ys $track($b,$net); point $b $net $x v2 }
   if {$extent eq ""} { set extent [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]] }
   lassign $extent y1 y2
   rect m3 [expr {$x-0.15}] [expr {$y1-0.165}] [expr {$x+0.15}] [expr {$y2+0.165}] $net
   foreach y $ys { via2 $x $y $net }
 }
-proc point_in {b net x} {
-  global points
-  lappend points($b,$net) [list $x v2]
-}
 proc vpair {net dist bands {low ""} {high ""}} {
   global track
   set ys {}
-  foreach b $bands { lappend ys $track($b,$net) $track($b,[m $net]) }
+  foreach b $bands { lappend ys $track($b,$net) $track($b,[image $net]) }
   set y1 [tcl::mathfunc::min {*}$ys]; set y2 [tcl::mathfunc::max {*}$ys]
   if {$low ne ""} { set y1 $low }
   if {$high ne ""} { set y2 $high }
   vline $net -$dist $bands [list $y1 $y2]
-  vline [m $net] $dist $bands [list $y1 $y2]
+  vline [image $net] $dist $bands [list $y1 $y2]
 }
 
 # m2 tracks from their leftmost to their rightmost connection, ending flush with the end pads
@@ -440,14 +443,14 @@ proc draw_tracks {} {
 # and pmos stripes run through between the rows; the top rows hold the fingers in the order
 # below and the bottom rows the reverse, so every tgate's two fingers sit on a diagonal
 proc crossbar {y0} {
-  global size pitch edge_gap gap track band shapes
+  global size pitch edge_gap gap track band
   set top {short_a pass_a swap_a swap_b pass_b short_b}
-  set nets(short_a) {edge core_a test test_b short}
-  set nets(pass_a)  {core_a in_a straight straight_b cross}
-  set nets(swap_a)  {in_a core_b cross cross_b cross}
-  set nets(swap_b)  {core_a in_b cross cross_b cross}
-  set nets(pass_b)  {in_b core_b straight straight_b cross}
-  set nets(short_b) {core_b edge test test_b short}
+  set nets(short_a) {edge core_a test test_b}
+  set nets(pass_a)  {core_a in_a straight straight_b}
+  set nets(swap_a)  {in_a core_b cross cross_b}
+  set nets(swap_b)  {core_a in_b cross cross_b}
+  set nets(pass_b)  {in_b core_b straight straight_b}
+  set nets(short_b) {core_b edge test test_b}
   set hw 0
   foreach key {cross_n cross_p short_n short_p} {
     set hw [expr {max($hw, [halfwidth [lindex $size($key) 1]])}]
@@ -478,7 +481,7 @@ proc crossbar {y0} {
   set pt [expr {($wnmin - 0.8) / 4.0}]
   foreach net {in_a core_a edge core_b in_b} k {0 1 2 3 4} {
     set track(xb,$net) [expr {$nbase(b) + 0.4 + $k * $pt}]
-    set track(xt,[m $net]) [expr {$nbase(t) - 0.4 - $k * $pt}]
+    set track(xt,[image $net]) [expr {$nbase(t) - 0.4 - $k * $pt}]
   }
 
   set xa [expr {3 * $pc}]
@@ -502,20 +505,18 @@ proc crossbar {y0} {
         set xs [stripex x${row}_${gate}_n $d]
         rect m1 [expr {$xs-0.115}] $nbase($row) [expr {$xs+0.115}] $pbase($row) $net
         via1 $xs $track(x$row,$net) $net
-        point_at x$row $net $xs
+        point x$row $net $xs v1
       }
       # gate lines: nmos across the shared channel, pmos into their own channels
       if {$row eq "b"} {
-        set y1 [expr {$nbase(b) + $w + 0.2}]
-        set y2 [expr {$nbase(t) - $wn - 0.2}]
-        rect m1 [expr {$x-0.07}] $y1 [expr {$x+0.07}] [expr {$y2 + $wn - $w}] $ngate
+        rect m1 [expr {$x-0.07}] [expr {$nbase(b) + $w + 0.2}] [expr {$x+0.07}] [expr {$nbase(t) - $w - 0.2}] $ngate
         via1 $x $track(xc,$ngate) $ngate
-        point_at xc $ngate $x
+        point xc $ngate $x v1
       }
       set yp [expr {$pbase($row) - $ns * ($wpf + 0.245)}]
       rect m1 [expr {$x-0.07}] $yp [expr {$x+0.07}] $track(xp$row,$pgate) $pgate
       via1 $x $track(xp$row,$pgate) $pgate
-      point_at xp$row $pgate $x
+      point xp$row $pgate $x v1
     }
     # facing stripes of one net are joined in the gap
     set ym [expr {($nbase($row) + $pbase($row)) / 2.0}]
@@ -540,14 +541,11 @@ proc crossbar {y0} {
   set band(x,tap) $ytap
   set band(x,xa) $xa
 }
-proc point_at {b net x} {
-  global points
-  lappend points($b,$net) [list $x v1]
-}
 
 # decode: nand and inverters of the twist path on the a side, of the cross path on the b side
 band_begin d 1 0
 set cols [colx 0.3 [lrepeat 4 {decode_inv_n decode_inv_p decode_nand_n decode_nand_p}]]
+set line(twist) [expr {round(([lindex $cols 1] + [lindex $cols 2]) * 50) / 100.0}]
 nand -1 snand decode_nand_n decode_nand_n decode_nand_p decode_nand_p [lrange $cols 0 1] twist_b test_b straight_b straight_stack
 inv -1 sinv decode_inv_n decode_inv_p [lrange $cols 2 2] straight_b straight
 inv -1 tinv decode_inv_n decode_inv_p [lrange $cols 3 3] twist twist_b
@@ -562,8 +560,8 @@ crossbar $band(d,top)
 band_begin b -1 $band(x,top)
 set cols [colx 0.3 {{second_n second_p} {second_p} {first_n first_p}}]
 foreach s {-1 1} {
-  inv $s second[sfx $s] second_n second_p [lrange $cols 0 1] [n $s a_mid] [n $s a_early]
-  inv $s first[sfx $s] first_n first_p [lrange $cols 2 2] [n $s core_a] [n $s a_mid]
+  inv $s second[suffix $s] second_n second_p [lrange $cols 0 1] [net_of $s a_mid] [net_of $s a_early]
+  inv $s first[suffix $s] first_n first_p [lrange $cols 2 2] [net_of $s core_a] [net_of $s a_mid]
 }
 band_end {{core_a core_b} {a_mid b_mid} {a_early b_early}}
 
@@ -575,28 +573,28 @@ if {[lindex $size(delay_in_n) 2] != 2 || [lindex $size(delay_fb_n) 2] != 2} {
 lassign [colx 0.25 {{delay_in_n} {delay_fb_n delay_fb_p} {delay_in_n delay_in_p} {delay_fb_n delay_inv_p}
   {delay_inv_n delay_inv_p}}] d4 d3 d2 d1 dinv
 foreach s {-1 1} {
-  set own [n $s delay_stack_a]
+  set own [net_of $s delay_stack_a]
   # outer pair on the own side, inner pair across the centre line
-  sdev $s dfb_out[sfx $s] delay_fb_n n $d1 vss rail $own - vdd ch
-  sdev $s din_out[sfx $s] delay_in_n n $d2 $own ch [n $s a_slow] ch [n $s a_early] ch
-  sjoin $s dfb_out[sfx $s] inner din_out[sfx $s] outer $own
-  sdev [expr {-$s}] din_in[sfx $s] delay_in_n n $d4 $own ch [n $s a_slow] ch [n $s a_early] ch
-  sdev [expr {-$s}] dfb_in[sfx $s] delay_fb_n n $d3 vss rail $own - vdd ch
-  sjoin [expr {-$s}] din_in[sfx $s] outer dfb_in[sfx $s] inner $own
+  sdev $s dfb_out[suffix $s] delay_fb_n n $d1 vss rail $own - vdd ch
+  sdev $s din_out[suffix $s] delay_in_n n $d2 $own ch [net_of $s a_slow] ch [net_of $s a_early] ch
+  sjoin $s dfb_out[suffix $s] inner din_out[suffix $s] outer $own
+  sdev [expr {-$s}] din_in[suffix $s] delay_in_n n $d4 $own ch [net_of $s a_slow] ch [net_of $s a_early] ch
+  sdev [expr {-$s}] dfb_in[suffix $s] delay_fb_n n $d3 vss rail $own - vdd ch
+  sjoin [expr {-$s}] din_in[suffix $s] outer dfb_in[suffix $s] inner $own
   # the nand pmos over the outer input finger, the inverter outside
-  sdev $s dpin[sfx $s] delay_in_p p $d2 vdd rail [n $s a_slow] ch [n $s a_early] ch
-  sdev $s dpfb[sfx $s] delay_fb_p p $d3 [n $s a_slow] - vdd rail vdd ch
-  sjoin $s dpin[sfx $s] inner dpfb[sfx $s] outer [n $s a_slow]
-  sdev $s dinv_n[sfx $s] delay_inv_n n $dinv [n $s a_late] ch vss rail [n $s a_slow] ch
+  sdev $s dpin[suffix $s] delay_in_p p $d2 vdd rail [net_of $s a_slow] ch [net_of $s a_early] ch
+  sdev $s dpfb[suffix $s] delay_fb_p p $d3 [net_of $s a_slow] - vdd rail vdd ch
+  sjoin $s dpin[suffix $s] inner dpfb[suffix $s] outer [net_of $s a_slow]
+  sdev $s dinv_n[suffix $s] delay_inv_n n $dinv [net_of $s a_late] ch vss rail [net_of $s a_slow] ch
   set nf [lindex $size(delay_inv_p) 2]
   set pcols [list $d1 $dinv]
   for {set i 0} {$i < $nf} {incr i} {
-    set f dinv_p$i[sfx $s]
+    set f dinv_p$i[suffix $s]
     if {$i % 2 == 0} {
-      sdev $s $f delay_inv_p p [lindex $pcols $i] [n $s a_late] ch vdd rail [n $s a_slow] ch
+      sdev $s $f delay_inv_p p [lindex $pcols $i] [net_of $s a_late] ch vdd rail [net_of $s a_slow] ch
     } else {
-      sdev $s $f delay_inv_p p [lindex $pcols $i] vdd rail [n $s a_late] - [n $s a_slow] ch
-      sjoin $s dinv_p[expr {$i-1}][sfx $s] outer $f inner [n $s a_late]
+      sdev $s $f delay_inv_p p [lindex $pcols $i] vdd rail [net_of $s a_late] - [net_of $s a_slow] ch
+      sjoin $s dinv_p[expr {$i-1}][suffix $s] outer $f inner [net_of $s a_late]
     }
   }
 }
@@ -610,17 +608,17 @@ set lcols [lrange $lcols 0 end-1]
 
 band_begin l1 -1 $band(t,top)
 foreach s {-1 1} {
-  nand $s g3[sfx $s] latch_in_n latch_fb_n latch_in_p latch_fb_p $lcols \
-    [n $s a_late] [n $s win_b] [n $s lose_b] [n $s set_stack_b]
-  sdev $s l1_dummy[sfx $s] $dummy_key n $ldummy vss rail vss rail vss tie
+  nand $s g3[suffix $s] latch_in_n latch_fb_n latch_in_p latch_fb_p $lcols \
+    [net_of $s a_late] [net_of $s win_b] [net_of $s lose_b] [net_of $s set_stack_b]
+  sdev $s l1_dummy[suffix $s] $dummy_key n $ldummy vss rail vss rail vss tie
 }
 band_end {{a_late b_late} {set_stack_b reset_stack_a} shield win_a win_b shield {lose_b lose_a}}
 
 band_begin l2 1 $band(l1,top)
 foreach s {-1 1} {
-  nand $s g1[sfx $s] latch_in_n latch_fb_n latch_in_p latch_fb_p $lcols \
-    [n $s a_early] [n $s lose_a] [n $s win_a] [n $s set_stack_a]
-  sdev $s l2_dummy[sfx $s] $dummy_key n $ldummy vss rail vss rail vss tie
+  nand $s g1[suffix $s] latch_in_n latch_fb_n latch_in_p latch_fb_p $lcols \
+    [net_of $s a_early] [net_of $s lose_a] [net_of $s win_a] [net_of $s set_stack_a]
+  sdev $s l2_dummy[suffix $s] $dummy_key n $ldummy vss rail vss rail vss tie
 }
 band_end {{a_early b_early} {set_stack_a reset_stack_b} {win_a win_b} shield lose_b lose_a shield}
 
@@ -630,8 +628,8 @@ set nf [lindex $size(out_p) 2]
 set cols [colx 0.6 [lmap i [lsearch -all [lrepeat [expr {2 * $nf}] x] x] {
   expr {$i % $nf ? "out_p" : "out_n out_p"}}]]
 foreach s {-1 1} {
-  inv $s out[sfx $s] out_n out_p [lrange $cols 0 [expr {$nf-1}]] [n $s win_a] [n $s out_a]
-  inv $s dummy[sfx [expr {-$s}]] out_n out_p [lrange $cols $nf end] [n $s lose_b] [n $s dummy_b]
+  inv $s out[suffix $s] out_n out_p [lrange $cols 0 [expr {$nf-1}]] [net_of $s win_a] [net_of $s out_a]
+  inv $s dummy[suffix [expr {-$s}]] out_n out_p [lrange $cols $nf end] [net_of $s lose_b] [net_of $s dummy_b]
 }
 band_end {{win_a win_b} {lose_b lose_a} {out_a out_b} {dummy_b dummy_a}}
 
@@ -641,23 +639,25 @@ set cols [colx 0.3 {{arb_latch_n arb_latch_p} {arb_latch_n arb_latch_p} {arb_lat
   {arb_filter_n arb_filter_p} {arb_second_n arb_second_p} {arb_second_p} {arb_first_n arb_first_p}
   {arb_out1_n arb_out1_p} {arb_out2_n arb_out2_p}}]
 lassign $cols c1 c2 c3 c4 c5 c6 c7 c8 c9
+set line(out) [expr {round(($c6 + $c7) * 50) / 100.0}]
+set line(first) [expr {round(($c8 + $c9) * 50) / 100.0}]
 foreach s {-1 1} {
-  set q [n $s arb_q]; set qb [n $s arb_q_b]
-  sdev $s na3[sfx $s] arb_latch_n n $c1 [n $s arb_ta] - vss rail arb_en ch
-  sdev $s na2[sfx $s] arb_latch_n n $c2 [n $s arb_sa] - [n $s arb_ta] - $qb ch
-  sdev $s na1[sfx $s] arb_latch_n n $c3 $q ch [n $s arb_sa] - [n $s arb_race_a] ch
-  sjoin $s na3[sfx $s] outer na2[sfx $s] inner [n $s arb_ta]
-  sjoin $s na2[sfx $s] outer na1[sfx $s] inner [n $s arb_sa]
-  sdev $s pa3[sfx $s] arb_latch_p p $c1 $q ch vdd rail arb_en ch
-  sdev $s pa2[sfx $s] arb_latch_p p $c2 vdd rail $q - $qb ch
-  sdev $s pa1[sfx $s] arb_latch_p p $c3 $q ch vdd rail [n $s arb_race_a] ch
-  sjoin $s pa3[sfx $s] outer pa2[sfx $s] inner $q
-  sdev $s fn[sfx $s] arb_filter_n n $c4 vss rail [n $s arb_won_a] ch $q ch
-  sdev $s fp[sfx $s] arb_filter_p p $c4 $qb ch [n $s arb_won_a] ch $q ch
-  inv $s buf2[sfx $s] arb_second_n arb_second_p [list $c5 $c6] [n $s arb_in_a_b] [n $s arb_race_a]
-  inv $s buf1[sfx $s] arb_first_n arb_first_p [list $c7] [n $s out_a] [n $s arb_in_a_b]
-  inv $s drv1[sfx $s] arb_out1_n arb_out1_p [list $c8] [n $s arb_won_a] [n $s arb_won_a_b]
-  inv $s drv2[sfx $s] arb_out2_n arb_out2_p [list $c9] [n $s arb_won_a_b] [n $s a_first]
+  set q [net_of $s arb_q]; set qb [net_of $s arb_q_b]
+  sdev $s na3[suffix $s] arb_latch_n n $c1 [net_of $s arb_ta] - vss rail arb_en ch
+  sdev $s na2[suffix $s] arb_latch_n n $c2 [net_of $s arb_sa] - [net_of $s arb_ta] - $qb ch
+  sdev $s na1[suffix $s] arb_latch_n n $c3 $q ch [net_of $s arb_sa] - [net_of $s arb_race_a] ch
+  sjoin $s na3[suffix $s] outer na2[suffix $s] inner [net_of $s arb_ta]
+  sjoin $s na2[suffix $s] outer na1[suffix $s] inner [net_of $s arb_sa]
+  sdev $s pa3[suffix $s] arb_latch_p p $c1 $q ch vdd rail arb_en ch
+  sdev $s pa2[suffix $s] arb_latch_p p $c2 vdd rail $q - $qb ch
+  sdev $s pa1[suffix $s] arb_latch_p p $c3 $q ch vdd rail [net_of $s arb_race_a] ch
+  sjoin $s pa3[suffix $s] outer pa2[suffix $s] inner $q
+  sdev $s fn[suffix $s] arb_filter_n n $c4 vss rail [net_of $s arb_won_a] ch $q ch
+  sdev $s fp[suffix $s] arb_filter_p p $c4 $qb ch [net_of $s arb_won_a] ch $q ch
+  inv $s buf2[suffix $s] arb_second_n arb_second_p [list $c5 $c6] [net_of $s arb_in_a_b] [net_of $s arb_race_a]
+  inv $s buf1[suffix $s] arb_first_n arb_first_p [list $c7] [net_of $s out_a] [net_of $s arb_in_a_b]
+  inv $s drv1[suffix $s] arb_out1_n arb_out1_p [list $c8] [net_of $s arb_won_a] [net_of $s arb_won_a_b]
+  inv $s drv2[suffix $s] arb_out2_n arb_out2_p [list $c9] [net_of $s arb_won_a_b] [net_of $s a_first]
 }
 band_end {arb_en {arb_race_a arb_race_b} {arb_in_a_b arb_in_b_b} shield arb_q arb_q_b shield
   {arb_won_a arb_won_b} {arb_won_a_b arb_won_b_b} {out_a out_b} {a_first b_first}}
@@ -674,9 +674,9 @@ proc mim {name dims x y side} {
     delete
   }
   if {$side < 0} {
-    getcell $protos(mim/$w/$l) h child 0 0 parent [iu $x] [iu $y]
+    getcell $protos(mim/$w/$l) h child 0 0 parent [internal $x] [internal $y]
   } else {
-    getcell $protos(mim/$w/$l) child 0 0 parent [iu $x] [iu $y]
+    getcell $protos(mim/$w/$l) child 0 0 parent [internal $x] [internal $y]
   }
   identify $name
 }
@@ -685,10 +685,10 @@ proc mim {name dims x y side} {
 proc mim_pair {name dims dist y net line {rail 1}} {
   foreach s {-1 1} {
     set xo [expr {$s * $dist}]
-    mim $name[sfx $s] $dims $xo $y $s
+    mim $name[suffix $s] $dims $xo $y $s
     set xt [expr {$xo - $s * 0.73}]
-    rect m4 $xt [expr {$y-0.15}] [expr {$s * $line}] [expr {$y+0.15}] [n $s $net]
-    via3 [expr {$s * $line}] $y [n $s $net]
+    rect m4 $xt [expr {$y-0.15}] [expr {$s * $line}] [expr {$y+0.15}] [net_of $s $net]
+    via3 [expr {$s * $line}] $y [net_of $s $net]
     if {$rail} { foreach v {via1 via2} { $v [expr {$xo + $s * 0.8}] $y vss } }
   }
 }
@@ -699,18 +699,18 @@ set xa $band(x,xa)
 
 # delay capacitors under the delay channel; the top plate rises on m4 to a via stack on the
 # a_slow track, which sits 1.34 um clear of the plate as the mim rules ask of any other m3
-set dcap [expr {2.55 + 0.15 + 1.34 + 1.43}]
+set dcap [expr {$line(early) + 0.15 + 1.34 + 1.43}]
 foreach s {-1 1} {
-  set net [n $s a_slow]
+  set net [net_of $s a_slow]
   set dcap_y [expr {$track(t,$net) - 0.25 - 1.34 - 0.7 - 0.05}]
   set xo [expr {$s * $dcap}]
-  mim dcap[sfx $s] $delay_cap $xo $dcap_y $s
+  mim dcap[suffix $s] $delay_cap $xo $dcap_y $s
   set xt [expr {$xo - $s * 0.73}]
   rect m4 [expr {$xt-0.15}] $dcap_y [expr {$xt+0.15}] $track(t,$net) $net
   via3 $xt $track(t,$net) $net
   via2 $xt $track(t,$net) $net
   rect m3 [expr {$xt-0.25}] [expr {$track(t,$net)-0.25}] [expr {$xt+0.25}] [expr {$track(t,$net)+0.25}] $net via
-  point_in t $net $xt
+  point t $net $xt v2
   # bottom plate down to the rail on m2
   set xv [expr {$xo + $s * 0.8}]
   via2 $xv $dcap_y vss
@@ -722,8 +722,8 @@ foreach s {-1 1} {
 # latch has its two capacitors on a diagonal
 set ylr $band(l1,top)
 set lcap $dcap
-mim_pair lcap_low $latch_cap $lcap $ylr lose_b 1.75
-mim_pair lcap_high $latch_cap $lcap [expr {$ylr + 1.9}] win_a 0.45 0
+mim_pair lcap_low $latch_cap $lcap $ylr lose_b $line(lose)
+mim_pair lcap_high $latch_cap $lcap [expr {$ylr + 1.9}] win_a $line(win) 0
 foreach s {-1 1} {
   rect m3 [expr {$s*($lcap-1.43)}] [expr {$ylr+0.7}] [expr {$s*($lcap+1.43)}] [expr {$ylr+1.2}] vss
 }
@@ -732,25 +732,25 @@ foreach s {-1 1} {
 vline edge 0 {xb xt} [list $ybot $track(xt,edge)]
 vpair in_a [expr {$xa + 1.15}] {xb xt} $ybot
 vpair core_a [expr {$xa + 0.45}] {xb xt b}
-vline twist -2.5 {d} [list $ybot $track(d,twist)]
+vline twist -$line(twist) {d} [list $ybot $track(d,twist)]
 vline test [expr {$xa + 3.25}] {d xc} [list $ybot $track(xc,test)]
 vline straight [expr {-($xa + 1.85)}] {d xc}
 vline cross [expr {$xa + 1.85}] {d xc}
 vline straight_b [expr {-($xa + 2.55)}] {d xpb xpt}
 vline cross_b [expr {$xa + 2.55}] {d xpb xpt}
 vline test_b [expr {-($xa + 3.25)}] {d xpb xpt}
-vpair a_early 2.55 {b t l2}
-vpair a_late 5.2 {t l1}
-vpair win_a 0.45 {l1 l2 o}
-vpair lose_b 1.75 {l1 l2 o}
-vpair out_a 8.8 {o a} "" $ytop
-vpair a_first 11.5 {a} "" $ytop
+vpair a_early $line(early) {b t l2}
+vpair a_late $line(late) {t l1}
+vpair win_a $line(win) {l1 l2 o}
+vpair lose_b $line(lose) {l1 l2 o}
+vpair out_a $line(out) {o a} "" $ytop
+vpair a_first $line(first) {a} "" $ytop
 vline arb_en 0 {a} [list $track(a,arb_en) $ytop]
 
 # supply straps on m2 at both sides, rails on m1 across
 set xw 0
 foreach key [array names band *,xmax] { set xw [expr {max($xw, $band($key))}] }
-set xw [expr {max($xw, 11.5 + 0.5) + 0.6}]
+set xw [expr {max($xw, $line(first) + 0.5) + 0.6}]
 foreach s {-1 1} {
   rect m2 [expr {$s*$xw}] $ybot [expr {$s*($xw+0.5)}] $ytop vdd
   rect m2 [expr {$s*($xw+0.8)}] $ybot [expr {$s*($xw+1.3)}] $ytop vss
@@ -766,31 +766,32 @@ foreach y $shields { rect m2 [expr {-($xw + 0.25)}] [expr {$y-0.07}] [expr {$xw 
 foreach s {-1 1} {
   rect m1 [expr {$s*($xa-0.1)}] [expr {$band(x,tap)-0.12}] [expr {$s*($xw+1.3)}] [expr {$band(x,tap)+0.12}] vss
   via1 [expr {$s*($xw+1.05)}] $band(x,tap) vss
-  point_in t vdd [expr {$s*($xw+0.25)}]
+  point t vdd [expr {$s*($xw+0.25)}] v2
 }
 
 draw_tracks
 
 # ports on metal at the edges, and names of the inner timing nets
 proc pin {name layer x y {port 1}} {
-  box values [iu [expr {$x-0.15}]] [iu [expr {$y-0.15}]] [iu [expr {$x+0.15}]] [iu [expr {$y+0.15}]]
+  box values [internal [expr {$x-0.15}]] [internal [expr {$y-0.15}]] [internal [expr {$x+0.15}]] [internal [expr {$y+0.15}]]
   label $name c $layer
   if {$port} { port make }
 }
 pin in_a m3 [expr {-($xa + 1.15)}] [expr {$ybot + 0.15}]
 pin in_b m3 [expr {$xa + 1.15}] [expr {$ybot + 0.15}]
 pin edge m3 0 [expr {$ybot + 0.15}]
-pin twist m3 -2.5 [expr {$ybot + 0.15}]
+pin twist m3 -$line(twist) [expr {$ybot + 0.15}]
 pin test m3 [expr {$xa + 3.25}] [expr {$ybot + 0.15}]
 pin arb_en m3 0 [expr {$ytop - 0.15}]
-pin out_a m3 -8.8 [expr {$ytop - 0.15}]
-pin out_b m3 8.8 [expr {$ytop - 0.15}]
-pin a_first m3 -11.5 [expr {$ytop - 0.15}]
-pin b_first m3 11.5 [expr {$ytop - 0.15}]
+pin out_a m3 -$line(out) [expr {$ytop - 0.15}]
+pin out_b m3 $line(out) [expr {$ytop - 0.15}]
+pin a_first m3 -$line(first) [expr {$ytop - 0.15}]
+pin b_first m3 $line(first) [expr {$ytop - 0.15}]
 pin vdd m2 [expr {-($xw + 0.25)}] [expr {$ytop - 0.15}]
 pin vss m2 [expr {-($xw + 1.05)}] [expr {$ytop - 0.15}]
-foreach {net x b} [list core_a [expr {-($xa + 0.45)}] b a_early -2.55 t a_late -5.2 t win_a -0.45 l2 lose_b -1.75 l2] {
-  pin $net m3 $x $track($b,$net) 0
+foreach {net x b} [list core_a [expr {$xa + 0.45}] b a_early $line(early) t a_late $line(late) t \
+  win_a $line(win) l2 lose_b $line(lose) l2] {
+  pin $net m3 -$x $track($b,$net) 0
 }
 
 # a size change can push routes of different nets together: stop before writing anything

@@ -23,9 +23,12 @@ in doc/design_review.rst.
 
 ## Results
 
-Every figure comes from the schematic (no block is drawn yet). "CI" is the whole
-`signoff run signoff/timeamp.toml` in a clean clone, run by `make test`; the mismatch rows take
-30 fixed-seed samples at tt.
+Every figure in this table comes from the schematic, with its estimated wire loads, taken
+before stage 1 was drawn. "CI" is the whole `signoff run signoff/timeamp.toml` in a clean
+clone, run by `make test`; the mismatch rows take 30 fixed-seed samples at tt. Stage 1 is now
+drawn and every chain bench simulates its extracted netlist, which lowers the gain: 63.7 at tt,
+75.4 at ss_hot and 35.8 at the slow, cold crossing (sweep bench, outside CI). The drawn stage
+and its figures are in the datasheet (Stage 1 layout).
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
@@ -49,28 +52,36 @@ Every figure comes from the schematic (no block is drawn yet). "CI" is the whole
 | deviation over ±10 ps (stretch) | ≤ 5 % | 9.13 % | ff_cold | CI, sweep_wide | missed |
 
 The last line of `signoff run` is SIGNOFF OPEN while the rows above marked pending stand in
-signoff/pending, together with the parts not built yet (the layout of stage 1, the model
-bench, three planted faults, and the benches listed there).
+signoff/pending, together with the parts not built yet (the model bench, two planted circuit
+faults, and the benches listed there). The stage-1 gain and the gain at the slow, cold crossing
+with the stage extracted stand there too.
 
 CPU time on one thread (from this machine, schematic): one mismatch sample about 2.2 min, the
 trim bench about 3 min, the sweep 2.5 min, the noise bench about 3 min. A whole CI run took
-23 min of wall time and 141 CPU-min on 8 cores.
+23 min of wall time and 141 CPU-min on 8 cores. The extracted stage 1 makes the chain benches
+slower: the sweep's three runs at tt took 794 CPU-s against 555 CPU-s on the schematic, timed
+back to back on this machine, and the noise bench 216 CPU-s. The stage-1 configuration
+(`signoff run signoff/ta_stage1.toml`) takes DRC, LVS, three stage-bench runs of about 25 CPU-s
+and its layout fault.
 
 ## Use
 
 From a fresh clone:
 
     make typical      # the chain's gain, fit error and power at tt, on transistors
-    make test         # builds the sequencer's co-simulation library, runs every test and the sign-off
+    make test         # builds the co-simulation library and stage 1, runs every test and the sign-off
 
 `make corners` repeats the sweep and power benches at every corner, `make mismatch SEED=7`
 runs 30 mismatch samples, and `make trim` runs the production trim by the sequencer on the
-transistor chain at tt.
+transistor chain at tt. `make layout` draws stage 1 in Magic (build/layout/ta_stage1.gds), and
+`make layout-picture` redraws doc/ta_stage1.png from it with KLayout.
 
 The project needs `signoff`, the sign-off command installed on the machine, besides ngspice,
-Icarus Verilog, Verilator and Yosys. `signoff run signoff/timeamp.toml` runs every bench at
-the corners of the specification and holds each figure to its row. Its last line is the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+Icarus Verilog, Verilator, Yosys and Magic (KLayout's Python module for the picture).
+`signoff run signoff/timeamp.toml` runs every bench at the corners of the specification and
+holds each figure to its row, and `signoff run signoff/ta_stage1.toml` judges the drawn stage 1
+on its own (DRC, LVS, extraction and its stage gain). `make test` runs both. The last line of
+each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is listed in signoff/pending, which `make test` prints before the run.
 
 ## Layout of the repository
@@ -78,10 +89,11 @@ is listed in signoff/pending, which `make test` prints before the run.
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file, hand-written SPICE subcircuits |
+| layout/ | the Magic script that draws stage 1, its picture script and the extracted-capacitance report |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | bench/ | ngspice testbenches, one deck a bench |
 | tameas/ | measurement code that turns the benches' waveforms into figures |
 | tb/ | Icarus testbenches of the sequencer |
 | tests/ | unit tests of the measurement code, cases, the co-simulation deck and planted faults |
-| signoff/ | the sign-off configuration, the specification's limits and the pending list |
+| signoff/ | the sign-off configurations, the specification's limits and the pending list |
 | doc/ | datasheet, design review and design notes |
