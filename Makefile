@@ -5,20 +5,20 @@ SIGNOFF ?= signoff
 
 .PHONY: all typical corners mismatch trim test unit signoff clean
 
-all: cosim
+all: cosim layout
 
-include mk/logic.mk mk/model.mk mk/flow.mk mk/characterise.mk
+include mk/logic.mk mk/model.mk mk/flow.mk mk/layout.mk mk/characterise.mk
 
-typical: cosim
+typical: cosim layout
 	$(SIGNOFF) sim $(CONFIG) sweep power --corner tt
 
-corners: cosim
+corners: cosim layout
 	$(SIGNOFF) sim $(CONFIG) sweep power --corner tt,ss_hot,ff_cold
 
-mismatch: cosim
+mismatch: cosim layout
 	$(SIGNOFF) sim $(CONFIG) mismatch --samples 30 --seed $(SEED)
 
-trim: cosim
+trim: cosim layout
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt
 
 unit:
@@ -31,7 +31,7 @@ test: cosim unit logic-test model signoff
 # FAIL and ERROR do not
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: cosim
+signoff: cosim layout
 	@echo "pending rows:"; grep -v '^\s*\(#\|$$\)' signoff/pending || true
 	@mkdir -p build
 	@for config in $(CONFIGS); do \

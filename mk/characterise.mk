@@ -21,7 +21,7 @@ $(CROSSING_CONFIG): $(CONFIG)
 	  '[[corner]]' 'name = "ff_high_rc"' 'process = "ff"' 'vdd = 1.9' 'temp = -20' \
 	  'res = "high"' 'cap = "high"' 'params = {vddd = 1.9}' > $@
 
-crossings: cosim $(CROSSING_CONFIG)
+crossings: cosim layout $(CROSSING_CONFIG)
 	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ss_hot --at temp=-20 \
 	  --out $(CROSSING_DIR)/slow_cold | tee $(CROSSING_DIR)/slow_cold.log
 	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_cold --at temp=100 --at vdd=1.7 \
@@ -30,7 +30,7 @@ crossings: cosim $(CROSSING_CONFIG)
 	  --out $(CROSSING_DIR)/passives | tee $(CROSSING_DIR)/passives.log
 
 # shortest working period: the power bench over periods at every corner
-period: cosim
+period: cosim layout
 	mkdir -p $(PERIOD_DIR)
 	$(SIGNOFF) sim $(CONFIG) power --corner tt,ss_hot,ff_cold --at period=$(PERIODS) \
 	  --out $(PERIOD_DIR)/runs | tee $(PERIOD_DIR)/period.log
