@@ -3,7 +3,6 @@
 .include ../spice/ta_edge_in.spice
 .include ../spice/ta_stage2.spice
 
-.param vdd=1.8
 .param period=25n width=12.5n rise=30p start=2n
 .param step=2p first=-4p
 
