@@ -1,28 +1,22 @@
-* production trim by the sequencer through d_cosim, with pulses before and after it
+* production trim by the sequencer through d_cosim, then pulses at -3 and +3 ps
 
 .include chain_fixture.spice
 
 .param vdd=1.8 vddd=1.8
 .param clock=10n rise=30p width=12.5n
-.param before=5n gap=25n start_at=82n after=800n
+.param start_at=10n after=700n gap=25n
 
-* edges: -2, 0, +2 ps before the trim, -3 and +3 ps after it
+* edges after the trim, at -3 and +3 ps; trim_done rises at about 685 ns
 vsa src_a 0 pwl(0 0
-+ {before} 0 {before+rise} {vdd} {before+width} {vdd} {before+width+rise} 0
-+ {before+gap} 0 {before+gap+rise} {vdd} {before+gap+width} {vdd} {before+gap+width+rise} 0
-+ {before+2*gap} 0 {before+2*gap+rise} {vdd} {before+2*gap+width} {vdd} {before+2*gap+width+rise} 0
 + {after} 0 {after+rise} {vdd} {after+width} {vdd} {after+width+rise} 0
 + {after+gap} 0 {after+gap+rise} {vdd} {after+gap+width} {vdd} {after+gap+width+rise} 0)
 vsb src_b 0 pwl(0 0
-+ {before-2p} 0 {before-2p+rise} {vdd} {before-2p+width} {vdd} {before-2p+width+rise} 0
-+ {before+gap} 0 {before+gap+rise} {vdd} {before+gap+width} {vdd} {before+gap+width+rise} 0
-+ {before+2*gap+2p} 0 {before+2*gap+2p+rise} {vdd} {before+2*gap+2p+width} {vdd} {before+2*gap+2p+width+rise} 0
 + {after-3p} 0 {after-3p+rise} {vdd} {after-3p+width} {vdd} {after-3p+width+rise} 0
 + {after+gap+3p} 0 {after+gap+3p+rise} {vdd} {after+gap+3p+width} {vdd} {after+gap+3p+width+rise} 0)
 
 * clock, reset and start for the sequencer
 vclk clk_src 0 pulse(0 {vddd} {clock/2} {rise} {rise} {clock/2-rise} {clock})
-vrst rst_src 0 pwl(0 0 20n 0 {20n+rise} {vddd})
+vrst rst_src 0 pwl(0 0 8n 0 {8n+rise} {vddd})
 vstart start_src 0 pwl(0 0 {start_at} 0 {start_at+rise} {vddd} {start_at+3*clock} {vddd} {start_at+3*clock+rise} 0)
 rclk clk_src clk 50
 rrst rst_src rst_n 50
@@ -51,14 +45,19 @@ aout [d_done d_u4 d_u3 d_u2 d_u1 d_p4 d_p3 d_p2 d_p1 d_t4 d_t3 d_t2 d_t1
 
 .control
 option noinit
-save in_a in_b xchain.n0a xchain.n0b xchain.n1a xchain.n1b xchain.n2a xchain.n2b
-+ xchain.n3a xchain.n3b xchain.n4a xchain.n4b out_a out_b
+* the figures here are signs read against 4 ps and a gain held to 50 to 200, so this run
+* uses reltol 1e-4 with 50 ps steps where nothing moves; against the project's 1e-5 and
+* 20 ps that cut the time 2.6 fold and moved the gain by 0.7 % and the stage offsets by
+* at most 0.15 ps (tt, first 300 ns)
+option reltol=1e-4
+save in_a in_b out_a out_b test_edge xchain.n1a xchain.n1b xchain.n2a xchain.n2b
++ xchain.n3a xchain.n3b xchain.n4a xchain.n4b
 + trim_done pol1 pol2 pol3 pol4 und1 und2 und3 und4 twist1 twist2 twist3 twist4
-tran 1p 860n 0 20p
+tran 1p 745n 0 50p
 set wr_singlescale
 set wr_vecnames
-wrdata trim.txt in_a in_b xchain.n0a xchain.n0b xchain.n1a xchain.n1b xchain.n2a xchain.n2b
-+ xchain.n3a xchain.n3b xchain.n4a xchain.n4b out_a out_b
+wrdata trim.txt in_a in_b out_a out_b test_edge xchain.n1a xchain.n1b xchain.n2a xchain.n2b
++ xchain.n3a xchain.n3b xchain.n4a xchain.n4b
 + trim_done pol1 pol2 pol3 pol4 und1 und2 und3 und4 twist1 twist2 twist3 twist4
 .endc
 .end

@@ -85,3 +85,55 @@ ahead of it and loaded by the next stage, schematic).
 * Stage 1's Toff is 55 ps rather than 30 ps, because the NAND and inverter delay does not go
   much below 45 ps here. Stage-1 power is 185 µW at 100 MHz against its 120 µW share, though
   the chain stays within its power row.
+
+Trim bench run time
+-------------------
+
+The trim bench took 6.0 CPU-min a run at tt (``signoff sim`` of the trim bench, schematic,
+860 ns at reltol 1e-5 with 20 ps steps), so the trim row and its planted fault, 18 runs between
+them, would have added about 110 CPU-min to CI. Steps of 50 ps where nothing moves saved only
+10 %, because most time points fall on the edges of the nine test edges. The row reads each
+stage's difference at the test edge in the same run, so the three pulses before the trim are
+no longer needed and the run ends 45 ns after trim_done. The trim bench now runs at reltol 1e-4,
+which over the first 300 ns of the old deck moved the gain by 0.7 % and the stage offsets by at
+most 0.15 ps against the project tolerance. A run takes about 2.3 CPU-min.
+
+Skew of the arbiter copies' drivers
+-----------------------------------
+
+The first drivers of the arbiter copies shaped each edge with a minimum inverter into the
+stage's own output inverter. Over seeded samples of the copies alone their two lines were
+skewed by up to 22 ps, so a staircase of ±5 ps at the sources missed the switching point in five
+of eight copies. Each copy is now driven by a scaled copy of the stage's output inverter with
+its load scaled alike (four times for stage 1, eight times for stage 3), which keeps the rise
+time of 170 or 690 ps and cuts the driver skew to 0.4 and 2.5 ps rms over ten samples.
+
+Cost of the arbiter staircase
+-----------------------------
+
+A staircase of 24 coarse and twice 10 fine slots raised the mismatch sample from 27 000 to
+57 000 time points (5.7 CPU-min), about 800 points a slot whatever the chain was doing, because
+every edge of an arbiter copy forces small steps on the whole chain. The search now takes 8
+coarse slots in the first run and 7 in each of the two later runs, each set spanning the bracket
+that the one before found, and the later runs hold the 0 ps pulse alone and stop at 30 ns. That
+gives 39 000 time points. In one sample this
+moved the untwisted output offset by 0.54 ps (0.006 ps at the input) against the 0 ps pulse
+coming second.
+
+Staircase lost between runs
+---------------------------
+
+The mismatch deck first computed each staircase from vectors of the run before. After the next
+``tran`` those vectors belong to an older plot, so every sample failed with an invalid
+expression. The bracket is now carried between runs in control variables (``set``).
+
+Runt on entering test mode at ss_hot
+------------------------------------
+
+The runt bench at ss_hot (``signoff sim`` of the runt bench, schematic) found one pulse of
+0.42 ns on both stage-1 input lines where test mode was entered 1.25 ns before an input pulse.
+The enable latch of ta_edge_in takes the new level at once, but its output en_l is driven by a
+0.84/0.42 µm inverter into the gates of the 24 and 32 µm enable devices, so it falls over about
+2 ns and is still crossing the gate threshold when the inputs rise. tt and ff_cold gave no runt.
+The fix is a driver for en_l sized for that load, which has not been made yet, so the row
+stands in the pending list.

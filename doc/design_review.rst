@@ -59,10 +59,11 @@ is not built yet.
      - Corner runs have no mismatch, so every arbiter sees an exact tie. A dead arbiter or a
        broken vote passes the gain rows.
      - major
-     - Undecided stages are recorded. The trim bench prints the sequencer's polarity and twists
-       beside the rule applied to β measured in the same run.
-     - trim bench prints both. The project row with three mismatch samples at every corner and
-       its planted fault are not built yet.
+     - Undecided stages are recorded. The trim bench counts a stage whose own output difference
+       at the first test edge exceeds 4 ps while the sequencer's polarity disagrees or is
+       undecided, and any twist line that differs from the rule on the sequencer's own bits.
+     - project row trim_polarity (trim bench, three mismatch samples at every corner) and the
+       planted fault arbiter4_swapped (stage-4 arbiter inputs swapped), which fails it
    * - R7
      - With a two-flop synchroniser, a vote two cycles after the rising test edge reads the reset
        value, so every twist is 1 whatever β is.
@@ -77,22 +78,24 @@ is not built yet.
      - major
      - Reads budgeted against σβ1: arbiter offset σ ≤ 0.3 ps, short skew σ ≤ 0.1 ps, crossbar
        pair in use ≤ 0.15 ps.
-     - the mismatch bench prints reads and misreads, and the polarity row judges them. The
-       arbiter staircase copy and the model's miss-probability run are not built yet.
+     - the mismatch bench prints reads and misreads, and the polarity row judges them. Two
+       arbiter copies in the mismatch deck (default and small sizes) give each sample's arbiter
+       offset from a skew staircase. The model's miss-probability run is not built yet.
    * - R9
      - Crossbar straight and crossed gates are independent draws that the polarity test does not
        see; 1 µm switches give 1 to 2.4 ps of skew.
      - major
      - Crossbar skew budgeted per stage and state (0.1, 0.3, 1, 3 ps), stage-1 gates sized for
        0.1 ps and to be drawn as a common-centroid quad.
-     - the mismatch bench's twisted pulses include the crossed pairs. Separate skew figures per
-       stage are not printed yet.
+     - each mismatch sample prints the skew of every stage's straight and crossed pairs at 0 ps,
+       the crossed ones from a run with every twist set
    * - R10
      - Leaving test mode while the inputs are high sends a runt into stage 1.
      - minor
      - ta_edge_in latches its enable only while both inputs are low.
-     - block run of ta_edge_in with the enable dropped and raised while an input is high. The
-       trim bench with the exit at eight phases is not built yet.
+     - project row runt_test: test mode entered and left at eight phases of 100 MHz inputs at
+       every corner, runts counted at the stage-1 input. It is missed at ss_hot (design notes,
+       runt on entering test mode).
    * - S1
      - Stage gain may not track supply and temperature, because τ follows the latch's gm near
        mid-rail while Toff follows fully driven gates. At ss, 1.7 V, −20 °C α may rise 20 %,

@@ -7,11 +7,14 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError
+from .arbiter import staircase_steps, switching_point
 from .edges import Edges, MissingEdge, format_edge_list, line_pair
 from .fit import fit_error_pct
 from .noise import Contribution, band_noise, edge_at, total_jitter
-from .stages import (STAGES, boundary_columns, chain_fit, input_range, polarity_score,
-                     read_arbiters, stage_fits, twist_rule, width_ratio)
+from .runt import count_runts, high_times, swings
+from .stages import (STAGES, boundary_columns, chain_fit, core_columns, crossbar_skew,
+                     input_range, polarity_score, read_arbiters, stage_fits,
+                     differences_in_test_mode, trim_misses, twist_rule, width_ratio)
 from .waves import read_waves
 
 PS = 1e-12
@@ -155,10 +158,33 @@ def applied_twists(run_dir):
     return {int(k): round(float(value)) for k, value in found}
 
 
+ARBITER_COPIES = {"default": 1, "small": 3}
+STAIRCASES = ("coarse", "medium", "fine")
+
+
+def arbiter_staircases(run_dir, vdd, copy):
+    """Edges of one arbiter copy in the staircase of each of the three runs."""
+    columns = [f"copy{copy}a", f"copy{copy}b", f"copy{copy}_af", f"copy{copy}_bf"]
+    found = []
+    for name in STAIRCASES:
+        waves = read_waves(run_dir / f"mm_arbiter_{name}.txt")
+        waves.require(columns)
+        found.append(Edges(waves, vdd))
+    return found, columns
+
+
+def arbiter_offset(staircases, columns, origin):
+    steps = []
+    for edges in staircases:
+        steps += staircase_steps(edges, *columns)
+    return switching_point(steps, origin=origin)
+
+
 def mismatch(run_dir, vdd):
     columns = boundary_columns()
+    cores = core_columns()
     path = run_dir / "mm_untwisted.txt"
-    _, untwisted = load(path, vdd, columns)
+    _, untwisted = load(path, vdd, columns + cores)
     expect_inputs(untwisted, [-2 * PS, 0.0, 2 * PS], path)
     require_all(untwisted, columns)
     fits = stage_fits(untwisted)
@@ -168,12 +194,13 @@ def mismatch(run_dir, vdd):
 
     test = read_waves(run_dir / "mm_test.txt")
     reads = read_arbiters(test, vdd)
+    test_betas = differences_in_test_mode(Edges(test, vdd))
     twists = twist_rule([read.polarity for read in reads])
 
-    # the twisted transient repeats the untwisted schedule, so its middle pulse is at 0 ps
+    # the later runs hold the 0 ps pulse alone
     path = run_dir / "mm_twisted.txt"
     _, twisted = load(path, vdd, ["in_a", "in_b", "out_a", "out_b"])
-    expect_inputs(twisted, [-2 * PS, 0.0, 2 * PS], path)
+    expect_inputs(twisted, [0.0], path)
     require_all(twisted, ["out_a", "out_b"])
 
     # the deck sets the twists itself, so a rule that differs would judge another circuit
@@ -185,8 +212,13 @@ def mismatch(run_dir, vdd):
                     f"{run_dir / 'run.log'}: the deck applied twist_{k} = {applied.get(k)}, "
                     f"the rule gives {twist}")
 
+    path = run_dir / "mm_crossed.txt"
+    crossed_columns = boundary_columns()[:-2] + cores
+    _, crossed = load(path, vdd, crossed_columns)
+    expect_inputs(crossed, [0.0], path)
+
     before = untwisted[1].dt("out") / PS
-    after = twisted[1].dt("out") / PS
+    after = twisted[0].dt("out") / PS
     score = polarity_score([fit.intercept for fit in fits], reads)
     figures = [
         ("offset_in_before_ps", abs(before) / gain),
@@ -194,48 +226,111 @@ def mismatch(run_dir, vdd):
         ("offset_power_margin_ps2", 0.81 * before**2 - after**2),
         ("polarity_margin", score.margin),
     ]
-    for k, (fit, read, twist) in enumerate(zip(fits, reads, twists), 1):
+    ahead = 1.0
+    for k, (fit, read, twist, test_beta) in enumerate(zip(fits, reads, twists, test_betas), 1):
+        ahead *= fit.slope
         figures += [
             (f"alpha_{k}", fit.slope),
             (f"beta_{k}_ps", fit.intercept / PS),
+            (f"beta_in_{k}_ps", fit.intercept / ahead / PS),
+            (f"beta_test_{k}_ps", test_beta / PS),
+            (f"beta_test_difference_{k}_ps", (test_beta - fit.intercept) / PS),
             (f"read_{k}", read.code),
             (f"twist_{k}", twist),
+            (f"straight_skew_{k}_ps", crossbar_skew(untwisted[1], k) / PS),
+            (f"crossed_skew_{k}_ps", crossbar_skew(crossed[0], k, crossed=True) / PS),
         ]
+
+    zero = untwisted[1]
+    edge_out = zero.dt("out") - zero.dt("n4")
+    figures += [("edge_in_skew_ps", (zero.dt("n0") - zero.dt("in")) / PS),
+                ("edge_out_skew_ps", edge_out / PS),
+                ("edge_out_skew_in_ps", edge_out / ahead / PS)]
+
+    # an offset outside the staircases is printed as nan, and the sample's rows still stand
+    for size, copy in ARBITER_COPIES.items():
+        staircases, names = arbiter_staircases(run_dir, vdd, copy)
+        try:
+            offset = arbiter_offset(staircases, names, f"{run_dir}: arbiter copy {copy}").offset / PS
+        except MeasureError as error:
+            note(str(error))
+            offset = math.nan
+        figures.append((f"arbiter_offset_{size}_ps", offset))
+
     figures += [("eligible", score.eligible), ("matches", score.matches),
-                ("misreads", score.misreads), ("gain", gain),
-                ("gain_twisted", chain_fit(twisted).slope)]
+                ("misreads", score.misreads), ("gain", gain)]
     return figures
 
 
 def trim(run_dir, vdd):
     path = run_dir / "trim.txt"
-    columns = boundary_columns()
-    _, pulses = load(path, vdd, columns)
-    expect_inputs(pulses, [-2 * PS, 0.0, 2 * PS, -3 * PS, 3 * PS], path)
-    before = pulses[:3]
-    require_all(before, columns)
-    low, high = pulses[3:]
-    require_all([low, high], ["out_a", "out_b"])
-
-    betas = [fit.intercept for fit in stage_fits(before)]
+    edges, pulses = load(path, vdd, ["in_a", "in_b", "out_a", "out_b"])
+    expect_inputs(pulses, [-3 * PS, 3 * PS], path)
+    require_all(pulses, ["out_a", "out_b"])
+    low, high = pulses
     gain = (high.dt("out") - low.dt("out")) / (high.dt("in") - low.dt("in"))
-    figures = [("gain", gain)]
-    figures += [(f"beta_{k}_ps", beta / PS) for k, beta in enumerate(betas, 1)]
-    rule = twist_rule([beta > 0 for beta in betas])
-    figures += [(f"rule_twist_{k}", twist) for k, twist in enumerate(rule, 1)]
 
-    # the sequencer's result, read at the end of the run
-    waves = read_waves(path)
-    sequencer = ["trim_done"] + [f"{name}{k}" for name in ("pol", "und", "twist") for k in range(1, STAGES + 1)]
-    waves.require(sequencer)
-    bits = {name: int(waves.final(name) > vdd / 2) for name in sequencer}
+    # the sequencer's result and the chain's twist lines, read at the end of the run
+    waves = edges.waves
+    names = ["trim_done"] + [f"{name}{k}" for name in ("pol", "und", "twist")
+                             for k in range(1, STAGES + 1)]
+    waves.require(names)
+    bits = {name: int(waves.final(name) > vdd / 2) for name in names}
     if not bits["trim_done"]:
         raise MeasureError(f"{path}: trim_done is low at the end of the run")
-    for k in range(1, STAGES + 1):
-        figures += [(f"seq_polarity_{k}", bits[f"pol{k}"]), (f"seq_undecided_{k}", bits[f"und{k}"]),
-                    (f"seq_twist_{k}", bits[f"twist{k}"])]
-    figures.append(("twist_differences", sum(bits[f"twist{k}"] != rule[k - 1] for k in range(1, STAGES + 1))))
+    polarities = [bits[f"pol{k}"] for k in range(1, STAGES + 1)]
+    undecided = [bits[f"und{k}"] for k in range(1, STAGES + 1)]
+    twists = [bits[f"twist{k}"] for k in range(1, STAGES + 1)]
+
+    differences = differences_in_test_mode(edges)
+    score = trim_misses(differences, polarities, undecided, twists)
+    figures = [("gain", gain)]
+    for k in range(STAGES):
+        figures += [(f"test_dt_{k + 1}_ps", differences[k] / PS),
+                    (f"eligible_{k + 1}", int(score.eligible[k])),
+                    (f"seq_polarity_{k + 1}", polarities[k]),
+                    (f"seq_undecided_{k + 1}", undecided[k]),
+                    (f"twist_{k + 1}", twists[k]),
+                    (f"rule_twist_{k + 1}", score.rule[k])]
+    figures += [("read_misses", sum(score.read_misses)), ("twist_misses", sum(score.twist_misses)),
+                ("misses", score.total)]
     return figures
+
+
+def runt(run_dir, vdd):
+    path = run_dir / "runt.txt"
+    waves = read_waves(path)
+    waves.require(["in_a", "in_b", "n0a", "n0b", "test_mode"])
+
+    def line(name):
+        return swings(waves.time, waves[name], vdd, origin=f"{path}: {name}")
+
+    sources = {name: line(name) for name in ("in_a", "in_b")}
+    for name, source in sources.items():
+        if source.partial:
+            raise MeasureError(f"{path}: the source line {name} has partial swings")
+    widths = [width for _, width in high_times(sources["in_a"], f"{path}: in_a")]
+    if not widths:
+        raise MeasureError(f"{path}: no pulse on in_a")
+
+    mode = line("test_mode")
+    if len(mode.rises) != len(mode.falls) or not mode.rises:
+        raise MeasureError(
+            f"{path}: test_mode rises {len(mode.rises)} and falls {len(mode.falls)} times, "
+            "so the run does not enter and leave test mode in pairs")
+
+    result = count_runts({"n0a": line("n0a"), "n0b": line("n0b")}, float(np.median(widths)))
+    for detail in result.details:
+        print(f"runt: {detail}", file=sys.stderr)
+    blocked = len(widths) - result.pulses
+    if blocked <= 0:
+        raise MeasureError(
+            f"{path}: {result.pulses} pulses reached n0a for {len(widths)} source pulses, so test "
+            "mode never held a pulse back and the run proves nothing")
+    return [("runts", result.total), ("partial_swings", result.partial),
+            ("short_pulses", result.short), ("unpaired_edges", result.unpaired),
+            ("test_mode_entries", len(mode.rises)), ("pulses_in", len(widths)),
+            ("pulses_out", result.pulses), ("pulses_blocked", blocked)]
 
 
 def noise(run_dir, vdd):
@@ -271,7 +366,7 @@ def noise(run_dir, vdd):
 
 
 BENCHES = {"sweep": sweep, "sweep_wide": sweep_wide, "power": power,
-           "mismatch": mismatch, "trim": trim, "noise": noise}
+           "mismatch": mismatch, "trim": trim, "runt": runt, "noise": noise}
 
 
 def check(arguments):

@@ -19,6 +19,15 @@ def stage_output(k):
     return f"n{k}"
 
 
+def core_lines(k):
+    """The core input nets of stage k, placed by the deck through the chain."""
+    return f"xchain.xs{k}.core_a", f"xchain.xs{k}.core_b"
+
+
+def core_columns(stages=STAGES):
+    return [name for k in range(1, stages + 1) for name in core_lines(k)]
+
+
 def boundary_columns(stages=STAGES):
     stems = ["in", *(f"n{k}" for k in range(stages + 1)), "out"]
     return [name for stem in stems for name in line_pair(stem)]
@@ -59,6 +68,18 @@ def width_ratio(edges, pulse, k):
     high = min(edges.fall_after(pulse, name) - pulse.time(name)
                for name in line_pair(stage_input(k)))
     return high / resolve_latency(pulse, k)
+
+
+def crossbar_skew(pulse, k, crossed=False):
+    """Time difference that stage k's crossbar pair in use adds at its core input.
+
+    A crossed pair carries line a to core b, so the core sees the input difference negated
+    and the skew is what remains of the core difference after adding the input back.
+    """
+    a, b = core_lines(k)
+    core = pulse.time(b) - pulse.time(a)
+    ahead = pulse.dt(stage_input(k))
+    return core + ahead if crossed else core - ahead
 
 
 def cascade(alphas, betas, twists, dt_in=0.0):
@@ -123,3 +144,50 @@ def polarity_score(betas, reads, threshold=ELIGIBLE_BETA):
             eligible += 1
             matches += right
     return Score(eligible, matches, misreads, matches - 0.95 * eligible)
+
+
+def differences_in_test_mode(edges, trigger="test_edge", stages=STAGES):
+    """Each stage's own output time difference at the first test edge.
+
+    In test mode every stage input is shorted to its own test edge driver, so the first
+    rising edge of each output line while the test edge is high gives that stage's offset.
+    """
+    waves = edges.waves
+    rises, falls = edges.rising(trigger), edges.falling(trigger)
+    if not len(rises):
+        raise MeasureError(f"{waves.path}: no rising edge on {trigger}")
+    start = rises[0]
+    later = falls[falls > start]
+    end = later[0] if len(later) else waves.time[-1]
+
+    differences = []
+    for k in range(1, stages + 1):
+        times = []
+        for name in line_pair(stage_output(k)):
+            found = edges.rising(name)
+            found = found[(found > start) & (found < end)]
+            if not len(found):
+                raise MeasureError(
+                    f"{waves.path}: no rising edge on {name} while the first test edge is high "
+                    f"({start * 1e9:.3f} to {end * 1e9:.3f} ns)")
+            times.append(found[0])
+        differences.append(float(times[1] - times[0]))
+    return differences
+
+
+TrimScore = namedtuple("TrimScore", "eligible read_misses rule twist_misses total")
+
+
+def trim_misses(differences, polarities, undecided, twists, threshold=ELIGIBLE_BETA):
+    """Stages that the trim got wrong.
+
+    A read miss is a stage whose test-mode difference exceeds the threshold in magnitude
+    while its polarity disagrees with the sign or is undecided. A twist miss is an applied
+    twist line that differs from the rule on the sequencer's own polarity bits.
+    """
+    rule = twist_rule(polarities)
+    eligible = [abs(dt) > threshold for dt in differences]
+    read = [int(chosen and (bool(tie) or bool(p) != (dt > 0)))
+            for dt, p, tie, chosen in zip(differences, polarities, undecided, eligible, strict=True)]
+    twist = [int(bool(applied) != bool(wanted)) for applied, wanted in zip(twists, rule, strict=True)]
+    return TrimScore(eligible, read, rule, twist, sum(read) + sum(twist))

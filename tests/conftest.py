@@ -63,6 +63,9 @@ def high_times(pulses, width=12.5 * NS, shrink=0.2 * NS):
             for name in names(stem):
                 if edges.get(name) is not None:
                     fall[name] = edges[name] + width - index * shrink
+        for name, rise in edges.items():
+            if name not in fall and rise is not None:
+                fall[name] = rise + width
         falls.append(fall)
     return falls
 
@@ -120,3 +123,40 @@ def run_dir(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     return tmp_path
+
+
+def line(rises, falls=(), edge=EDGE, low=0.0, high=VDD):
+    """A logic line that ramps up at each rise and down at each fall, 30 ps each way."""
+    points = [(0.0, low)]
+    for t, start, end in sorted([(t, low, high) for t in rises] + [(t, high, low) for t in falls]):
+        points += [(t - edge / 2, start), (t + edge / 2, end)]
+    times, values = zip(*points)
+
+    def shape(time):
+        return np.interp(time, times, values)
+    return shape
+
+
+def write_columns(path, stop, columns, step=5e-12, extra_times=()):
+    """A wrdata-style file of the given column functions on a grid fine enough for 30 ps edges."""
+    time = np.unique(np.concatenate([np.arange(0.0, stop, step), np.asarray(extra_times, float)]))
+    table = {"time": time, **{name: function(time) for name, function in columns.items()}}
+    data = np.column_stack(list(table.values()))
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(f"{name:<22}" for name in table) + "\n")
+        for row in data:
+            handle.write(" " + " ".join(f"{value: .15e}" for value in row) + "\n")
+    return path
+
+
+def arbiter_columns(copy, dts, offset, slot=4 * NS, start=1 * NS, high=2 * NS):
+    """Lines and outputs of an arbiter copy that reads a wherever t(b) - t(a) exceeds its offset."""
+    rises = [start + j * slot for j in range(len(dts))]
+    won = {"a": [], "b": []}
+    for t, dt in zip(rises, dts):
+        won["a" if dt > offset else "b"].append(t)
+    return {f"copy{copy}a": line(rises, [t + high for t in rises]),
+            f"copy{copy}b": line([t + dt for t, dt in zip(rises, dts)],
+                                 [t + dt + high for t, dt in zip(rises, dts)]),
+            f"copy{copy}_af": line([t + 0.5 * NS for t in won["a"]], [t + 2.3 * NS for t in won["a"]]),
+            f"copy{copy}_bf": line([t + 0.5 * NS for t in won["b"]], [t + 2.3 * NS for t in won["b"]])}

@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import (LATENCY, NS, PS, VDD, chain_edges, drop, high_times, linear_stage,
-                      ln_stage, write_waves)
+from conftest import (LATENCY, NS, PS, VDD, arbiter_columns, chain_edges, drop, high_times, line,
+                      linear_stage, ln_stage, write_columns, write_waves)
 from tameas.edges import read_edge_list
 from tameas.post import main
 from tameas.stages import cascade, chain_fit, twist_rule
@@ -211,20 +211,63 @@ def test_power_needs_the_currents(run_dir, capsys):
 # mismatch
 
 READS = {"af": [0, 0, 1, 1], "bf": [0, 1, 0, 0]}
+TEST_BETAS = [1.2 * PS, -7 * PS, 18 * PS, -60 * PS]
+STRAIGHT = [0.05 * PS, -0.2 * PS, 0.7 * PS, -2 * PS]
+CROSSED = [-0.08 * PS, 0.3 * PS, -1.1 * PS, 2.5 * PS]
+COPY_OFFSETS = {1: 0.372 * PS, 3: -2.21 * PS}
+STAIRS = {"coarse": {1: [(-1 + 0.2 * j) * PS for j in range(11)],
+                     3: [(-8 + 2 * j) * PS for j in range(9)]},
+          "medium": {1: [(0.2 + 0.05 * j) * PS for j in range(5)],
+                     3: [(-4 + 0.25 * j) * PS for j in range(9)]},
+          "fine": {1: [(0.35 + 0.01 * j) * PS for j in range(6)],
+                   3: [(-2.25 + 0.025 * j) * PS for j in range(11)]}}
 
 
-def write_mismatch(run_dir, twists=None, untwisted_dts=(-2 * PS, 0.0, 2 * PS)):
-    write_waves(run_dir / "mm_untwisted.txt",
-                chain_edges(list(untwisted_dts), linear_stage(ALPHAS, BETAS)))
-    names = [f"{side}{k}" for side in ("af", "bf") for k in range(1, 5)]
-    finals = [1.8 * bit for side in ("af", "bf") for bit in READS[side]]
-    rows = [[0.0] + [0.0] * 8, [5e-9] + finals]
-    (run_dir / "mm_test.txt").write_text(
-        "time " + " ".join(names) + "\n" + "".join(" ".join(f"{v:e}" for v in r) + "\n" for r in rows))
+def with_cores(pulses, skews, crossed=False):
+    """Core input edges of every stage, 50 ps after the lines that feed them."""
+    for edges in pulses:
+        for k in range(1, 5):
+            a, b = edges[f"n{k - 1}a"], edges[f"n{k - 1}b"]
+            if crossed:
+                a, b = b, a
+            edges[f"xchain.xs{k}.core_a"] = a + 50 * PS
+            edges[f"xchain.xs{k}.core_b"] = b + 50 * PS + skews[k - 1]
+    return pulses
+
+
+def write_mismatch(run_dir, twists=None, untwisted_dts=(-2 * PS, 0.0, 2 * PS), shift=None,
+                   offsets=COPY_OFFSETS):
+    untwisted = with_cores(chain_edges(list(untwisted_dts), linear_stage(ALPHAS, BETAS)), STRAIGHT)
+    for column, value in (shift or {}).items():
+        for edges in untwisted:
+            edges[column] += value
+    write_waves(run_dir / "mm_untwisted.txt", untwisted)
+
+    edge_at = 80 * NS
+    columns = {"test_edge": line([edge_at], [edge_at + 40 * NS])}
+    for k, dt in enumerate(TEST_BETAS, 1):
+        out = edge_at + k * 0.5 * NS
+        columns[f"xchain.n{k}a"] = line([out])
+        columns[f"xchain.n{k}b"] = line([out + dt])
+    for side in ("af", "bf"):
+        for k, bit in enumerate(READS[side], 1):
+            columns[f"{side}{k}"] = line([edge_at + 3 * NS] if bit else [])
+    write_columns(run_dir / "mm_test.txt", 92 * NS, columns)
+
     if twists is None:
         twists = twist_rule([a and not b for a, b in zip(READS["af"], READS["bf"])])
     write_waves(run_dir / "mm_twisted.txt",
-                chain_edges([-2 * PS, 0.0, 2 * PS], linear_stage(ALPHAS, BETAS, twists)))
+                chain_edges([0.0], linear_stage(ALPHAS, BETAS, twists)))
+    crossed = with_cores(chain_edges([0.0], linear_stage(ALPHAS, BETAS, [1, 1, 1, 1])), CROSSED,
+                         crossed=True)
+    write_waves(run_dir / "mm_crossed.txt",
+                [{k: v for k, v in edges.items() if not k.startswith("out")} for edges in crossed])
+
+    for name, stairs in STAIRS.items():
+        columns = {}
+        for copy, dts in stairs.items():
+            columns.update(arbiter_columns(copy, dts, offsets[copy]))
+        write_columns(run_dir / f"mm_arbiter_{name}.txt", 46 * NS, columns, step=10e-12)
     return twists
 
 
@@ -241,13 +284,50 @@ def test_mismatch(run_dir, capsys):
     assert figures["offset_in_after_ps"] == pytest.approx(abs(after) / gain, rel=1e-5)
     assert figures["offset_power_margin_ps2"] == pytest.approx(0.81 * before**2 - after**2,
                                                                rel=1e-5)
+    ahead = 1.0
     for k in range(4):
+        ahead *= ALPHAS[k]
         assert figures[f"alpha_{k + 1}"] == pytest.approx(ALPHAS[k], rel=1e-5)
         assert figures[f"beta_{k + 1}_ps"] == pytest.approx(BETAS[k] / PS, rel=1e-5)
+        assert figures[f"beta_in_{k + 1}_ps"] == pytest.approx(BETAS[k] / ahead / PS, rel=1e-5)
+        assert figures[f"beta_test_{k + 1}_ps"] == pytest.approx(TEST_BETAS[k] / PS, abs=1e-4)
+        assert figures[f"beta_test_difference_{k + 1}_ps"] == pytest.approx(
+            (TEST_BETAS[k] - BETAS[k]) / PS, abs=1e-4)
+        assert figures[f"straight_skew_{k + 1}_ps"] == pytest.approx(STRAIGHT[k] / PS, abs=1e-4)
+        assert figures[f"crossed_skew_{k + 1}_ps"] == pytest.approx(CROSSED[k] / PS, abs=1e-4)
         assert figures[f"twist_{k + 1}"] == twists[k]
     assert [figures[f"read_{k}"] for k in range(1, 5)] == [-1, 0, 1, 1]
     assert figures["eligible"] == 3 and figures["matches"] == 2 and figures["misreads"] == 2
     assert figures["polarity_margin"] == pytest.approx(2 - 0.95 * 3)
+    assert figures["edge_in_skew_ps"] == pytest.approx(0.0, abs=1e-4)
+    assert figures["arbiter_offset_default_ps"] == pytest.approx(0.375, abs=1e-4)
+    assert figures["arbiter_offset_small_ps"] == pytest.approx(-2.2125, abs=1e-4)
+
+
+def test_mismatch_buffer_skews(run_dir, capsys):
+    write_mismatch(run_dir, shift={"n0b": 0.1 * PS, "out_b": 3 * PS})
+    status, figures, _ = run(capsys, "mismatch")
+    assert status == 0
+    assert figures["edge_in_skew_ps"] == pytest.approx(0.1, abs=1e-4)
+    assert figures["edge_out_skew_ps"] == pytest.approx(3, abs=1e-4)
+    assert figures["edge_out_skew_in_ps"] == pytest.approx(3 / np.prod(ALPHAS), rel=1e-4)
+
+
+def test_mismatch_arbiter_outside_its_staircase_is_nan(run_dir, capsys):
+    write_mismatch(run_dir, offsets={1: 5 * PS, 3: -2.21 * PS})
+    status, figures, error = run(capsys, "mismatch")
+    assert status == 0
+    assert math.isnan(figures["arbiter_offset_default_ps"])
+    assert figures["arbiter_offset_small_ps"] == pytest.approx(-2.2125, abs=1e-4)
+    assert "arbiter copy 1" in error and "reads only b" in error
+    assert "offset_in_after_ps" in figures
+
+
+def test_mismatch_without_an_arbiter_file_fails(run_dir, capsys):
+    write_mismatch(run_dir)
+    (run_dir / "mm_arbiter_medium.txt").unlink()
+    status, _, error = run(capsys, "mismatch")
+    assert status == 1 and "mm_arbiter_medium.txt: cannot read" in error
 
 
 def test_mismatch_checks_the_deck_twists(run_dir, capsys):
@@ -278,23 +358,34 @@ def test_mismatch_without_the_test_file_fails(run_dir, capsys):
     assert status == 1 and "mm_test.txt: cannot read" in error
 
 
+def test_mismatch_without_the_crossed_run_fails(run_dir, capsys):
+    write_mismatch(run_dir)
+    (run_dir / "mm_crossed.txt").unlink()
+    status, _, error = run(capsys, "mismatch")
+    assert status == 1 and "mm_crossed.txt: cannot read" in error
+
+
 # trim
 
-def trim_edges(test_edges=True, lost=None):
-    before = chain_edges([-2 * PS, 0.0, 2 * PS], linear_stage(ALPHAS, BETAS))
-    rule = twist_rule([beta > 0 for beta in BETAS])
-    after = chain_edges([-3 * PS, 3 * PS], linear_stage(ALPHAS, BETAS, rule), start=705 * NS)
-    pulses = before + after
+TRIM_TEST = [6 * PS, -5 * PS, 3.9 * PS, -40 * PS]
+TRIM_POLARITIES = (1, 0, 0, 0)
+
+
+def trim_waves(run_dir, twists=None, polarities=TRIM_POLARITIES, undecided=(0, 0, 0, 0), done=1,
+               lost=None, test=TRIM_TEST):
+    twists = twist_rule(polarities) if twists is None else twists
+    pulses = chain_edges([-3 * PS, 3 * PS], linear_stage(ALPHAS, BETAS, twists), start=705 * NS)
+    edge_at = 25 * NS
+    shorted = {}
+    for k, dt in enumerate(test, 1):
+        shorted[f"n{k}a"] = edge_at + k * 0.5 * NS
+        shorted[f"n{k}b"] = edge_at + k * 0.5 * NS + dt
     if lost:
-        pulses = drop(pulses, *lost)
-    if test_edges:
-        # the sequencer's test edges reach the stage outputs but never in_a
-        for j in range(9):
-            t = 120 * NS + j * 70 * NS
-            pulses.append({name: t + 0.5 * NS for name in
-                           ("n1a", "n1b", "n2a", "n2b", "n3a", "n3b", "n4a", "n4b", "out_a",
-                            "out_b")})
-    return pulses, rule
+        shorted[lost] = None
+    pulses.insert(0, shorted)
+    extra = sequencer_levels(twists, polarities, undecided, done)
+    extra["test_edge"] = line([edge_at], [edge_at + 40 * NS])
+    write_waves(run_dir / "trim.txt", pulses, extra=extra)
 
 
 def sequencer_levels(twists, polarities=(1, 1, 1, 1), undecided=(0, 0, 0, 0), done=1):
@@ -310,43 +401,112 @@ def sequencer_levels(twists, polarities=(1, 1, 1, 1), undecided=(0, 0, 0, 0), do
 
 
 def test_trim(run_dir, capsys):
-    pulses, rule = trim_edges()
-    write_waves(run_dir / "trim.txt", pulses, extra=sequencer_levels(rule))
+    trim_waves(run_dir)
     status, figures, _ = run(capsys, "trim")
     assert status == 0
     assert figures["gain"] == pytest.approx(np.prod(ALPHAS), rel=1e-5)
-    assert rule == [0, 0, 0, 0]
+    rule = twist_rule(TRIM_POLARITIES)
     for k in range(4):
-        assert figures[f"beta_{k + 1}_ps"] == pytest.approx(BETAS[k] / PS, rel=1e-5)
+        assert figures[f"test_dt_{k + 1}_ps"] == pytest.approx(TRIM_TEST[k] / PS, abs=1e-4)
         assert figures[f"rule_twist_{k + 1}"] == rule[k]
-        assert figures[f"seq_twist_{k + 1}"] == rule[k]
-        assert figures[f"seq_polarity_{k + 1}"] == 1
-    assert figures["twist_differences"] == 0
+        assert figures[f"twist_{k + 1}"] == rule[k]
+        assert figures[f"seq_polarity_{k + 1}"] == TRIM_POLARITIES[k]
+    assert [figures[f"eligible_{k}"] for k in range(1, 5)] == [1, 1, 0, 1]
+    assert figures["misses"] == 0
 
 
-def test_trim_counts_twists_that_differ_from_the_rule(run_dir, capsys):
-    pulses, rule = trim_edges()
-    twists = [1, 0, 0, 1]
-    write_waves(run_dir / "trim.txt", pulses, extra=sequencer_levels(twists, polarities=(0, 1, 1, 1)))
+def test_trim_counts_a_stage_read_the_wrong_way(run_dir, capsys):
+    trim_waves(run_dir, polarities=(1, 0, 0, 1))
     status, figures, _ = run(capsys, "trim")
     assert status == 0
-    assert [figures[f"seq_twist_{k}"] for k in range(1, 5)] == twists
-    assert figures["seq_polarity_1"] == 0
-    assert figures["twist_differences"] == 2
+    assert figures["read_misses"] == 1 and figures["twist_misses"] == 0 and figures["misses"] == 1
+
+
+def test_trim_counts_an_undecided_eligible_stage(run_dir, capsys):
+    trim_waves(run_dir, undecided=(0, 1, 1, 0))
+    status, figures, _ = run(capsys, "trim")
+    assert status == 0
+    assert figures["read_misses"] == 1 and figures["misses"] == 1
+
+
+def test_trim_counts_twist_lines_that_differ_from_the_rule(run_dir, capsys):
+    rule = twist_rule(TRIM_POLARITIES)
+    swapped = [rule[0], rule[2], rule[1], rule[3]]
+    assert swapped != rule
+    trim_waves(run_dir, twists=swapped)
+    status, figures, _ = run(capsys, "trim")
+    assert status == 0
+    assert figures["twist_misses"] == 2 and figures["misses"] == 2
 
 
 def test_trim_fails_when_the_sequencer_never_finished(run_dir, capsys):
-    pulses, rule = trim_edges()
-    write_waves(run_dir / "trim.txt", pulses, extra=sequencer_levels(rule, done=0))
+    trim_waves(run_dir, done=0)
     status, _, error = run(capsys, "trim")
     assert status == 1 and "trim_done is low at the end of the run" in error
 
 
-def test_trim_never_takes_a_test_edge_for_a_lost_one(run_dir, capsys):
-    pulses, rule = trim_edges(lost=(3, "n4b"))
-    write_waves(run_dir / "trim.txt", pulses, extra=sequencer_levels(rule))
+def test_trim_fails_without_a_test_mode_edge(run_dir, capsys):
+    trim_waves(run_dir, lost="n2b")
     status, _, error = run(capsys, "trim")
-    assert status == 1 and "pulse 3 at 55.000 ns: no rising edge on n4b" in error
+    assert status == 1 and "no rising edge on n2b while the first test edge is high" in error
+
+
+def test_trim_fails_without_the_pulses_after(run_dir, capsys):
+    trim_waves(run_dir)
+    path = run_dir / "trim.txt"
+    text = path.read_text().splitlines()
+    header = text[0].split()
+    keep = [j for j, name in enumerate(header) if name not in ("out_b",)]
+    path.write_text("\n".join(" ".join(line.split()[j] for j in keep) for line in text) + "\n")
+    status, _, error = run(capsys, "trim")
+    assert status == 1 and "no column out_b" in error
+
+
+# runt
+
+def runt_waves(run_dir, blocked=(2, 4, 6, 8, 10, 12, 14, 16), cut=None, entries=8):
+    sources = [5 * NS + j * 10 * NS for j in range(18)]
+    passed = [t for j, t in enumerate(sources) if j not in blocked]
+    falls = [t + 5 * NS for t in passed]
+    if cut is not None:
+        falls[cut] = passed[cut] + 1.5 * NS
+    mode_up = [15 * NS + 2 * j * 10 * NS + j * 1.25 * NS for j in range(entries)]
+    columns = {"in_a": line(sources, [t + 5 * NS for t in sources]),
+               "in_b": line(sources, [t + 5 * NS for t in sources]),
+               "xchain.n0a": line([t + 40 * PS for t in passed], [t + 40 * PS for t in falls]),
+               "xchain.n0b": line([t + 41 * PS for t in passed], [t + 41 * PS for t in falls]),
+               "test_mode": line(mode_up, [t + 10 * NS for t in mode_up])}
+    write_columns(run_dir / "runt.txt", 183 * NS, columns, step=10e-12)
+
+
+def test_runt_clean(run_dir, capsys):
+    runt_waves(run_dir)
+    status, figures, _ = run(capsys, "runt")
+    assert status == 0
+    assert figures["runts"] == 0
+    assert figures["pulses_in"] == 18 and figures["pulses_out"] == 10
+    assert figures["pulses_blocked"] == 8 and figures["test_mode_entries"] == 8
+
+
+def test_runt_counts_a_cut_pulse_on_both_lines(run_dir, capsys):
+    runt_waves(run_dir, cut=3)
+    status, figures, error = run(capsys, "runt")
+    assert status == 0
+    assert figures["short_pulses"] == 2 and figures["unpaired_edges"] == 0
+    assert figures["runts"] == 2
+    assert "is high for 1.500 ns" in error
+
+
+def test_runt_run_that_blocks_nothing_fails(run_dir, capsys):
+    runt_waves(run_dir, blocked=())
+    status, _, error = run(capsys, "runt")
+    assert status == 1 and "never held a pulse back" in error
+
+
+def test_runt_run_without_test_mode_fails(run_dir, capsys):
+    runt_waves(run_dir, entries=0)
+    status, _, error = run(capsys, "runt")
+    assert status == 1 and "test_mode rises 0 and falls 0 times" in error
 
 
 # command line

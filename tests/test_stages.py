@@ -3,14 +3,14 @@ import itertools
 import numpy as np
 import pytest
 
-from conftest import NS, PS, chain_edges, linear_stage, ln_stage
+from conftest import NS, PS, VDD, chain_edges, line, linear_stage, ln_stage, write_columns
 from tameas import MeasureError
-from tameas.edges import Pulse
+from tameas.edges import Edges, Pulse
 from tameas.fit import line_fit
-from tameas.stages import (Read, boundary_columns, cascade, chain_fit, input_range,
-                           polarity_score, read_arbiters, resolve_latency, stage_fits,
-                           twist_rule)
-from tameas.waves import Waves
+from tameas.stages import (Read, boundary_columns, cascade, chain_fit, crossbar_skew,
+                           input_range, polarity_score, read_arbiters, resolve_latency,
+                           stage_fits, differences_in_test_mode, trim_misses, twist_rule)
+from tameas.waves import Waves, read_waves
 
 ALPHA = 3.16
 OFFSETS = [30 * PS, 96 * PS, 300 * PS, 800 * PS]
@@ -170,3 +170,85 @@ def test_polarity_score():
 def test_eligibility_is_strictly_above_four_ps():
     read = Read(True, False)
     assert polarity_score([4 * PS, 4.01 * PS, -4.01 * PS, 0.0], [read] * 4)[:2] == (2, 1)
+
+
+# test mode and trim
+
+def mode_waves(tmp_path, differences, lost=None):
+    """Normal pulses before the test edge, then each stage's own edges at the test edge."""
+    edge_at = 80 * NS
+    columns = {"test_edge": line([edge_at], [edge_at + 40 * NS])}
+    for k, dt in enumerate(differences, 1):
+        early = [5 * NS + k * NS, 30 * NS + k * NS]
+        out = edge_at + k * 0.5 * NS
+        a = early + ([] if lost == f"n{k}a" else [out])
+        b = [t + 7 * PS for t in early] + ([] if lost == f"n{k}b" else [out + dt])
+        columns[f"xchain.n{k}a"] = line(a, [t + 10 * NS for t in a])
+        columns[f"xchain.n{k}b"] = line(b, [t + 10 * NS for t in b])
+    path = write_columns(tmp_path / "mm_test.txt", 130 * NS, columns)
+    return Edges(read_waves(path), VDD)
+
+
+def differences_in_test_mode_come_from_the_test_edge(tmp_path):
+    wanted = [0.8 * PS, -6 * PS, 21 * PS, -4.5 * PS]
+    found = differences_in_test_mode(mode_waves(tmp_path, wanted))
+    assert found == pytest.approx(wanted, abs=1e-16)
+
+
+def test_mode_edge_missing_fails(tmp_path):
+    edges = mode_waves(tmp_path, [1 * PS] * 4, lost="n3b")
+    with pytest.raises(MeasureError, match="no rising edge on n3b while the first test edge"):
+        differences_in_test_mode(edges)
+
+
+def test_mode_without_a_test_edge_fails(tmp_path):
+    path = write_columns(tmp_path / "mm_test.txt", 10 * NS, {"test_edge": line([])})
+    with pytest.raises(MeasureError, match="no rising edge on test_edge"):
+        differences_in_test_mode(Edges(read_waves(path), VDD))
+
+
+def test_trim_misses_counts_wrong_and_undecided_eligible_stages():
+    differences = [5 * PS, -5 * PS, 3.9 * PS, -30 * PS]
+    polarities = [1, 1, 0, 0]
+    rule = twist_rule(polarities)
+    score = trim_misses(differences, polarities, [0, 0, 0, 1], rule)
+    assert score.eligible == [True, True, False, True]
+    assert score.read_misses == [0, 1, 0, 1]
+    assert score.twist_misses == [0, 0, 0, 0]
+    assert score.total == 2
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_trim_misses_read_against_the_sign(sign):
+    differences = [sign * 10 * PS] * 4
+    right = [int(sign > 0)] * 4
+    wrong = [1 - p for p in right]
+    assert trim_misses(differences, right, [0] * 4, twist_rule(right)).total == 0
+    assert sum(trim_misses(differences, wrong, [0] * 4, twist_rule(wrong)).read_misses) == 4
+
+
+def test_trim_misses_counts_twist_lines_against_the_sequencer_bits():
+    polarities = [1, 1, 0, 0]
+    rule = twist_rule(polarities)
+    assert rule == [0, 1, 0, 1]
+    swapped = [rule[0], rule[2], rule[1], rule[3]]
+    score = trim_misses([0.0] * 4, polarities, [1] * 4, swapped)
+    assert score.twist_misses == [0, 1, 1, 0]
+    assert score.read_misses == [0] * 4 and score.total == 2
+
+
+def test_trim_misses_needs_four_of_each():
+    with pytest.raises(ValueError):
+        trim_misses([0.0] * 3, [0] * 4, [0] * 4, [0] * 4)
+
+
+@pytest.mark.parametrize("crossed", [False, True])
+def test_crossbar_skew(crossed):
+    ahead = 3 * PS
+    core = (-ahead if crossed else ahead) + 0.25 * PS
+    edges = {"n1a": 10 * NS, "n1b": 10 * NS + ahead,
+             "xchain.xs2.core_a": 10.1 * NS, "xchain.xs2.core_b": 10.1 * NS + core}
+    pulse = Pulse(1, 10 * NS, edges=edges)
+    assert crossbar_skew(pulse, 2, crossed=crossed) == pytest.approx(0.25 * PS, abs=1e-18)
+    assert crossbar_skew(pulse, 2, crossed=not crossed) == pytest.approx(
+        0.25 * PS + (2 * ahead if not crossed else -2 * ahead), abs=1e-18)
