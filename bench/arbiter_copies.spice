@@ -22,8 +22,8 @@ cw9 won_a_b vss 1f
 cw10 won_b_b vss 1f
 .ends arbiter_wires
 
-* the sources fall, so that the inverters give rising edges; b runs one step later each
-* slot, so slot j has dT = first + j*step at the sources
+* the sources fall, so that the inverters give rising edges. Source b runs one step later
+* each slot, so slot j has dT = first + j*step at the sources.
 vca1 src_ca1 0 pulse({vdd} 0 {slot_start} {rise} {rise} {slot_high} {slot} {slots})
 vcb1 src_cb1 0 pulse({vdd} 0 {slot_start+first1} {rise} {rise} {slot_high} {slot+step1} {slots})
 vca3 src_ca3 0 pulse({vdd} 0 {slot_start} {rise} {rise} {slot_high} {slot} {slots})

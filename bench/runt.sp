@@ -28,8 +28,8 @@ vtw3 ctl_tw3 0 0
 vtw4 ctl_tw4 0 0
 
 .control
-* runts are whole nanoseconds or tenths of a volt, so this run uses reltol 1e-4 and
-* 50 ps steps where nothing moves
+* run at reltol 1e-4 with 50 ps steps where nothing moves, because a runt is a fraction of
+* a nanosecond or of the supply
 option reltol=1e-4
 save in_a in_b xchain.n0a xchain.n0b test_mode
 tran 1p 183n 0 50p

@@ -6,7 +6,7 @@
 .param clock=10n rise=30p width=12.5n
 .param start_at=10n after=700n gap=25n
 
-* edges after the trim, at -3 and +3 ps; trim_done rises at about 685 ns
+* edges at -3 and +3 ps after trim_done, which rises at about 685 ns
 vsa src_a 0 pwl(0 0
 + {after} 0 {after+rise} {vdd} {after+width} {vdd} {after+width+rise} 0
 + {after+gap} 0 {after+gap+rise} {vdd} {after+gap+width} {vdd} {after+gap+width+rise} 0)
@@ -45,10 +45,9 @@ aout [d_done d_u4 d_u3 d_u2 d_u1 d_p4 d_p3 d_p2 d_p1 d_t4 d_t3 d_t2 d_t1
 
 .control
 option noinit
-* the figures here are signs read against 4 ps and a gain held to 50 to 200, so this run
-* uses reltol 1e-4 with 50 ps steps where nothing moves; against the project's 1e-5 and
-* 20 ps that cut the time 2.6 fold and moved the gain by 0.7 % and the stage offsets by
-* at most 0.15 ps (tt, first 300 ns)
+* run at reltol 1e-4 with 50 ps steps where nothing moves, because the figures are signs
+* read against 4 ps and a gain held to 50 to 200. Against the project's 1e-5 and 20 ps this
+* cut the time 2.6 fold and moved the gain by 0.7 % and the stage offsets by at most 0.15 ps.
 option reltol=1e-4
 save in_a in_b out_a out_b test_edge xchain.n1a xchain.n1b xchain.n2a xchain.n2b
 + xchain.n3a xchain.n3b xchain.n4a xchain.n4b

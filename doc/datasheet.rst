@@ -124,8 +124,9 @@ Offset and trim
 
 The mismatch bench simulates one sample a deck: three untwisted pulses at −2, 0 and +2 ps
 give each stage's α and β at every stage boundary, one test-mode edge is read by the
-arbiters, the twist rule sets the crossbars, and the same pulses run twisted. Over the 30
-samples of CI at tt:
+arbiters, and the twist rule sets the crossbars. The 0 ps pulse then runs alone, twisted by the
+rule, and once more with every twist set. The CI run below still ran all three pulses twisted.
+Over its 30 samples at tt:
 
 .. list-table::
    :header-rows: 1
@@ -159,6 +160,75 @@ The misreads are on stages 2 to 4 with |β| of a few picoseconds above the 4 ps 
 Stages 1 and 2 carry more than their offset budgets, which is what leaves the offset after
 trim above 3 ps in one sample.
 
+Offset components
+-----------------
+
+Each mismatch sample also prints the parts of the offset, so that they can be held to the
+plan's budgets. No row gates them. Differences are taken at the 0 ps pulse unless stated, and
+the crossbar skews at the core input nets of each stage (xchain.xsK.core_a, core_b).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+     - Budget, rms
+     - rms, stages 1 to 4
+   * - β referred to the input
+     - β_k / (α_1 ⋯ α_k)
+     - 0.5 ps each
+     - 0.83, 1.23, 0.96, 0.63 ps
+   * - test-mode β less β in normal use
+     - stage-k output difference at the test edge, from n_k in the test-mode run, less β_k
+     - 1 ps
+     - 1.59, 3.71, 14.2, 23.0 ps
+   * - straight pair skew
+     - dT(core) − dT(n_k−1), untwisted
+     - 0.1, 0.3, 1, 3 ps
+     - 0.043, 0.21, 3.63, 9.64 ps
+   * - crossed pair skew
+     - dT(core) + dT(n_k−1), every twist set
+     - 0.1, 0.3, 1, 3 ps
+     - 0.034, 0.27, 2.79, 10.4 ps
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+     - Budget, rms
+     - rms
+   * - ta_edge_in skew
+     - dT(n0) − dT(in)
+     - 0.15 ps with the stage-1 pair in use
+     - 0.116 ps
+   * - ta_edge_out skew at its own input
+     - dT(out) − dT(n4)
+     - 10 ps
+     - 32.2 ps
+   * - ta_edge_out skew referred to the input
+     - the same over α_1 ⋯ α_4
+     - 0.1 ps
+     - 0.34 ps
+   * - arbiter offset, default size (stages 1 and 2)
+     - input difference at which a separate copy switches from b_first to a_first
+     - 0.3 ps
+     - 1.24 ps
+   * - arbiter offset, small buffers (stages 3 and 4)
+     - the same
+     - 0.3 ps
+     - 12.5 ps
+
+The two arbiter copies are driven through a scaled copy of the output inverter of stage 1
+and stage 3 with its load scaled alike, which gives those stage outputs' rise times (170 and
+690 ps, 10 to 90 %). The offset is found by a skew staircase of 8 slots over ±8 ps (default
+size) or ±32 ps (small buffers) in the first run, then 7 slots across the bracket found so far
+in each later run, which resolves it to 0.064 and 0.25 ps. An offset outside the first
+staircase is printed as nan. The rms figures come from ``signoff sim`` of the mismatch bench,
+30 samples at tt, on the schematic. The same run gave 4.19 ps worst offset after trim (2 of 30
+samples above 3 ps), a mean RMS-ratio margin of 8341 ps² and a polarity margin of −0.062 (77
+of 83).
+
 Trim procedure
 --------------
 
@@ -191,6 +261,67 @@ trim_done rises, 67 cycles after the start (0.67 µs at 100 MHz).
    * - area
      - 278 logic cells, 53 % of a 100 µm × 100 µm die
      - flow bench report
+
+Trim and test mode on transistors
+---------------------------------
+
+The trim bench runs the procedure on the transistor chain, with the sequencer co-simulated at
+100 MHz, then applies pulses at −3 and +3 ps for the gain after the trim. Corner runs have no
+mismatch, so their arbiters see exact ties, and the trim row therefore runs three fixed-seed
+mismatch samples at every corner. It counts two kinds of miss. The first is a stage whose own
+output difference at the first test edge exceeds 4 ps in magnitude while the sequencer's
+polarity for it disagrees or is undecided. The second is a twist line of the chain at the end of
+the run that differs from the rule applied to the sequencer's own polarity bits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain after trim, no mismatch
+     - Eligible stages, samples 1, 2, 3
+     - Misses
+   * - tt
+     - 87.5
+     - 2 3 4, 2 3 4, 3 4
+     - 0
+   * - ss_hot
+     - 102.3
+     - 2 3 4, 2 3 4, 1 2 3
+     - 0
+   * - ff_cold
+     - 82.4
+     - 2 3 4, 2 3 4, 3 4
+     - 0
+
+These come from ``signoff sim`` of the trim bench on the schematic, one run without mismatch
+and samples 1 to 3 at each corner. The trim bench runs at reltol 1e-4, so its gain can differ
+from the sweep bench's by about 1 %. With the stage-4 arbiter inputs swapped (the planted fault
+arbiter4_swapped) the row counted a miss in samples 1 and 2 at tt.
+
+The runt bench runs the chain with 100 MHz inputs of 5 ns and holds test mode for one period
+from each of eight phases 1.25 ns apart, so that every phase sees one entry and one exit. A runt
+at the stage-1 input (n0a, n0b) is a pulse shorter than 0.8 of the source's high time, a swing
+that turns back before it reaches 10 % or 90 % of the supply, or an edge with no partner on the
+other line within 1 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Runts
+     - Pulses held back of 18
+   * - tt
+     - 0
+     - 8
+   * - ss_hot
+     - 2 (one 0.42 ns pulse on both lines, test mode entered 1.25 ns before it)
+     - 7
+   * - ff_cold
+     - 0
+     - 8
+
+These come from ``signoff sim`` of the runt bench on the schematic. The runt at ss_hot is a
+missed row, described in the design notes.
 
 Area
 ----

@@ -25,7 +25,8 @@ in doc/design_review.rst.
 
 Every figure comes from the schematic (no block is drawn yet). "CI" is the whole
 `signoff run signoff/timeamp.toml` in a clean clone, run by `make test`; the mismatch rows take
-30 fixed-seed samples at tt.
+30 fixed-seed samples at tt. "signoff sim" is one bench run on its own after that CI run, on the
+circuits of this tree.
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
@@ -36,7 +37,9 @@ Every figure comes from the schematic (no block is drawn yet). "CI" is the whole
 | polarity test matches β sign | ≥ 95 % (margin ≥ 0) | −0.062 (77 of 83) | tt, 30 samples | CI, mismatch | missed, pending |
 | added jitter, .noise estimate | ≤ 1.5 ps | no value at ff_cold; 0.088 ps at ss_hot, 0.052 ps at tt | ss_hot | CI, noise | pending, ff_cold run void |
 | power at 100 MHz | ≤ 1 mW | 0.665 mW | tt | CI, power | met |
-| gain after the sequencer's trim (d_cosim) | 50 to 200 | 94.8 (98.4 at tt) | ff_cold | CI, trim | met |
+| gain after the sequencer's trim (d_cosim) | 50 to 200 | 82.4 (87.5 at tt, 102.3 at ss_hot) | ff_cold | signoff sim, trim | met |
+| trim at every corner: eligible stages misread, twist lines off the rule (project row) | 0 | 0 | samples 1 to 3 at each corner | signoff sim, trim | met |
+| runts at the stage-1 input, test mode at eight phases (project row) | 0 | 2 | ss_hot | signoff sim, runt | missed, pending |
 | model gain against transistors | ≤ 5 % | none | | | pending, model bench not built |
 | sequencer bench around the model, failures | 0 | 0 | | CI, logic (Icarus) | met |
 | sequencer outputs unknown after reset | 0 | 0 | | CI, logic (Icarus) | met |
@@ -52,9 +55,17 @@ The last line of `signoff run` is SIGNOFF OPEN while the rows above marked pendi
 signoff/pending, together with the parts not built yet (the layout of stage 1, the model
 bench, three planted faults, and the benches listed there).
 
-CPU time on one thread (from this machine, schematic): one mismatch sample about 2.2 min, the
-trim bench about 3 min, the sweep 2.5 min, the noise bench about 3 min. A whole CI run took
-23 min of wall time and 141 CPU-min on 8 cores.
+CPU time on one thread (from this machine, schematic): the sweep 2.5 min, the noise bench
+about 3 min. A whole CI run took 23 min of wall time and 141 CPU-min on 8 cores, before the
+benches below changed.
+
+| Bench | CPU-min a run | Runs in CI |
+|---|---|---|
+| mismatch, with the arbiter staircases | 3.75 (2.24 for the deck before them, timed side by side) | 30 |
+| trim | 2.3 | 21: 3 for the gain rows, 9 for the trim row, 9 for its fault |
+| runt | 1.3 to 1.4 | 3 |
+
+These add about 80 CPU-min to a CI run, and a whole run with them has not been timed.
 
 ## Use
 
