@@ -2,7 +2,6 @@
 
 .include chain_fixture.spice
 
-.param vdd=1.8 vddd=1.8
 .param period=10n width=5n rise=30p start=5n phase=1.25n
 
 * inputs at 100 MHz with 5 ns pulses, both lines together
