@@ -173,3 +173,16 @@ The enable latch of ta_edge_in takes the new level at once, but its output en_l 
 2 ns and is still crossing the gate threshold when the inputs rise. tt and ff_cold gave no runt.
 The fix is a driver for en_l sized for that load, which has not been made yet, so the row
 stands in the pending list.
+
+Runt on entering test mode
+--------------------------
+
+The runt bench (schematic, all three corners) found a 0.42 ns runt on both stage-1 input lines at
+ss_hot when test mode was entered 1.25 ns before an input pulse. The enable latch of ta_edge_in
+drove the 112 µm of enable gates through a 0.84/0.42 µm inverter, so its output fell over about
+2 ns and was still between the rails when the pulse arrived. The driver is now a three-inverter
+taper, which settles in about 0.1 ns, and tt and ss_hot show no runt. At ff_cold the phase that
+changes test_mode together with the input's rising edge still gives a partial swing, because a
+change captured just before the latch closes reaches the enable gates about 0.1 ns later, after
+the input has risen. The window is the enable path's latency beyond the latch's closing, so it
+can be made narrower but not removed by sizing. The row stays in the pending list.
