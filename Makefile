@@ -16,7 +16,7 @@ corners: cosim layout
 	$(SIGNOFF) sim $(CONFIG) sweep power --corner tt,ss_hot,ff_cold
 
 mismatch: cosim layout
-	$(SIGNOFF) sim $(CONFIG) mismatch --samples 30 --seed $(SEED)
+	$(SIGNOFF) sim $(CONFIG) mismatch arbiter --samples 30 --seed $(SEED)
 
 trim: cosim layout
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt

@@ -6,24 +6,8 @@
 .param step=2p first=-2p
 .param test_at=76n edge_at=80n
 
-* arbiter copies: a coarse staircase over +-reach in the first run, then two finer ones, each
-* spanning the bracket that the one before found
-.param slot=4n slot_high=2n slot_start=1n slots=8 fine_slots=7
-.param reach1=8p reach3=32p
-.param first1={-reach1} step1={2*reach1/(slots-1)} first3={-reach3} step3={2*reach3/(slots-1)}
 .csparam vdd_level = {vdd}
 .csparam rise_time = {rise}
-.csparam slot = {slot}
-.csparam slot_high = {slot_high}
-.csparam slot_start = {slot_start}
-.csparam coarse_slots = {slots}
-.csparam fine_slots = {fine_slots}
-.csparam first1 = {first1}
-.csparam step1 = {step1}
-.csparam first3 = {first3}
-.csparam step3 = {step3}
-
-.include arbiter_copies.spice
 
 * three pulses at dT = -2, 0, +2 ps, then inputs low
 vsa src_a 0 pulse(0 {vdd} {start} {rise} {rise} {width} {period} 3)
@@ -43,7 +27,6 @@ save in_a in_b xchain.n0a xchain.n0b xchain.n1a xchain.n1b xchain.n2a xchain.n2b
 + xchain.n3a xchain.n3b xchain.n4a xchain.n4b out_a out_b test_edge af1 af2 af3 af4 bf1 bf2 bf3 bf4
 + xchain.xs1.core_a xchain.xs1.core_b xchain.xs2.core_a xchain.xs2.core_b
 + xchain.xs3.core_a xchain.xs3.core_b xchain.xs4.core_a xchain.xs4.core_b
-+ copy1a copy1b copy1_af copy1_bf copy3a copy3b copy3_af copy3_bf
 tran 1p 92n 0 20p
 set wr_singlescale
 set wr_vecnames
@@ -53,7 +36,6 @@ wrdata mm_untwisted.txt in_a in_b xchain.n0a xchain.n0b xchain.n1a xchain.n1b xc
 + xchain.xs3.core_a xchain.xs3.core_b xchain.xs4.core_a xchain.xs4.core_b
 wrdata mm_test.txt test_edge xchain.n0a xchain.n0b xchain.n1a xchain.n1b xchain.n2a xchain.n2b
 + xchain.n3a xchain.n3b xchain.n4a xchain.n4b af1 af2 af3 af4 bf1 bf2 bf3 bf4
-wrdata mm_arbiter_coarse.txt copy1a copy1b copy1_af copy1_bf copy3a copy3b copy3_af copy3_bf
 
 * arbiter reads and the twist rule
 meas tran read_a1 find v(af1) at=91.5n
@@ -86,65 +68,10 @@ alter vtw4 dc = $&level4
 alter @vsa[pulse] = [ 0 $&vdd_level 5n $&rise_time $&rise_time 12.5n 25n 1 ]
 alter @vsb[pulse] = [ 0 $&vdd_level 5n $&rise_time $&rise_time 12.5n 25n 1 ]
 
-* the first slot read a is the slot count less the number read a, because the staircase
-* rises. Vectors stay with the plot of their run, so set variables carry the bracket.
-set low1 = "$&first1"
-set step1 = "$&step1"
-set low3 = "$&first3"
-set step3 = "$&step3"
-set slots = "$&coarse_slots"
-let above = copy1_af gt vdd_half
-let last = length(above) - 1
-let before = last - 1
-let won = floor(mean(above[1,$&last] gt above[0,$&before]) * last + 0.5)
-let low = $low1 + ($slots - won - 1) * $step1
-let step = $step1 / (fine_slots - 1)
-set low1 = "$&low"
-set step1 = "$&step"
-let above = copy3_af gt vdd_half
-let won = floor(mean(above[1,$&last] gt above[0,$&before]) * last + 0.5)
-let low = $low3 + ($slots - won - 1) * $step3
-let step = $step3 / (fine_slots - 1)
-set low3 = "$&low"
-set step3 = "$&step"
-set slots = "$&fine_slots"
-let delay1 = slot_start + $low1
-let delay3 = slot_start + $low3
-let period1 = slot + $step1
-let period3 = slot + $step3
-alter @vca1[pulse] = [ $&vdd_level 0 $&slot_start $&rise_time $&rise_time $&slot_high $&slot $&fine_slots ]
-alter @vca3[pulse] = [ $&vdd_level 0 $&slot_start $&rise_time $&rise_time $&slot_high $&slot $&fine_slots ]
-alter @vcb1[pulse] = [ $&vdd_level 0 $&delay1 $&rise_time $&rise_time $&slot_high $&period1 $&fine_slots ]
-alter @vcb3[pulse] = [ $&vdd_level 0 $&delay3 $&rise_time $&rise_time $&slot_high $&period3 $&fine_slots ]
-
 * twisted by the rule
 tran 1p 30n 0 20p
 wrdata mm_twisted.txt in_a in_b xchain.n0a xchain.n0b xchain.n1a xchain.n1b xchain.n2a xchain.n2b
 + xchain.n3a xchain.n3b xchain.n4a xchain.n4b out_a out_b
-wrdata mm_arbiter_medium.txt copy1a copy1b copy1_af copy1_bf copy3a copy3b copy3_af copy3_bf
-
-* finest staircase
-let vdd_half = @vdda[dc] / 2
-let above = copy1_af gt vdd_half
-let last = length(above) - 1
-let before = last - 1
-let won = floor(mean(above[1,$&last] gt above[0,$&before]) * last + 0.5)
-let low = $low1 + ($slots - won - 1) * $step1
-let step = $step1 / (fine_slots - 1)
-set low1 = "$&low"
-set step1 = "$&step"
-let above = copy3_af gt vdd_half
-let won = floor(mean(above[1,$&last] gt above[0,$&before]) * last + 0.5)
-let low = $low3 + ($slots - won - 1) * $step3
-let step = $step3 / (fine_slots - 1)
-set low3 = "$&low"
-set step3 = "$&step"
-let delay1 = slot_start + $low1
-let delay3 = slot_start + $low3
-let period1 = slot + $step1
-let period3 = slot + $step3
-alter @vcb1[pulse] = [ $&vdd_level 0 $&delay1 $&rise_time $&rise_time $&slot_high $&period1 $&fine_slots ]
-alter @vcb3[pulse] = [ $&vdd_level 0 $&delay3 $&rise_time $&rise_time $&slot_high $&period3 $&fine_slots ]
 
 * every stage crossed, for the skew of the crossed gate pairs
 alter vtw1 dc = $&vdd_level
@@ -156,6 +83,5 @@ wrdata mm_crossed.txt in_a in_b xchain.n0a xchain.n0b xchain.n1a xchain.n1b xcha
 + xchain.n3a xchain.n3b xchain.n4a xchain.n4b
 + xchain.xs1.core_a xchain.xs1.core_b xchain.xs2.core_a xchain.xs2.core_b
 + xchain.xs3.core_a xchain.xs3.core_b xchain.xs4.core_a xchain.xs4.core_b
-wrdata mm_arbiter_fine.txt copy1a copy1b copy1_af copy1_bf copy3a copy3b copy3_af copy3_bf
 .endc
 .end

@@ -212,24 +212,57 @@ the crossbar skews at the core input nets of each stage (xchain.xsK.core_a, core
      - the same over α_1 ⋯ α_4
      - 0.1 ps
      - 0.34 ps
-   * - arbiter offset, default size (stages 1 and 2)
-     - input difference at which a separate copy switches from b_first to a_first
-     - 0.3 ps
-     - 1.24 ps
-   * - arbiter offset, small buffers (stages 3 and 4)
-     - the same
-     - 0.3 ps
-     - 12.5 ps
 
-The two arbiter copies are driven through a scaled copy of the output inverter of stage 1
-and stage 3 with its load scaled alike, which gives those stage outputs' rise times (170 and
-690 ps, 10 to 90 %). The offset is found by a skew staircase of 8 slots over ±8 ps (default
-size) or ±32 ps (small buffers) in the first run, then 7 slots across the bracket found so far
-in each later run, which resolves it to 0.064 and 0.25 ps. An offset outside the first
-staircase is printed as nan. The rms figures come from ``signoff sim`` of the mismatch bench,
-30 samples at tt, on the schematic. The same run gave 4.19 ps worst offset after trim (2 of 30
-samples above 3 ps), a mean RMS-ratio margin of 8341 ps² and a polarity margin of −0.062 (77
-of 83).
+These rms figures come from ``signoff sim`` of the mismatch bench, 30 samples at tt, on the
+schematic, while the deck still held the arbiter copies. The same run gave 4.19 ps worst offset
+after trim (2 of 30 samples above 3 ps), a mean RMS-ratio margin of 8341 ps² and a polarity
+margin of −0.062 (77 of 83). Without the copies, samples 1 to 3 at tt (stage 1 extracted) give
+the same figures to within 0.003 ps at the input and 0.04 ps at a stage output, because the
+chain no longer shares its time points with the copies.
+
+Arbiter offset
+--------------
+
+The arbiter bench holds one copy of each stage's arbiter, with the parameters of the
+ta_arbiter instance in that stage's file. Each copy is driven through 50 Ω and a scaled copy of
+its stage's output inverter with the load scaled alike, so that its inputs rise as that stage's
+output does in the chain. A unit test compares the copies and their drivers with the stage
+files. The offset is the difference t(b) − t(a) at the copy's own inputs at which it turns from
+b_first to a_first, so the drivers' own skew does not enter it. It is found by bisection over
+13 runs of one edge each, starting from ±128 ps at the sources, which leaves a bracket of about
+0.031 ps. A read with neither output high counts as b_first in the search and is left out of the
+figure. An offset outside the search is printed as nan.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Arbiter
+     - Input rise, 10 to 90 %, copy (chain)
+     - σ of the offset at the stage output
+   * - 1
+     - default
+     - 170 ps (197 ps)
+     - 1.20 ps
+   * - 2
+     - default
+     - 385 ps (383 ps)
+     - 1.60 ps
+   * - 3
+     - small buffers
+     - 700 ps (694 ps)
+     - 12.4 ps
+   * - 4
+     - small buffers
+     - 780 ps (774 ps)
+     - 18.2 ps
+
+The offsets come from ``signoff sim`` of the arbiter bench, 30 samples at tt, with schematic
+copies. The chain rise times are from mismatch sample 1 at tt with stage 1 extracted. The
+stage-1 copy keeps the rise time of the schematic stage, which is 27 ps faster than the extracted
+one. The plan budgets every arbiter at σ ≤ 0.3 ps, and four stretch rows (arbiter_offset_1 to
+arbiter_offset_4) print each figure against it. Every stage is above that budget, and the copies
+of stages 3 and 4 spread by more than the 4 ps at which a stage counts in the polarity row.
 
 Trim procedure
 --------------

@@ -156,12 +156,27 @@ gives 39 000 time points. In one sample this
 moved the untwisted output offset by 0.54 ps (0.006 ps at the input) against the 0 ps pulse
 coming second.
 
+The staircase still took about 1.7 CPU-min of each 3.75 CPU-min sample, and the 30-sample
+mismatch run was the largest part of CI. The copies now have a bench of their own (arbiter),
+one copy for each stage, searched by bisection over 13 runs of one edge each. With ``signoff
+sim`` at tt and stage 1 extracted, a mismatch sample took 4.3 CPU-min with the copies and
+1.9 CPU-min without them (samples 1 to 3), and an arbiter sample took 0.45 CPU-min over 30
+samples, about 2 CPU-s for each of its runs. Without the copies the figures of samples 1 to
+3 moved by at most 0.003 ps at the input and 0.04 ps at a stage output. A copy of sample 3 run
+with a 5 ps step limit showed a gap of the same size, so it comes from the time points that the
+copies' edges placed in the chain's run and not from the step limit.
+
 Staircase lost between runs
 ---------------------------
 
 The mismatch deck first computed each staircase from vectors of the run before. After the next
 ``tran`` those vectors belong to an older plot, so every sample failed with an invalid
 expression. The bracket is now carried between runs in control variables (``set``).
+
+The arbiter bench keeps its four brackets as vectors. A first version made them with ``let
+const.low = ...`` before the first run, which creates no vector, so every run of a hand copy of
+the bench failed with an invalid expression. The deck now selects the const plot with
+``setplot const`` and makes the vectors there by plain ``let``, and that plot outlives the runs.
 
 Runt on entering test mode at ss_hot
 ------------------------------------

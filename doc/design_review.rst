@@ -81,9 +81,10 @@ is not built yet.
      - major
      - Reads budgeted against σβ1: arbiter offset σ ≤ 0.3 ps, short skew σ ≤ 0.1 ps, crossbar
        pair in use ≤ 0.15 ps.
-     - the mismatch bench prints reads and misreads, and the polarity row judges them. Two
-       arbiter copies in the mismatch deck (default and small sizes) give each sample's arbiter
-       offset from a skew staircase. The model's miss-probability run is not built yet.
+     - the mismatch bench prints reads and misreads, and the polarity row judges them. The
+       arbiter bench searches a copy of each stage's arbiter by bisection, and four stretch rows
+       print the sigma of each offset over 30 samples against 0.3 ps. The model's
+       miss-probability run is not built yet.
    * - R9
      - Crossbar straight and crossed gates are independent draws that the polarity test does not
        see; 1 µm switches give 1 to 2.4 ps of skew.

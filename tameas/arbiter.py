@@ -16,17 +16,17 @@ class Switch:
     steps: list
 
 
-def staircase_steps(edges, line_a, line_b, a_first, b_first):
-    """Time difference t(b) - t(a) at the arbiter pins and its decision, one slot a step.
+def read_steps(edges, line_a, line_b, a_first, b_first):
+    """Time difference t(b) - t(a) at the arbiter pins and its decision, one step a pulse of line a.
 
-    A slot reads 'a' when only a_first rises in it, 'b' when only b_first does, and None
+    A pulse reads 'a' when only a_first rises in it, 'b' when only b_first does, and None
     when neither or both do.
     """
-    slots = edges.pulses([line_b, a_first, b_first], source=line_a)
+    pulses = edges.pulses([line_b, a_first, b_first], source=line_a)
     steps = []
-    for slot in slots:
-        dt = slot.time(line_b) - slot.time(line_a)
-        won_a, won_b = slot.has(a_first), slot.has(b_first)
+    for pulse in pulses:
+        dt = pulse.time(line_b) - pulse.time(line_a)
+        won_a, won_b = pulse.has(a_first), pulse.has(b_first)
         decision = "a" if won_a and not won_b else "b" if won_b and not won_a else None
         steps.append(Step(dt, decision))
     return steps
@@ -42,10 +42,10 @@ def switching_point(steps, origin=""):
     b_side = [step.dt for step in ordered if step.decision == "b"]
     a_side = [step.dt for step in ordered if step.decision == "a"]
     if not a_side or not b_side:
-        seen = "a" if a_side else "b" if b_side else "no decision"
+        seen = "a" if a_side else "b" if b_side else "undecided"
         raise MeasureError(
-            f"{origin}: the staircase from {ordered[0].dt * 1e12:+.3f} to "
-            f"{ordered[-1].dt * 1e12:+.3f} ps reads only {seen}, so it misses the switching point")
+            f"{origin}: every read from {ordered[0].dt * 1e12:+.3f} to "
+            f"{ordered[-1].dt * 1e12:+.3f} ps is {seen}, so the search misses the switching point")
     if max(b_side) > min(a_side):
         raise MeasureError(
             f"{origin}: read b at {max(b_side) * 1e12:+.3f} ps above a read of a at "

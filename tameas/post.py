@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError
-from .arbiter import staircase_steps, switching_point
+from .arbiter import read_steps, switching_point
 from .edges import Edges, MissingEdge, Pulse, format_edge_list, line_pair
 from .fit import fit_error_pct
 from .noise import Contribution, band_noise, edge_at, total_jitter
@@ -213,28 +213,6 @@ def applied_twists(run_dir):
     return {int(k): round(float(value)) for k, value in found}
 
 
-ARBITER_COPIES = {"default": 1, "small": 3}
-STAIRCASES = ("coarse", "medium", "fine")
-
-
-def arbiter_staircases(run_dir, vdd, copy):
-    """Edges of one arbiter copy in the staircase of each of the three runs."""
-    columns = [f"copy{copy}a", f"copy{copy}b", f"copy{copy}_af", f"copy{copy}_bf"]
-    found = []
-    for name in STAIRCASES:
-        waves = read_waves(run_dir / f"mm_arbiter_{name}.txt")
-        waves.require(columns)
-        found.append(Edges(waves, vdd))
-    return found, columns
-
-
-def arbiter_offset(staircases, columns, origin):
-    steps = []
-    for edges in staircases:
-        steps += staircase_steps(edges, *columns)
-    return switching_point(steps, origin=origin)
-
-
 def mismatch(run_dir, vdd):
     columns = boundary_columns()
     cores = core_columns()
@@ -302,19 +280,50 @@ def mismatch(run_dir, vdd):
                 ("edge_out_skew_ps", edge_out / PS),
                 ("edge_out_skew_in_ps", edge_out / ahead / PS)]
 
-    # an offset outside the staircases is printed as nan, and the sample's rows still stand
-    for size, copy in ARBITER_COPIES.items():
-        staircases, names = arbiter_staircases(run_dir, vdd, copy)
-        try:
-            offset = arbiter_offset(staircases, names, f"{run_dir}: arbiter copy {copy}").offset / PS
-        except MeasureError as error:
-            note(str(error))
-            offset = math.nan
-        figures.append((f"arbiter_offset_{size}_ps", offset))
-
     figures += [("eligible", score.eligible), ("matches", score.matches),
                 ("misreads", score.misreads), ("gain", gain)]
     return figures
+
+
+def search_runs(run_dir):
+    log = run_dir / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"{log}: no log, so the number of search runs is unknown")
+    found = re.findall(r"^\s*search_runs\s*=\s*(\S+)", log.read_text(errors="replace"), re.M)
+    if len(found) != 1:
+        raise MeasureError(f"{log}: {len(found)} search_runs lines, expected 1")
+    try:
+        runs = float(found[0])
+    except ValueError:
+        raise MeasureError(f"{log}: search_runs = {found[0]!r} is not a number") from None
+    if not math.isfinite(runs) or runs != int(runs) or runs < 2:
+        raise MeasureError(f"{log}: search_runs = {found[0]} is not a count of 2 or more")
+    return int(runs)
+
+
+def arbiter(run_dir, vdd):
+    """Offset of each stage's arbiter copy, the input difference where it turns from b to a."""
+    columns = {k: [f"copy{k}a", f"copy{k}b", f"copy{k}_af", f"copy{k}_bf"]
+               for k in range(1, STAGES + 1)}
+    runs = []
+    for number in range(1, search_runs(run_dir) + 1):
+        waves = read_waves(run_dir / f"arbiter_{number}.txt")
+        waves.require([name for names in columns.values() for name in names])
+        runs.append(Edges(waves, vdd))
+
+    # a copy whose offset lies outside the search is printed as nan, so the others still report
+    offsets, resolutions = [], []
+    for k, names in columns.items():
+        steps = [step for edges in runs for step in read_steps(edges, *names)]
+        try:
+            switch = switching_point(steps, origin=f"{run_dir}: arbiter copy of stage {k}")
+            offsets.append((f"arbiter_offset_{k}_ps", switch.offset / PS))
+            resolutions.append((f"arbiter_resolution_{k}_ps", switch.resolution / PS))
+        except MeasureError as error:
+            note(str(error))
+            offsets.append((f"arbiter_offset_{k}_ps", math.nan))
+            resolutions.append((f"arbiter_resolution_{k}_ps", math.nan))
+    return offsets + resolutions
 
 
 def trim(run_dir, vdd):
@@ -420,8 +429,8 @@ def noise(run_dir, vdd):
     return figures
 
 
-BENCHES = {"sweep": sweep, "sweep_wide": sweep_wide, "power": power,
-           "mismatch": mismatch, "trim": trim, "runt": runt, "noise": noise, "stage1": stage1}
+BENCHES = {"sweep": sweep, "sweep_wide": sweep_wide, "power": power, "mismatch": mismatch,
+           "arbiter": arbiter, "trim": trim, "runt": runt, "noise": noise, "stage1": stage1}
 
 
 def check(arguments):

@@ -4,7 +4,7 @@ import pytest
 
 from conftest import NS, PS, VDD, line, write_columns
 from tameas import MeasureError
-from tameas.arbiter import Step, staircase_steps, switching_point
+from tameas.arbiter import Step, read_steps, switching_point
 from tameas.edges import Edges, MissingEdge
 from tameas.waves import read_waves
 
@@ -36,7 +36,7 @@ def staircase(tmp_path, dts, offset, name="stair.txt", undecided=(), both=(), lo
 
 
 def steps_of(edges):
-    return staircase_steps(edges, "copy1a", "copy1b", "copy1_af", "copy1_bf")
+    return read_steps(edges, "copy1a", "copy1b", "copy1_af", "copy1_bf")
 
 
 RAMP = [(-1.0 + 0.2 * j) * PS for j in range(11)]
@@ -78,7 +78,7 @@ def test_undecided_and_double_reads_are_left_out(tmp_path):
 @pytest.mark.parametrize("offset, seen", [(-2 * PS, "a"), (2 * PS, "b")])
 def test_staircase_that_misses_the_switch_fails(tmp_path, offset, seen):
     steps = steps_of(staircase(tmp_path, RAMP, offset))
-    with pytest.raises(MeasureError, match=f"reads only {seen}, so it misses"):
+    with pytest.raises(MeasureError, match=f"is {seen}, so the search misses"):
         switching_point(steps, "copy 1")
 
 

@@ -249,13 +249,6 @@ READS = {"af": [0, 0, 1, 1], "bf": [0, 1, 0, 0]}
 TEST_BETAS = [1.2 * PS, -7 * PS, 18 * PS, -60 * PS]
 STRAIGHT = [0.05 * PS, -0.2 * PS, 0.7 * PS, -2 * PS]
 CROSSED = [-0.08 * PS, 0.3 * PS, -1.1 * PS, 2.5 * PS]
-COPY_OFFSETS = {1: 0.372 * PS, 3: -2.21 * PS}
-STAIRS = {"coarse": {1: [(-1 + 0.2 * j) * PS for j in range(11)],
-                     3: [(-8 + 2 * j) * PS for j in range(9)]},
-          "medium": {1: [(0.2 + 0.05 * j) * PS for j in range(5)],
-                     3: [(-4 + 0.25 * j) * PS for j in range(9)]},
-          "fine": {1: [(0.35 + 0.01 * j) * PS for j in range(6)],
-                   3: [(-2.25 + 0.025 * j) * PS for j in range(11)]}}
 
 
 def with_cores(pulses, skews, crossed=False):
@@ -270,8 +263,7 @@ def with_cores(pulses, skews, crossed=False):
     return pulses
 
 
-def write_mismatch(run_dir, twists=None, untwisted_dts=(-2 * PS, 0.0, 2 * PS), shift=None,
-                   offsets=COPY_OFFSETS):
+def write_mismatch(run_dir, twists=None, untwisted_dts=(-2 * PS, 0.0, 2 * PS), shift=None):
     untwisted = with_cores(chain_edges(list(untwisted_dts), linear_stage(ALPHAS, BETAS)), STRAIGHT)
     for column, value in (shift or {}).items():
         for edges in untwisted:
@@ -297,12 +289,6 @@ def write_mismatch(run_dir, twists=None, untwisted_dts=(-2 * PS, 0.0, 2 * PS), s
                          crossed=True)
     write_waves(run_dir / "mm_crossed.txt",
                 [{k: v for k, v in edges.items() if not k.startswith("out")} for edges in crossed])
-
-    for name, stairs in STAIRS.items():
-        columns = {}
-        for copy, dts in stairs.items():
-            columns.update(arbiter_columns(copy, dts, offsets[copy]))
-        write_columns(run_dir / f"mm_arbiter_{name}.txt", 46 * NS, columns, step=10e-12)
     return twists
 
 
@@ -335,8 +321,7 @@ def test_mismatch(run_dir, capsys):
     assert figures["eligible"] == 3 and figures["matches"] == 2 and figures["misreads"] == 2
     assert figures["polarity_margin"] == pytest.approx(2 - 0.95 * 3)
     assert figures["edge_in_skew_ps"] == pytest.approx(0.0, abs=1e-4)
-    assert figures["arbiter_offset_default_ps"] == pytest.approx(0.375, abs=1e-4)
-    assert figures["arbiter_offset_small_ps"] == pytest.approx(-2.2125, abs=1e-4)
+    assert not any(name.startswith("arbiter") for name in figures)
 
 
 def test_mismatch_buffer_skews(run_dir, capsys):
@@ -346,23 +331,6 @@ def test_mismatch_buffer_skews(run_dir, capsys):
     assert figures["edge_in_skew_ps"] == pytest.approx(0.1, abs=1e-4)
     assert figures["edge_out_skew_ps"] == pytest.approx(3, abs=1e-4)
     assert figures["edge_out_skew_in_ps"] == pytest.approx(3 / np.prod(ALPHAS), rel=1e-4)
-
-
-def test_mismatch_arbiter_outside_its_staircase_is_nan(run_dir, capsys):
-    write_mismatch(run_dir, offsets={1: 5 * PS, 3: -2.21 * PS})
-    status, figures, error = run(capsys, "mismatch")
-    assert status == 0
-    assert math.isnan(figures["arbiter_offset_default_ps"])
-    assert figures["arbiter_offset_small_ps"] == pytest.approx(-2.2125, abs=1e-4)
-    assert "arbiter copy 1" in error and "reads only b" in error
-    assert "offset_in_after_ps" in figures
-
-
-def test_mismatch_without_an_arbiter_file_fails(run_dir, capsys):
-    write_mismatch(run_dir)
-    (run_dir / "mm_arbiter_medium.txt").unlink()
-    status, _, error = run(capsys, "mismatch")
-    assert status == 1 and "mm_arbiter_medium.txt: cannot read" in error
 
 
 def test_mismatch_checks_the_deck_twists(run_dir, capsys):
@@ -398,6 +366,81 @@ def test_mismatch_without_the_crossed_run_fails(run_dir, capsys):
     (run_dir / "mm_crossed.txt").unlink()
     status, _, error = run(capsys, "mismatch")
     assert status == 1 and "mm_crossed.txt: cannot read" in error
+
+
+# arbiter
+
+ARBITER_OFFSETS = [0.372 * PS, -0.51 * PS, 4.43 * PS, -12.2 * PS]
+DRIVER_SKEWS = [0.3 * PS, -0.2 * PS, 2.1 * PS, -1.7 * PS]
+REACH = 128 * PS
+
+
+def write_search(run_dir, offsets=ARBITER_OFFSETS, runs=13, lose=None):
+    """Runs of a bisection as the deck makes it, and the offset and bracket that it ends with."""
+    low, high = [-REACH] * 4, [REACH] * 4
+    for number in range(1, runs + 1):
+        columns = {}
+        for k in range(4):
+            middle = (low[k] + high[k]) / 2
+            dt = middle + DRIVER_SKEWS[k]
+            columns.update(arbiter_columns(k + 1, [dt], offsets[k]))
+            if dt > offsets[k]:
+                high[k] = middle
+            else:
+                low[k] = middle
+        if lose and lose[0] == number:
+            columns[lose[1]] = line([])
+        write_columns(run_dir / f"arbiter_{number}.txt", 5 * NS, columns)
+    (run_dir / "run.log").write_text(f"search_runs = {runs}\n")
+    return ([(lo + hi) / 2 + skew for lo, hi, skew in zip(low, high, DRIVER_SKEWS)],
+            [hi - lo for lo, hi in zip(low, high)])
+
+
+def test_arbiter(run_dir, capsys):
+    expected, brackets = write_search(run_dir)
+    status, figures, _ = run(capsys, "arbiter")
+    assert status == 0
+    for k in range(4):
+        assert figures[f"arbiter_offset_{k + 1}_ps"] == pytest.approx(expected[k] / PS, abs=1e-4)
+        assert figures[f"arbiter_offset_{k + 1}_ps"] == pytest.approx(ARBITER_OFFSETS[k] / PS,
+                                                                      abs=0.02)
+        assert figures[f"arbiter_resolution_{k + 1}_ps"] == pytest.approx(brackets[k] / PS,
+                                                                          abs=1e-4)
+    assert brackets[0] == pytest.approx(256 * PS / 2**13)
+
+
+def test_arbiter_outside_the_search_is_nan(run_dir, capsys):
+    write_search(run_dir, offsets=[0.372 * PS, 140 * PS, 4.43 * PS, -140 * PS])
+    status, figures, error = run(capsys, "arbiter")
+    assert status == 0
+    assert math.isnan(figures["arbiter_offset_2_ps"]) and math.isnan(figures["arbiter_offset_4_ps"])
+    assert figures["arbiter_offset_3_ps"] == pytest.approx(4.43, abs=0.02)
+    assert "arbiter copy of stage 2: every read" in error and "is b, so the search misses" in error
+    assert "arbiter copy of stage 4: every read" in error and "is a, so the search misses" in error
+
+
+def test_arbiter_without_a_run_fails(run_dir, capsys):
+    write_search(run_dir)
+    (run_dir / "arbiter_7.txt").unlink()
+    status, _, error = run(capsys, "arbiter")
+    assert status == 1 and "arbiter_7.txt: cannot read" in error
+
+
+@pytest.mark.parametrize("log, says", [("", "0 search_runs lines"),
+                                       ("search_runs = twelve\n", "is not a number"),
+                                       ("search_runs = 2.5\n", "is not a count"),
+                                       ("search_runs = nan\n", "is not a count")])
+def test_arbiter_needs_the_run_count(run_dir, capsys, log, says):
+    write_search(run_dir)
+    (run_dir / "run.log").write_text(log)
+    status, _, error = run(capsys, "arbiter")
+    assert status == 1 and says in error
+
+
+def test_arbiter_lost_input_edge_fails(run_dir, capsys):
+    write_search(run_dir, lose=(5, "copy3b"))
+    status, _, error = run(capsys, "arbiter")
+    assert status == 1 and "arbiter_5.txt" in error and "no rising edge on copy3b" in error
 
 
 # trim

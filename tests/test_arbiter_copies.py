@@ -1,0 +1,77 @@
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).parent.parent
+BENCH = ROOT / "bench" / "arbiter.sp"
+STAGES = [1, 2, 3, 4]
+
+
+def instances(text):
+    """Instance lines of a SPICE file with their continuations joined, by instance name."""
+    found, current = {}, None
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and current is not None:
+            found[current] += " " + line[1:].strip()
+            continue
+        current = None
+        if line[0].lower() == "x":
+            current = line.split()[0].lower()
+            found[current] = line
+    return found
+
+
+def split(line):
+    """Nodes, subcircuit name and parameters of an instance line."""
+    words = line.split()[1:]
+    parameters = dict(word.lower().split("=", 1) for word in words if "=" in word)
+    positional = [word.lower() for word in words if "=" not in word]
+    return positional[:-1], positional[-1], {name: float(value) for name, value in parameters.items()}
+
+
+def stage_lines(k):
+    return instances((ROOT / "spice" / f"ta_stage{k}.spice").read_text())
+
+
+def differences(copy_line, stage_line):
+    copy_nodes, copy_cell, copy_parameters = split(copy_line)
+    stage_nodes, stage_cell, stage_parameters = split(stage_line)
+    found = []
+    if copy_cell != stage_cell:
+        found.append(f"cell {copy_cell} against {stage_cell}")
+    if len(copy_nodes) != len(stage_nodes):
+        found.append(f"{len(copy_nodes)} nodes against {len(stage_nodes)}")
+    if copy_parameters != stage_parameters:
+        found.append(f"parameters {copy_parameters} against {stage_parameters}")
+    return found
+
+
+@pytest.mark.parametrize("k", STAGES)
+def test_copy_has_the_stage_arbiter(k):
+    copy = instances(BENCH.read_text())[f"xcopy{k}"]
+    assert differences(copy, stage_lines(k)["xarbiter"]) == []
+
+
+@pytest.mark.parametrize("k", STAGES)
+def test_driver_scales_the_stage_output_inverter(k):
+    bench = instances(BENCH.read_text())
+    _, _, core = split(stage_lines(k)["xcore"])
+    _, cell, driver_a = split(bench[f"xea{k}"])
+    _, _, driver_b = split(bench[f"xeb{k}"])
+    assert cell == "stage_edge" and driver_a == driver_b
+    scale = driver_a["wn"] / core["own"]
+    assert scale >= 1 and scale == pytest.approx(round(scale))
+    assert driver_a["wp"] / core["owp"] == pytest.approx(scale)
+    assert (driver_a["nlen"], driver_a["plen"]) == (core["oln"], core["olp"])
+
+
+def test_a_drifted_copy_is_seen():
+    stage = stage_lines(3)["xarbiter"]
+    copy = instances(BENCH.read_text())["xcopy3"]
+    assert differences(copy.replace("lwn=1", "lwn=2"), stage)
+    assert differences(copy.replace(" fwn=0.84", ""), stage)
+    assert not differences(copy, stage_lines(4)["xarbiter"])
+    assert differences(copy, stage_lines(1)["xarbiter"])

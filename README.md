@@ -54,6 +54,7 @@ circuits of this tree.
 | gain at ss, 1.7 V, −20 °C (project row) | 50 to 200 | 51.5 | | CI, sweep | met |
 | gain at ff, 1.7 V, 100 °C (project row) | 50 to 200 | 99.7 | | CI, sweep | met |
 | offset before trim (stretch) | ≤ 3 ps | 5.09 ps | tt, 30 samples | CI, mismatch | missed |
+| arbiter offset σ at each stage output (stretch, the plan's budget) | ≤ 0.3 ps | 18.2 ps (1.20, 1.60, 12.4 and 18.2 ps for stages 1 to 4) | stage 4, tt, 30 samples | signoff sim, arbiter | missed |
 | jitter at tt (stretch) | ≤ 0.7 ps | 0.052 ps | tt | CI, noise | met |
 | deviation over ±10 ps (stretch) | ≤ 5 % | 9.13 % | ff_cold | CI, sweep_wide | missed |
 
@@ -62,24 +63,24 @@ signoff/pending, together with the parts not built yet (the model bench, two pla
 faults, and the benches listed there). The stage-1 gain and the gain at the slow, cold crossing
 with the stage extracted stand there too.
 
-CPU time on one thread (from this machine, schematic): one mismatch sample about 2.2 min, the
-trim bench about 3 min, the sweep 2.5 min, the noise bench about 3 min. A whole CI run took
-23 min of wall time and 141 CPU-min on 8 cores. The extracted stage 1 makes the chain benches
-slower: the sweep's three runs at tt took 794 CPU-s against 555 CPU-s on the schematic, timed
-back to back on this machine, and the noise bench 216 CPU-s. The stage-1 configuration
+CPU time on one thread (from this machine): the sweep 2.5 min and the noise bench about 3 min
+on the schematic. A whole CI run took 23 min of wall time and 141 CPU-min on 8 cores, before
+the benches in the table below changed. The extracted stage 1 makes the chain benches slower:
+the sweep's three runs at tt took 794 CPU-s against 555 CPU-s on the schematic, timed back to
+back on this machine, and the noise bench 216 CPU-s. The stage-1 configuration
 (`signoff run signoff/ta_stage1.toml`) takes DRC, LVS, three stage-bench runs of about 25 CPU-s
 and its layout fault.
-CPU time on one thread (from this machine, schematic): the sweep 2.5 min, the noise bench
-about 3 min. A whole CI run took 23 min of wall time and 141 CPU-min on 8 cores, before the
-benches below changed.
 
 | Bench | CPU-min a run | Runs in CI |
 |---|---|---|
-| mismatch, with the arbiter staircases | 3.75 (2.24 for the deck before them, timed side by side) | 30 |
+| mismatch | 1.9 (4.3 while it held the arbiter staircases) | 30 |
+| arbiter | 0.45 | 30 |
 | trim | 2.3 | 21: 3 for the gain rows, 9 for the trim row, 9 for its fault |
 | runt | 1.3 to 1.4 | 3 |
 
-These add about 80 CPU-min to a CI run, and a whole run with them has not been timed.
+The mismatch and arbiter figures are from `signoff sim` at tt with stage 1 extracted (samples 1
+to 3 of the mismatch bench before and after the staircases left it, 30 samples of the arbiter
+bench). A whole run with these benches has not been timed.
 
 ## Use
 
@@ -89,9 +90,10 @@ From a fresh clone:
     make test         # builds the co-simulation library and stage 1, runs every test and the sign-off
 
 `make corners` repeats the sweep and power benches at every corner, `make mismatch SEED=7`
-runs 30 mismatch samples, and `make trim` runs the production trim by the sequencer on the
-transistor chain at tt. `make layout` draws stage 1 in Magic (build/layout/ta_stage1.gds), and
-`make layout-picture` redraws doc/ta_stage1.png from it with KLayout.
+runs 30 samples of the mismatch and arbiter benches, and `make trim` runs the production trim
+by the sequencer on the transistor chain at tt. `make layout` draws stage 1 in Magic
+(build/layout/ta_stage1.gds), and `make layout-picture` redraws doc/ta_stage1.png from it with
+KLayout.
 
 The project needs `signoff`, the sign-off command installed on the machine, besides ngspice,
 Icarus Verilog, Verilator, Yosys and Magic (KLayout's Python module for the picture).
