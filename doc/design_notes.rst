@@ -201,3 +201,15 @@ changes test_mode together with the input's rising edge still gives a partial sw
 change captured just before the latch closes reaches the enable gates about 0.1 ns later, after
 the input has risen. The window is the enable path's latency beyond the latch's closing, so it
 can be made narrower but not removed by sizing. The row stays in the pending list.
+
+Shared crossbar gates compress the input difference
+---------------------------------------------------
+
+The chain input passed only 0.944 of its time difference to the stage-1 input n0 at tt (0.958
+ss_hot, 0.919 ff_cold), taken as the slope of dT(n0) against dT(in) over the sweep bench's
+pulses. In ta_switch the pass gates of both lines shared one gate pair (straight, straight_b),
+as did the swap and short gates. The first edge lifted the shared gate to about 2.9 V for some
+100 ps, so the later edge on the other line met a stronger gate and a different load. Every
+tgate now has its own pair of minimum inverters fed from the shared decode, and the a and b
+lines share no gate node. On the schematic the slope is 0.9935 at tt (0.9346 before, the same
+bench) and 0.9966 at ss_hot. The port list is unchanged.
