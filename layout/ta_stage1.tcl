@@ -4,6 +4,8 @@ set sizes {
   decode_inv_p  0.84 0.15 1
   decode_nand_n 0.42 0.15 1
   decode_nand_p 0.42 0.15 1
+  drive_n       0.42 0.15 1
+  drive_p       0.84 0.15 1
   cross_n       8    0.15 2
   cross_p       2    0.15 2
   short_n       8    0.15 2
@@ -64,6 +66,8 @@ set pairs {
   set_stack_a reset_stack_b reset_stack_a set_stack_b
   arb_in_a_b arb_in_b_b arb_race_a arb_race_b arb_q arb_q_b arb_won_a arb_won_b
   arb_won_a_b arb_won_b_b a_first b_first arb_sa arb_sb arb_ta arb_tb
+  pass_a_en pass_b_en pass_a_en_b pass_b_en_b swap_a_en swap_b_en swap_a_en_b swap_b_en_b
+  short_a_en short_b_en short_a_en_b short_b_en_b
 }
 foreach {a b} $pairs { set mirror($a) $b; set mirror($b) $a }
 set shields {}
@@ -445,12 +449,14 @@ proc draw_tracks {} {
 proc crossbar {y0} {
   global size pitch edge_gap gap track band
   set top {short_a pass_a swap_a swap_b pass_b short_b}
-  set nets(short_a) {edge core_a test test_b}
-  set nets(pass_a)  {core_a in_a straight straight_b}
-  set nets(swap_a)  {in_a core_b cross cross_b}
-  set nets(swap_b)  {core_a in_b cross cross_b}
-  set nets(pass_b)  {in_b core_b straight straight_b}
-  set nets(short_b) {core_b edge test test_b}
+  set nets(short_a) {edge core_a short_a_en short_a_en_b}
+  set nets(pass_a)  {core_a in_a pass_a_en pass_a_en_b}
+  set nets(swap_a)  {in_a core_b swap_a_en swap_a_en_b}
+  set nets(swap_b)  {core_a in_b swap_b_en swap_b_en_b}
+  set nets(pass_b)  {in_b core_b pass_b_en pass_b_en_b}
+  set nets(short_b) {core_b edge short_b_en short_b_en_b}
+  set ngates {pass_a_en pass_b_en swap_a_en swap_b_en short_a_en short_b_en}
+  set pgates {pass_a_en_b pass_b_en_b swap_a_en_b swap_b_en_b short_a_en_b short_b_en_b}
   set hw 0
   foreach key {cross_n cross_p short_n short_p} {
     set hw [expr {max($hw, [halfwidth [lindex $size($key) 1]])}]
@@ -465,16 +471,17 @@ proc crossbar {y0} {
 
   # rows from the bottom: pmos gate channel, pmos, nmos, nmos gate channel, nmos, pmos, pmos gate channel
   set y [expr {$y0 + 0.54}]
-  foreach net {straight_b cross_b test_b} { set track(xpb,$net) $y; set y [expr {$y + $pitch}] }
+  foreach net $pgates { set track(xpb,$net) $y; set y [expr {$y + $pitch}] }
   set pbase(b) [expr {$y - $pitch + $edge_gap + [padreach p] + $wp}]
   set nbase(b) [expr {$pbase(b) + 0.8}]
   set y [expr {$nbase(b) + $wn + [padreach n] + $edge_gap}]
-  foreach net {test straight cross} { set track(xc,$net) $y; set y [expr {$y + $pitch}] }
+  foreach net $ngates { set track(xc,$net) $y; set y [expr {$y + $pitch}] }
+  set yjog [expr {$y - $pitch + 0.4}]
   set ytap [expr {$y - $pitch + 0.6}]
   set nbase(t) [expr {$ytap + 0.21 + 0.45 + [padreach n] + $wn}]
   set pbase(t) [expr {$nbase(t) + 0.8}]
   set y [expr {$pbase(t) + $wp + [padreach p] + $edge_gap}]
-  foreach net {straight_b cross_b test_b} { set track(xpt,$net) $y; set y [expr {$y + $pitch}] }
+  foreach net $pgates { set track(xpt,$net) $y; set y [expr {$y + $pitch}] }
   set band(x,top) [expr {$y - $pitch + 0.54}]
 
   # tracks over the nmos rows carry the stripes; the order is reversed between the rows
@@ -507,12 +514,20 @@ proc crossbar {y0} {
         via1 $xs $track(x$row,$net) $net
         point x$row $net $xs v1
       }
-      # gate lines: nmos across the shared channel, pmos into their own channels
+      # gate lines: nmos into the shared channel, pmos into their own channels. The two nmos
+      # of a column have gates of their own, so the top one steps inward above the tracks
+      # and every column keeps the same shape whatever the track order.
       if {$row eq "b"} {
-        rect m1 [expr {$x-0.07}] [expr {$nbase(b) + $w + 0.2}] [expr {$x+0.07}] [expr {$nbase(t) - $w - 0.2}] $ngate
-        via1 $x $track(xc,$ngate) $ngate
-        point xc $ngate $x v1
+        rect m1 [expr {$x-0.07}] [expr {$nbase(b) + $w + 0.2}] [expr {$x+0.07}] $track(xc,$ngate) $ngate
+        set xg $x
+      } else {
+        set xg [expr {$x + ($x < 0 ? 0.4 : -0.4)}]
+        rect m1 [expr {$x-0.07}] [expr {$yjog-0.07}] [expr {$x+0.07}] [expr {$nbase(t) - $w - 0.2}] $ngate
+        rect m1 [expr {min($x,$xg)-0.07}] [expr {$yjog-0.07}] [expr {max($x,$xg)+0.07}] [expr {$yjog+0.07}] $ngate
+        rect m1 [expr {$xg-0.07}] $track(xc,$ngate) [expr {$xg+0.07}] [expr {$yjog+0.07}] $ngate
       }
+      via1 $xg $track(xc,$ngate) $ngate
+      point xc $ngate $xg v1
       set yp [expr {$pbase($row) - $ns * ($wpf + 0.245)}]
       rect m1 [expr {$x-0.07}] $yp [expr {$x+0.07}] $track(xp$row,$pgate) $pgate
       via1 $x $track(xp$row,$pgate) $pgate
@@ -544,7 +559,7 @@ proc crossbar {y0} {
 
 # decode: nand and inverters of the twist path on the a side, of the cross path on the b side
 band_begin d 1 0
-set cols [colx 0.3 [lrepeat 4 {decode_inv_n decode_inv_p decode_nand_n decode_nand_p}]]
+set cols [colx 0.3 [concat [lrepeat 4 {decode_inv_n decode_inv_p decode_nand_n decode_nand_p}] [lrepeat 6 {drive_n drive_p}]]]
 set line(twist) [expr {round(([lindex $cols 1] + [lindex $cols 2]) * 50) / 100.0}]
 nand -1 snand decode_nand_n decode_nand_n decode_nand_p decode_nand_p [lrange $cols 0 1] twist_b test_b straight_b straight_stack
 inv -1 sinv decode_inv_n decode_inv_p [lrange $cols 2 2] straight_b straight
@@ -552,7 +567,19 @@ inv -1 tinv decode_inv_n decode_inv_p [lrange $cols 3 3] twist twist_b
 nand 1 cnand decode_nand_n decode_nand_n decode_nand_p decode_nand_p [lrange $cols 0 1] twist test_b cross_b cross_stack
 inv 1 cinv decode_inv_n decode_inv_p [lrange $cols 2 2] cross_b cross
 inv 1 einv decode_inv_n decode_inv_p [lrange $cols 3 3] test test_b
-band_end {twist test twist_b test_b straight_b cross_b straight cross}
+
+# gate drivers, a pair for each tgate, outside the decode on its own side
+foreach s {-1 1} {
+  set k 4
+  foreach {gate on off} {pass straight_b straight swap cross_b cross short test_b test} {
+    set net [net_of $s ${gate}_a_en]
+    inv $s ${gate}_on[suffix $s] drive_n drive_p [lrange $cols $k $k] $on $net
+    inv $s ${gate}_off[suffix $s] drive_n drive_p [lrange $cols [expr {$k+1}] [expr {$k+1}]] $off ${net}_b
+    incr k 2
+  }
+}
+band_end {twist test twist_b test_b straight_b cross_b straight cross {pass_a_en pass_b_en} {pass_a_en_b pass_b_en_b}
+  {swap_a_en swap_b_en} {swap_a_en_b swap_b_en_b} {short_a_en short_b_en} {short_a_en_b short_b_en_b}}
 
 crossbar $band(d,top)
 
@@ -733,12 +760,11 @@ vline edge 0 {xb xt} [list $ybot $track(xt,edge)]
 vpair in_a [expr {$xa + 1.15}] {xb xt} $ybot
 vpair core_a [expr {$xa + 0.45}] {xb xt b}
 vline twist -$line(twist) {d} [list $ybot $track(d,twist)]
-vline test [expr {$xa + 3.25}] {d xc} [list $ybot $track(xc,test)]
-vline straight [expr {-($xa + 1.85)}] {d xc}
-vline cross [expr {$xa + 1.85}] {d xc}
-vline straight_b [expr {-($xa + 2.55)}] {d xpb xpt}
-vline cross_b [expr {$xa + 2.55}] {d xpb xpt}
-vline test_b [expr {-($xa + 3.25)}] {d xpb xpt}
+vline test [expr {$xa + 3.25}] {d} [list $ybot $track(d,test)]
+foreach gate {pass swap short} dist {1.85 2.55 3.95} {
+  vpair ${gate}_a_en [expr {$xa + $dist}] {d xc}
+  vpair ${gate}_a_en_b [expr {$xa + $dist + 2.8}] {d xpb xpt}
+}
 vpair a_early $line(early) {b t l2}
 vpair a_late $line(late) {t l1}
 vpair win_a $line(win) {l1 l2 o}
