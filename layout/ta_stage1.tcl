@@ -15,7 +15,7 @@ set sizes {
   second_n      1    0.15 1
   second_p      8    0.15 2
   latch_in_n    6    0.2  2
-  latch_fb_n    4.3  0.94 1
+  latch_fb_n    4.1  0.94 1
   latch_in_p    0.84 0.15 1
   latch_fb_p    3    0.15 1
   delay_in_n    9    0.2  2

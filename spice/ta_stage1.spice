@@ -16,8 +16,8 @@ xcore core_a core_b out_a out_b a_mid b_mid a_early b_early a_slow b_slow a_late
 + swn=1 swp=8 sln=0.15 slp=0.15
 * latch input nmos: wide switch above the feedback device, 0.2 um for matching
 + wni=6 lni=0.2
-* feedback nmos 4.3/0.94: gate area sets tau with little mim, ratio sets the current and the gain
-+ wnf=4.3 lnf=0.94
+* feedback nmos 4.1/0.94: gate area sets tau with little mim, ratio sets the current and the gain
++ wnf=4.1 lnf=0.94
 * input pmos: reset pull-up, slow enough to widen the pulse by about 0.7 ns
 + wpi=0.84 lpi=0.15
 * feedback pmos 3 um: its pull-up on the losing node flattens the gain against temperature
