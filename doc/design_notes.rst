@@ -213,3 +213,34 @@ as did the swap and short gates. The first edge lifted the shared gate to about 
 tgate now has its own pair of minimum inverters fed from the shared decode, and the a and b
 lines share no gate node. On the schematic the slope is 0.9935 at tt (0.9346 before, the same
 bench) and 0.9966 at ss_hot. The port list is unchanged.
+
+Crossbar slope still short at ff_cold and on the extracted stage
+----------------------------------------------------------------
+
+With the own gate drivers the schematic slope of dT(n0) against dT(in) is 0.9877 at ff_cold,
+1.2 % short of one, and the extracted stage gives 0.9107 at tt against 0.9935 on its schematic.
+The extracted netlist holds about 2 fF of wiring between core_a and in_b (and core_b and in_a),
+1.5 fF between core_a and core_b and 3.1 fF from each core line to the edge node, so an edge on
+one line still reaches the other through the drawn crossbar. The fix is in the crossbar
+routes, which have not been changed yet.
+
+Stage-1 gain on the extracted stage
+-----------------------------------
+
+The drawn routes made alpha_1 2.47 at tt (2.52 ss_hot, 2.53 ff_cold). The own gate drivers
+alone raised it to 3.00 tt, 3.15 ss_hot and 2.91 ff_cold, because the crossbar no longer
+compresses the input difference, but it spread from 2.70 at ss, 1.7 V, -20 C to 3.50 at ff,
+1.7 V, 100 C. A 2 um latch feedback pmos (0.42 um before) cut that spread from 1.30 to 1.23 and
+lowered the gain by about 3 %. A 3 um one with the feedback nmos at 4.3 um still gave 2.79 at
+ss, 1.7 V, -20 C. The feedback nmos is now 4.1 um, which gives the table below on the extracted
+stage (stage1 bench).
+
+=====================  =======  ==============
+Condition              alpha_1  offset at input
+=====================  =======  ==============
+tt                     3.106    0.019 ps
+ss_hot                 3.220    0.097 ps
+ff_cold                3.038    -0.034 ps
+ss, 1.7 V, -20 C       2.864    0.161 ps
+ff, 1.7 V, 100 C       3.445    0.001 ps
+=====================  =======  ==============
