@@ -244,3 +244,7 @@ ff_cold                3.038    -0.034 ps
 ss, 1.7 V, -20 C       2.864    0.161 ps
 ff, 1.7 V, 100 C       3.445    0.001 ps
 =====================  =======  ==============
+
+With these sizes the chain sweep on the extracted stage gives a gain of 72.4 at tt and 45.9 at
+ss, 1.7 V, -20 C, against 57.5. At that crossing alpha_1 is 2.86, while stage 2 gives 2.35 and
+stage 3 gives 2.52, and the input slope is 0.916.
