@@ -21,18 +21,16 @@ xdtw3 twist3 vssd vssd vddd vddd tw3 sky130_fd_sc_hd__buf_2
 xdtw4 twist4 vssd vssd vddd vddd tw4 sky130_fd_sc_hd__buf_2
 xdae arb_en vssd vssd vddd vddd ae sky130_fd_sc_hd__buf_2
 
-* test edge drivers, one a stage, each twice the driver that feeds that stage in normal use
-* because it drives both lines, so that the core sees the same slew in test mode and its
-* offset keeps its sign. xtd2 still copies the earlier stage-1 output inverter (2/8 um at
-* 0.15 um); that inverter is now 2/16 um with a 0.3 um pmos, so stage 2 sees a faster test edge
+* test edge drivers, one a stage, each twice the output inverter of the stage before
+* because it drives both lines, so that the core sees the slew of normal use in test mode
 xtp1 te tp1 vdda vssa ta_inv wn=4 wp=8
 xtd1 tp1 te1 vdda vssa ta_inv wn=48 wp=96
 xtp2 te tp2 vdda vssa ta_inv wn=0.42 wp=0.84
-xtd2 tp2 te2 vdda vssa ta_inv wn=4 wp=16
+xtd2 tp2 te2 vdda vssa ta_inv wn=4 wp=32 plen=0.3
 xtp3 te tp3 vdda vssa ta_inv wn=0.42 wp=0.84 nlen=0.2 plen=0.2
-xtd3 tp3 te3 vdda vssa ta_inv wn=1.2 wp=6 nlen=0.2 plen=0.2
+xtd3 tp3 te3 vdda vssa ta_inv wn=3 wp=12 nlen=0.3 plen=0.3
 xtp4 te tp4 vdda vssa ta_inv wn=0.42 wp=0.84 nlen=0.35 plen=0.35
-xtd4 tp4 te4 vdda vssa ta_inv wn=0.84 wp=4 nlen=0.35 plen=0.35
+xtd4 tp4 te4 vdda vssa ta_inv wn=1.2 wp=6 nlen=0.45 plen=0.45
 
 * signal path
 xin in_a in_b en n0a n0b vdda vssa ta_edge_in

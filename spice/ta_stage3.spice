@@ -4,24 +4,24 @@
 
 .subckt ta_stage3 in_a in_b edge twist test arb_en out_a out_b a_first b_first vdd vss
 
-* crossbar 2 um for 1 ps skew, short 4 um for 0.1 ps
+* crossbar and short 4 um: a 2 um crossbar gave 2.8 ps skew on the slow stage-2 edge
 xswitch in_a in_b edge twist test core_a core_b twist_b test_b straight straight_b cross cross_b vdd vss ta_switch
-+ wn=2 wp=2 l=0.15 sn=4 sp=4 sl=0.15
++ wn=4 wp=4 l=0.15 sn=4 sp=4 sl=0.15
 
 xcore core_a core_b out_a out_b a_mid b_mid a_early b_early a_slow b_slow a_late b_late win_a win_b lose_a lose_b
 + vdd vss ta_core
-* first buffer: small, the stage-2 output edge is already fast
-+ fwn=0.84 fwp=1.68 fln=0.15 flp=0.15
-* second buffer: 4 um pmos times the edge into the latch and delay gates
-+ swn=1 swp=4 sln=0.15 slp=0.15
+* first buffer: 1.5/0.3 um nmos times the rising input, sized for matching
++ fwn=1.5 fwp=1.68 fln=0.3 flp=0.15
+* second buffer: 6/0.2 um pmos times the edge into the latch and delay gates
++ swn=1 swp=6 sln=0.15 slp=0.2
 * latch input nmos: switch above the feedback device
 + wni=3 lni=0.15
 * feedback nmos 1.06/3.03: long channel keeps the current and power low
 + wnf=1.06 lnf=3.03
 * input pmos 0.35 um long: slow reset, so that the pulse keeps its width
 + wpi=0.42 lpi=0.35
-* feedback pmos 2.5 um: flattens the gain over temperature
-+ wpf=2.5 lpf=0.15
+* feedback pmos 4/0.3 um: flattens the gain over temperature, long for matching
++ wpf=4 lpf=0.3
 * latch mim: minimum, so that latch and delay hold the same share of mim
 + cw=1 cl=1
 * delay gate: twice the latch gate, same lengths, for Toff of 300 ps
@@ -29,11 +29,11 @@ xcore core_a core_b out_a out_b a_mid b_mid a_early b_early a_slow b_slow a_late
 * delay mim: minimum, same share as the latch
 + dcw=1 dcl=1
 * delay inverter: same size as the output inverter
-+ dwn=0.42 dwp=2 dln=0.35 dlp=0.35
-* output inverter: 0.35 um lengths for matching
-+ own=0.42 owp=2 oln=0.35 olp=0.35
++ dwn=0.6 dwp=3 dln=0.45 dlp=0.45
+* output inverter: 0.45 um lengths for matching on the slow latch edge, narrow for crowbar current
++ own=0.6 owp=3 oln=0.45 olp=0.45
 
-* small arbiter buffers: the stage offset dwarfs their skew, and slow edges would draw crowbar current
+* arbiter at its default sizes: smaller buffers read 12 to 18 ps of offset
 xarbiter out_a out_b arb_en a_first b_first arb_in_a_b arb_in_b_b arb_race_a arb_race_b arb_q arb_q_b arb_won_a arb_won_b arb_won_a_b arb_won_b_b
 + vdd vss ta_arbiter
 + fwn=0.84 fln=0.15 fwp=0.84 swn=0.42 swp=2 slp=0.15 lwn=1

@@ -4,24 +4,24 @@
 
 .subckt ta_stage4 in_a in_b edge twist test arb_en out_a out_b a_first b_first vdd vss
 
-* crossbar 1 um for 3 ps skew, short 4 um for 0.1 ps
+* crossbar and short 4 um: a 1 um crossbar gave 8 ps skew on the slow stage-3 edge
 xswitch in_a in_b edge twist test core_a core_b twist_b test_b straight straight_b cross cross_b vdd vss ta_switch
-+ wn=1 wp=1 l=0.15 sn=4 sp=4 sl=0.15
++ wn=4 wp=4 l=0.15 sn=4 sp=4 sl=0.15
 
 xcore core_a core_b out_a out_b a_mid b_mid a_early b_early a_slow b_slow a_late b_late win_a win_b lose_a lose_b
 + vdd vss ta_core
-* first buffer: small, the stage-3 output edge is already fast
-+ fwn=0.84 fwp=1.68 fln=0.15 flp=0.15
-* second buffer: 4 um pmos times the edge into the latch and delay gates
-+ swn=1 swp=4 sln=0.15 slp=0.15
+* first buffer: 1.5/0.3 um nmos times the rising input, sized for matching
++ fwn=1.5 fwp=1.68 fln=0.3 flp=0.15
+* second buffer: 6/0.2 um pmos times the edge into the latch and delay gates
++ swn=1 swp=6 sln=0.15 slp=0.2
 * latch input nmos: switch above the feedback device
 + wni=2 lni=0.15
 * feedback nmos 0.44/3.96: long channel keeps the current and power low
 + wnf=0.44 lnf=3.96
 * input pmos: minimum, fast reset, this stage may shorten the pulse
 + wpi=0.42 lpi=0.15
-* feedback pmos 2 um: flattens the gain over temperature
-+ wpf=2 lpf=0.15
+* feedback pmos 3/0.3 um: flattens the gain over temperature, long for matching
++ wpf=3 lpf=0.3
 * latch mim: minimum, so that latch and delay hold the same share of mim
 + cw=1 cl=1
 * delay gate: twice the latch gate, same lengths, for Toff of 740 ps
@@ -29,11 +29,11 @@ xcore core_a core_b out_a out_b a_mid b_mid a_early b_early a_slow b_slow a_late
 * delay mim: minimum, same share as the latch
 + dcw=1 dcl=1
 * delay inverter: same size as the output inverter
-+ dwn=0.42 dwp=2 dln=0.5 dlp=0.5
-* output inverter: 0.5 um lengths for matching
-+ own=0.42 owp=2 oln=0.5 olp=0.5
++ dwn=0.6 dwp=3 dln=0.6 dlp=0.6
+* output inverter: 0.6 um lengths for matching on the slow latch edge, narrow for crowbar current
++ own=0.6 owp=3 oln=0.6 olp=0.6
 
-* small arbiter buffers: the stage offset dwarfs their skew, and slow edges would draw crowbar current
+* arbiter at its default sizes: smaller buffers read 12 to 18 ps of offset
 xarbiter out_a out_b arb_en a_first b_first arb_in_a_b arb_in_b_b arb_race_a arb_race_b arb_q arb_q_b arb_won_a arb_won_b arb_won_a_b arb_won_b_b
 + vdd vss ta_arbiter
 + fwn=0.84 fln=0.15 fwp=0.84 swn=0.42 swp=2 slp=0.15 lwn=1
