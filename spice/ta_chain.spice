@@ -21,15 +21,17 @@ xdtw3 twist3 vssd vssd vddd vddd tw3 sky130_fd_sc_hd__buf_2
 xdtw4 twist4 vssd vssd vddd vddd tw4 sky130_fd_sc_hd__buf_2
 xdae arb_en vssd vssd vddd vddd ae sky130_fd_sc_hd__buf_2
 
-* test edge drivers, one a stage, each twice the output inverter of the stage before
-* because it drives both lines, so that the core sees the slew of normal use in test mode
+* test edge drivers, one a stage, each about twice the output inverter of the stage before
+* because it drives both lines, so that the core sees the slew of normal use in test mode.
+* xtd2 is 3/24 um rather than 4/32 um because stage 2 read smaller offsets in test mode than
+* in normal use, and xtp3 and xtp4 are doubled because stages 3 and 4 read larger ones
 xtp1 te tp1 vdda vssa ta_inv wn=4 wp=8
 xtd1 tp1 te1 vdda vssa ta_inv wn=48 wp=96
 xtp2 te tp2 vdda vssa ta_inv wn=0.42 wp=0.84
-xtd2 tp2 te2 vdda vssa ta_inv wn=4 wp=32 plen=0.3
-xtp3 te tp3 vdda vssa ta_inv wn=0.42 wp=0.84 nlen=0.2 plen=0.2
+xtd2 tp2 te2 vdda vssa ta_inv wn=3 wp=24 plen=0.3
+xtp3 te tp3 vdda vssa ta_inv wn=0.84 wp=1.68 nlen=0.2 plen=0.2
 xtd3 tp3 te3 vdda vssa ta_inv wn=3 wp=12 nlen=0.3 plen=0.3
-xtp4 te tp4 vdda vssa ta_inv wn=0.42 wp=0.84 nlen=0.35 plen=0.35
+xtp4 te tp4 vdda vssa ta_inv wn=0.84 wp=1.68 nlen=0.35 plen=0.35
 xtd4 tp4 te4 vdda vssa ta_inv wn=1.2 wp=6 nlen=0.45 plen=0.45
 
 * signal path
