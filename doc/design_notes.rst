@@ -201,3 +201,35 @@ changes test_mode together with the input's rising edge still gives a partial sw
 change captured just before the latch closes reaches the enable gates about 0.1 ns later, after
 the input has risen. The window is the enable path's latency beyond the latch's closing, so it
 can be made narrower but not removed by sizing. The row stays in the pending list.
+
+Offsets of stages 2 to 4 and the output buffer
+----------------------------------------------
+
+Ten mismatch samples at tt (stage 1 extracted, run offset/base_mm10) gave output-referred offsets
+of 14.9, 27.3 and 43.8 ps rms at stages 2 to 4 and 30 ps rms at ta_edge_out. The stage-3 and
+stage-4 crossbars showed 2.8 and 8.3 ps rms of skew at the core input, because their 2 and 1 µm
+gates pass the slow output edges of stages 2 and 3, and that skew alone made the test-mode
+offset of those stages differ from their offset in normal use by 15 and 20 ps rms. The output,
+delay and buffer inverters that time the slow latch and delay edges were lengthened (0.3 µm in
+stage 2, 0.45 and 0.6 µm in stages 3 and 4), the crossbars were widened to 6, 4 and 4 µm, and
+the first nmos of ta_edge_out became 2/0.5 µm. Thirty samples (run offset/e_mm30) then gave
+0.16, 0.63 and 1.5 ps rms of crossbar skew at stages 2 to 4 and under 5 ps rms at ta_edge_out.
+
+Stage gain after the matching sizes
+-----------------------------------
+
+The first matching sizes used 1/4 µm output and delay inverters in stages 3 and 4 and a wider
+feedback pmos. The sweep at tt (run offset/a_sweep_tt) gave α of 2.93, 3.91 and 4.00 for stages 2
+to 4, and the power bench gave 0.852 mW with a width ratio of only 1.38 at 100 MHz. The stronger
+delay inverter shortened Toff more than the added gate area lengthened it. Narrower inverters with
+0.45 and 0.6 µm channels in stages 3 and 4 (0.6/3 µm) and a 5 µm delay pmos in stage 2 brought α
+to 3.00, 3.45 and 3.67 (run offset/c_sweep_tt), which also makes up part of the low stage-1 gain.
+
+Power of the default arbiters in stages 3 and 4
+-----------------------------------------------
+
+The default arbiter sizes in stages 3 and 4 cost 36 µW at tt and 100 MHz (0.836 against 0.800 mW,
+runs offset/c_power_tt and offset/d1_power_tt), because their 4/0.4 µm input nmos and 6 µm second
+pmos draw crowbar current on the slow stage edges. The small buffers were kept. Their offset still
+misreads stages 3 and 4 whose offset is 8 to 40 ps, so these arbiters need matching area at the
+same current, which is open.
