@@ -230,6 +230,15 @@ Power of the default arbiters in stages 3 and 4
 
 The default arbiter sizes in stages 3 and 4 cost 36 µW at tt and 100 MHz (0.836 against 0.800 mW,
 runs offset/c_power_tt and offset/d1_power_tt), because their 4/0.4 µm input nmos and 6 µm second
-pmos draw crowbar current on the slow stage edges. The small buffers were kept. Their offset still
-misreads stages 3 and 4 whose offset is 8 to 40 ps, so these arbiters need matching area at the
-same current, which is open.
+pmos draw crowbar current on the slow stage edges. The small buffers were kept.
+
+Polarity misreads by the stage-3 and stage-4 arbiters
+-----------------------------------------------------
+
+With the sizes above, 30 mismatch samples at tt (run offset/e_mm30) read 81 of 88 eligible stages
+right (polarity figure −0.087) and left 3.54 ps after trim in sample 11. Every misread is at
+stage 3 or 4 and has a test-mode offset of the right sign and at least 6.8 ps (stage 3 in samples
+8, 11, 22 and 23, stage 4 in samples 15, 17 and 23, up to 40 ps), so the small arbiters misread
+and not the test edge drivers. Sample 11 is over 3 ps because its stage 3 was misread. The next
+step is matching area on those arbiters at the same W/L, so that their crowbar current stays
+where it is (1.68/0.3 µm first nmos, 4/0.3 µm second pmos, 2/0.3 µm latch nmos).
