@@ -242,3 +242,14 @@ stage 3 or 4 and has a test-mode offset of the right sign and at least 6.8 ps (s
 and not the test edge drivers. Sample 11 is over 3 ps because its stage 3 was misread. The next
 step is matching area on those arbiters at the same W/L, so that their crowbar current stays
 where it is (1.68/0.3 µm first nmos, 4/0.3 µm second pmos, 2/0.3 µm latch nmos).
+
+Lost edges at ss_hot and 100 MHz
+--------------------------------
+
+With the sizes above the power bench at ss_hot (run offset/f_power) lost 10 of 11 pulses: stage 3
+passed 5 and 6 rising edges and stage 4 one, while the earlier sizes passed all 11 with a width
+ratio of 1.38 (run offset/base_power_ss). The longer output and delay inverters of stages 3 and 4
+add resolve latency at the slow corner, where α3 and α4 rise to 3.75 and 4.11. The 40 MHz sweep at
+ss_hot keeps width ratios of 4.3 and 2.2 at those stages. The shortest working period at ss_hot
+has not been measured again, and the reset pull-up of stage 3 (input pmos 0.42/0.35 µm) is the
+first place to look.
