@@ -235,7 +235,7 @@ lowered the gain by about 3 %. A 3 um one with the feedback nmos at 4.3 um still
 ss, 1.7 V, -20 C. The feedback nmos is now 4.1 um, which gives the table below on the extracted
 stage (stage1 bench).
 
-=====================  =======  ==============
+=====================  =======  =======
 Condition              alpha_1  offset at input
 =====================  =======  ==============
 tt                     3.106    0.019 ps
@@ -248,3 +248,55 @@ ff, 1.7 V, 100 C       3.445    0.001 ps
 With these sizes the chain sweep on the extracted stage gives a gain of 72.4 at tt and 45.9 at
 ss, 1.7 V, -20 C, against 57.5. At that crossing alpha_1 is 2.86, while stage 2 gives 2.35 and
 stage 3 gives 2.52, and the input slope is 0.916.
+=======
+Offsets of stages 2 to 4 and the output buffer
+----------------------------------------------
+
+Ten mismatch samples at tt (stage 1 extracted, run offset/base_mm10) gave output-referred offsets
+of 14.9, 27.3 and 43.8 ps rms at stages 2 to 4 and 30 ps rms at ta_edge_out. The stage-3 and
+stage-4 crossbars showed 2.8 and 8.3 ps rms of skew at the core input, because their 2 and 1 µm
+gates pass the slow output edges of stages 2 and 3, and that skew alone made the test-mode
+offset of those stages differ from their offset in normal use by 15 and 20 ps rms. The output,
+delay and buffer inverters that time the slow latch and delay edges were lengthened (0.3 µm in
+stage 2, 0.45 and 0.6 µm in stages 3 and 4), the crossbars were widened to 6, 4 and 4 µm, and
+the first nmos of ta_edge_out became 2/0.5 µm. Thirty samples (run offset/e_mm30) then gave
+0.16, 0.63 and 1.5 ps rms of crossbar skew at stages 2 to 4 and under 5 ps rms at ta_edge_out.
+
+Stage gain after the matching sizes
+-----------------------------------
+
+The first matching sizes used 1/4 µm output and delay inverters in stages 3 and 4 and a wider
+feedback pmos. The sweep at tt (run offset/a_sweep_tt) gave α of 2.93, 3.91 and 4.00 for stages 2
+to 4, and the power bench gave 0.852 mW with a width ratio of only 1.38 at 100 MHz. The stronger
+delay inverter shortened Toff more than the added gate area lengthened it. Narrower inverters with
+0.45 and 0.6 µm channels in stages 3 and 4 (0.6/3 µm) and a 5 µm delay pmos in stage 2 brought α
+to 3.00, 3.45 and 3.67 (run offset/c_sweep_tt), which also makes up part of the low stage-1 gain.
+
+Power of the default arbiters in stages 3 and 4
+-----------------------------------------------
+
+The default arbiter sizes in stages 3 and 4 cost 36 µW at tt and 100 MHz (0.836 against 0.800 mW,
+runs offset/c_power_tt and offset/d1_power_tt), because their 4/0.4 µm input nmos and 6 µm second
+pmos draw crowbar current on the slow stage edges. The small buffers were kept.
+
+Polarity misreads by the stage-3 and stage-4 arbiters
+-----------------------------------------------------
+
+With the sizes above, 30 mismatch samples at tt (run offset/e_mm30) read 81 of 88 eligible stages
+right (polarity figure −0.087) and left 3.54 ps after trim in sample 11. Every misread is at
+stage 3 or 4 and has a test-mode offset of the right sign and at least 6.8 ps (stage 3 in samples
+8, 11, 22 and 23, stage 4 in samples 15, 17 and 23, up to 40 ps), so the small arbiters misread
+and not the test edge drivers. Sample 11 is over 3 ps because its stage 3 was misread. The next
+step is matching area on those arbiters at the same W/L, so that their crowbar current stays
+where it is (1.68/0.3 µm first nmos, 4/0.3 µm second pmos, 2/0.3 µm latch nmos).
+
+Lost edges at ss_hot and 100 MHz
+--------------------------------
+
+With the sizes above the power bench at ss_hot (run offset/f_power) lost 10 of 11 pulses: stage 3
+passed 5 and 6 rising edges and stage 4 one, while the earlier sizes passed all 11 with a width
+ratio of 1.38 (run offset/base_power_ss). The longer output and delay inverters of stages 3 and 4
+add resolve latency at the slow corner, where α3 and α4 rise to 3.75 and 4.11. The 40 MHz sweep at
+ss_hot keeps width ratios of 4.3 and 2.2 at those stages. The shortest working period at ss_hot
+has not been measured again, and the reset pull-up of stage 3 (input pmos 0.42/0.35 µm) is the
+first place to look.
