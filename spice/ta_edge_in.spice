@@ -2,21 +2,27 @@
 
 .subckt ta_edge_in a b en ya yb vdd vss
 
-* gate a: nand with the latched enable, then a driver
+* gate a: na = not(a and (en_l or ya)), then a driver
 * wide devices hold the a to b skew near 0.1 ps rms, at about 90 fF on the 50 ohm source
-xna1 na en_l vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.960 as=6.960 pd=48.58 ps=48.58
+* ya holds a started pulse until a falls, so that an enable change which slips past the
+* latch as the input rises cannot cut the pulse short
+xna1 pa en_l vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xna5 na ya pa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xna2 na a vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.960 as=6.960 pd=48.58 ps=48.58
 xna3 na a sa vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.280 as=9.280 pd=64.58 ps=64.58
 xna4 sa en_l vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.280 as=9.280 pd=64.58 ps=64.58
+xna6 sa ya vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * driver for the stage-1 switch and core, about 60 fF
 xya1 ya na vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.920 as=13.920 pd=96.58 ps=96.58
 xya2 ya na vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.960 as=6.960 pd=48.58 ps=48.58
 
 * gate b, a mirror of gate a
-xnb1 nb en_l vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.960 as=6.960 pd=48.58 ps=48.58
+xnb1 pb en_l vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnb5 nb yb pb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnb2 nb b vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.960 as=6.960 pd=48.58 ps=48.58
 xnb3 nb b sb vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.280 as=9.280 pd=64.58 ps=64.58
 xnb4 sb en_l vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.280 as=9.280 pd=64.58 ps=64.58
+xnb6 sb yb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xyb1 yb nb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.920 as=13.920 pd=96.58 ps=96.58
 xyb2 yb nb vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.960 as=6.960 pd=48.58 ps=48.58
 
@@ -34,7 +40,7 @@ xl1 en open_b held vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 xl2 en open held vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xl3 held_b held vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xl4 held_b held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* enable driver, tapered by about 5 into the 112 um of enable gates so that the enable
+* enable driver, tapered by about 5 into the 68 um of enable gates so that the enable
 * settles in about 0.1 ns rather than 2 ns, or a pulse arriving just after a change of
 * test_mode leaves a runt
 xl5 en_1 held_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -54,6 +60,8 @@ cw1 na vss 4f
 cw2 nb vss 4f
 cw3 sa vss 1f
 cw4 sb vss 1f
+cw14 pa vss 1f
+cw15 pb vss 1f
 cw5 o1 vss 1f
 cw6 open vss 1f
 cw7 open_b vss 1.5f
