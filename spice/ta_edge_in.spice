@@ -13,7 +13,7 @@ xna3 na a sa vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.280 as=9.280 pd=64.58 
 xna4 sa en_l vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.280 as=9.280 pd=64.58 ps=64.58
 xna6 sa ya vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * driver for the stage-1 switch and core, about 60 fF
-xya1 ya na vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.920 as=13.920 pd=96.58 ps=96.58
+xya1 ya na vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 ad=27.840 as=27.840 pd=192.58 ps=192.58
 xya2 ya na vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.960 as=6.960 pd=48.58 ps=48.58
 
 * gate b, a mirror of gate a
@@ -23,7 +23,7 @@ xnb2 nb b vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.960 as=6.960 pd=48.58
 xnb3 nb b sb vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.280 as=9.280 pd=64.58 ps=64.58
 xnb4 sb en_l vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.280 as=9.280 pd=64.58 ps=64.58
 xnb6 sb yb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xyb1 yb nb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.920 as=13.920 pd=96.58 ps=96.58
+xyb1 yb nb vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 ad=27.840 as=27.840 pd=192.58 ps=192.58
 xyb2 yb nb vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.960 as=6.960 pd=48.58 ps=48.58
 
 * both inputs low: nor of a and b opens the enable latch
