@@ -54,17 +54,18 @@ rcb3 src_cb3 cb3 50
 rca4 src_ca4 ca4 50
 rcb4 src_cb4 cb4 50
 
-* output inverter of stage 1 four times and of stages 2 to 4 eight times, which rise in 170,
-* 385, 700 and 780 ps (10 to 90 %). Stage 1 keeps the rise of its schematic, which is 27 ps
-* faster than that of the drawn stage.
+* output inverter of stage 1 four times, of stage 2 three times and of stages 3 and 4 six
+* times, at the channel lengths of each stage, so that each copy sees an edge near the slew
+* of its own stage output. Stage 1 keeps the rise of its schematic, which is faster than
+* that of the drawn stage.
 xea1 ca1 copy1a vdda 0 stage_edge wn=8 wp=64 nlen=0.15 plen=0.3 load=13.6
 xeb1 cb1 copy1b vdda 0 stage_edge wn=8 wp=64 nlen=0.15 plen=0.3 load=13.6
-xea2 ca2 copy2a vdda 0 stage_edge wn=4.8 wp=24 nlen=0.2 plen=0.2 load=16.5
-xeb2 cb2 copy2b vdda 0 stage_edge wn=4.8 wp=24 nlen=0.2 plen=0.2 load=16.5
-xea3 ca3 copy3a vdda 0 stage_edge wn=3.36 wp=16 nlen=0.35 plen=0.35 load=13.6
-xeb3 cb3 copy3b vdda 0 stage_edge wn=3.36 wp=16 nlen=0.35 plen=0.35 load=13.6
-xea4 ca4 copy4a vdda 0 stage_edge wn=3.36 wp=16 nlen=0.5 plen=0.5 load=11.9
-xeb4 cb4 copy4b vdda 0 stage_edge wn=3.36 wp=16 nlen=0.5 plen=0.5 load=11.9
+xea2 ca2 copy2a vdda 0 stage_edge wn=4.5 wp=18 nlen=0.3 plen=0.3 load=16.5
+xeb2 cb2 copy2b vdda 0 stage_edge wn=4.5 wp=18 nlen=0.3 plen=0.3 load=16.5
+xea3 ca3 copy3a vdda 0 stage_edge wn=3.6 wp=18 nlen=0.45 plen=0.45 load=13.6
+xeb3 cb3 copy3b vdda 0 stage_edge wn=3.6 wp=18 nlen=0.45 plen=0.45 load=13.6
+xea4 ca4 copy4a vdda 0 stage_edge wn=3.6 wp=18 nlen=0.6 plen=0.6 load=11.9
+xeb4 cb4 copy4b vdda 0 stage_edge wn=3.6 wp=18 nlen=0.6 plen=0.6 load=11.9
 
 * as xarbiter in spice/ta_stage1.spice
 xcopy1 copy1a copy1b copy_en copy1_af copy1_bf c1n1 c1n2 c1n3 c1n4 c1n5 c1n6 c1n7 c1n8 c1n9 c1n10
