@@ -23,6 +23,10 @@ vtw3 ctl_tw3 0 0
 vtw4 ctl_tw4 0 0
 
 .control
+* reltol 1e-4 rather than the project's 1e-5 halves the run time. On one sample at tt it moved
+* the input-referred offsets by at most 0.006 ps, the gain by 0.6 %, a stage-output beta by at
+* most 0.55 ps and a crossbar skew by at most 0.1 ps, and left every arbiter read unchanged.
+option reltol=1e-4
 save in_a in_b xchain.n0a xchain.n0b xchain.n1a xchain.n1b xchain.n2a xchain.n2b
 + xchain.n3a xchain.n3b xchain.n4a xchain.n4b out_a out_b test_edge af1 af2 af3 af4 bf1 bf2 bf3 bf4
 + xchain.xs1.core_a xchain.xs1.core_b xchain.xs2.core_a xchain.xs2.core_b

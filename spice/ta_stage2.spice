@@ -20,8 +20,8 @@ xcore core_a core_b out_a out_b a_mid b_mid a_early b_early a_slow b_slow a_late
 + wnf=1.98 lnf=1.65
 * input pmos: minimum, reset pull-up
 + wpi=0.42 lpi=0.15
-* feedback pmos 10/0.3 um: flattens the gain over temperature, long for matching
-+ wpf=10 lpf=0.3
+* feedback pmos 20/0.3 um: flattens the gain over temperature, long for matching
++ wpf=20 lpf=0.3
 * latch mim: minimum, so that latch and delay hold the same share of mim
 + cw=1 cl=1
 * delay gate: twice the latch gate, same lengths, for Toff of 113 ps

@@ -20,8 +20,8 @@ xcore core_a core_b out_a out_b a_mid b_mid a_early b_early a_slow b_slow a_late
 + wnf=1.06 lnf=3.03
 * input pmos 0.35 um long: slow reset, so that the pulse keeps its width
 + wpi=0.42 lpi=0.35
-* feedback pmos 4/0.3 um: flattens the gain over temperature, long for matching
-+ wpf=4 lpf=0.3
+* feedback pmos 8/0.3 um: flattens the gain over temperature, long for matching
++ wpf=8 lpf=0.3
 * latch mim: minimum, so that latch and delay hold the same share of mim
 + cw=1 cl=1
 * delay gate: twice the latch gate, same lengths, for Toff of 300 ps

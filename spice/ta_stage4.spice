@@ -20,8 +20,8 @@ xcore core_a core_b out_a out_b a_mid b_mid a_early b_early a_slow b_slow a_late
 + wnf=0.44 lnf=3.96
 * input pmos: minimum, fast reset, this stage may shorten the pulse
 + wpi=0.42 lpi=0.15
-* feedback pmos 3/0.3 um: flattens the gain over temperature, long for matching
-+ wpf=3 lpf=0.3
+* feedback pmos 6/0.3 um: flattens the gain over temperature, long for matching
++ wpf=6 lpf=0.3
 * latch mim: minimum, so that latch and delay hold the same share of mim
 + cw=1 cl=1
 * delay gate: twice the latch gate, same lengths, for Toff of 740 ps
