@@ -235,20 +235,20 @@ lowered the gain by about 3 %. A 3 um one with the feedback nmos at 4.3 um still
 ss, 1.7 V, -20 C. The feedback nmos is now 4.1 um, which gives the table below on the extracted
 stage (stage1 bench).
 
-=====================  =======  =======
+=====================  =======  ===============
 Condition              alpha_1  offset at input
-=====================  =======  ==============
+=====================  =======  ===============
 tt                     3.106    0.019 ps
 ss_hot                 3.220    0.097 ps
 ff_cold                3.038    -0.034 ps
 ss, 1.7 V, -20 C       2.864    0.161 ps
 ff, 1.7 V, 100 C       3.445    0.001 ps
-=====================  =======  ==============
+=====================  =======  ===============
 
 With these sizes the chain sweep on the extracted stage gives a gain of 72.4 at tt and 45.9 at
 ss, 1.7 V, -20 C, against 57.5. At that crossing alpha_1 is 2.86, while stage 2 gives 2.35 and
 stage 3 gives 2.52, and the input slope is 0.916.
-=======
+
 Offsets of stages 2 to 4 and the output buffer
 ----------------------------------------------
 
@@ -300,3 +300,18 @@ add resolve latency at the slow corner, where α3 and α4 rise to 3.75 and 4.11.
 ss_hot keeps width ratios of 4.3 and 2.2 at those stages. The shortest working period at ss_hot
 has not been measured again, and the reset pull-up of stage 3 (input pmos 0.42/0.35 µm) is the
 first place to look.
+
+Gain at the slow, cold crossing after the matching sizes
+--------------------------------------------------------
+
+With stage 1 extracted and the matching sizes in stages 2 to 4, the sweep at ss_hot gave 49.5 at
+ss, 1.7 V, −20 °C, below the row's 50 and well below the 57.5 margin, and 140.3 at ss, 1.7 V,
+100 °C. Stage 1 changes by 1.12 between those temperatures, but stages 2 to 4 changed by 1.39,
+1.37 and 1.33 (α of 2.22, 2.62 and 3.04 cold against 3.08, 3.60 and 4.04 hot), because their
+long-channel inverters time the delay edge with a stronger temperature slope than the latch.
+Doubling the latch and delay feedback pmos of stages 2 to 4 (20, 8 and 6 µm at 0.3 µm) raises
+the cold gain of those stages more than the hot one. The same sweep then gives 62.2 cold (α of
+2.95, 2.53, 2.74 and 3.21) and 144.7 hot, with stage 1 extracted. A scratch copy of the chain with
+the stage-1 schematic gave 3.50, 3.50 and 3.45 for stages 2 to 4 at ff, 1.7 V, 100 °C against
+3.24, 3.54 and 3.53 before, so the fast, hot crossing moves by about 4 %. The wider devices cost
+23 µW at 100 MHz, tt (0.879 against 0.856 mW, power bench).
