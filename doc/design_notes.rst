@@ -307,8 +307,8 @@ Gain at the slow, cold crossing after the matching sizes
 With stage 1 extracted and the matching sizes in stages 2 to 4, the sweep at ss_hot gave 49.5 at
 ss, 1.7 V, −20 °C, below the row's 50 and well below the 57.5 margin, and 140.3 at ss, 1.7 V,
 100 °C. Stage 1 changes by 1.12 between those temperatures, but stages 2 to 4 changed by 1.39,
-1.37 and 1.33 (α of 2.22, 2.62 and 3.04 cold against 3.08, 3.60 and 4.04 hot), because their
-long-channel inverters time the delay edge with a stronger temperature slope than the latch.
+1.37 and 1.33 (α of 2.22, 2.62 and 3.04 cold against 3.08, 3.60 and 4.04 hot). Which device
+sets that slope was not isolated. The feedback pmos width had already trimmed stage 1's slope.
 Doubling the latch and delay feedback pmos of stages 2 to 4 (20, 8 and 6 µm at 0.3 µm) raises
 the cold gain of those stages more than the hot one. The same sweep then gives 62.2 cold (α of
 2.95, 2.53, 2.74 and 3.21) and 144.7 hot, with stage 1 extracted. A scratch copy of the chain with
