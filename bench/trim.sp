@@ -44,14 +44,16 @@ aout [d_done d_u4 d_u3 d_u2 d_u1 d_p4 d_p3 d_p2 d_p1 d_t4 d_t3 d_t2 d_t1
 
 .control
 option noinit
-* run at reltol 1e-4 with 50 ps steps where nothing moves, because the figures are signs
-* read against 4 ps and a gain held to 50 to 200. Against the project's 1e-5 and 20 ps this
-* cut the time 2.6 fold and moved the gain by 0.7 % and the stage offsets by at most 0.15 ps.
+* run at reltol 1e-4 with 250 ps steps where nothing moves, because the figures are signs
+* read against 4 ps and a gain held to 50 to 200. Against the project's 1e-5 and 20 ps, 1e-4
+* and 50 ps cut the time 2.6 fold and moved the gain by 0.7 % and the stage offsets by at most
+* 0.15 ps. 250 ps steps then took 18 % less time on one sample at tt, moved the gain by 0.4 %
+* and the test-edge differences by at most 0.02 ps, and left every read and twist unchanged.
 option reltol=1e-4
 save in_a in_b out_a out_b test_edge xchain.n1a xchain.n1b xchain.n2a xchain.n2b
 + xchain.n3a xchain.n3b xchain.n4a xchain.n4b
 + trim_done pol1 pol2 pol3 pol4 und1 und2 und3 und4 twist1 twist2 twist3 twist4
-tran 1p 745n 0 50p
+tran 1p 745n 0 250p
 set wr_singlescale
 set wr_vecnames
 wrdata trim.txt in_a in_b out_a out_b test_edge xchain.n1a xchain.n1b xchain.n2a xchain.n2b
