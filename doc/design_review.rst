@@ -144,7 +144,8 @@ is not built yet.
      - major
      - The model cascades six blocks (both edge buffers get their own α and β), and the input
        side's loss is traced and restored.
-     - sweep prints each stage's slope; the model bench is not built yet
+     - the slope of dT(n0) against dT(in) over the sweep's pulses, from the sweep's waves, at
+       every corner; the model bench is not built yet
    * - R15
      - Extraction moves the gain at the slow, cold crossing, which had 3 % margin, and 0.1 fF of
        imbalance between the a and b delay nodes gives about 0.1 ps of offset in every sample.
@@ -166,7 +167,8 @@ is not built yet.
        the extracted stage.
      - major
      - The mismatch deck's twisted run ends after its 0 ps pulse, the flow runs once in make test,
-       and every bench, row and fault is timed in the README.
+       and every bench, row and fault is timed in the README. The mismatch and trim decks run at
+       reltol 1e-4, with the effect on their figures measured and written in each deck.
      - CI wall time of the clean-clone run
    * - M1
      - Stage 3's offset was above its budget too (0.90 ps rms at the input against 0.5 ps), and
@@ -187,5 +189,6 @@ is not built yet.
        at low temperature and supply.
      - major
      - Every crossing is held at least 15 % inside 50 to 200 (57.5 to 174) with the stage
-       extracted, by flattening the temperature and supply slope of the stage-1 gain.
+       extracted, by flattening the temperature and supply slope of the stage gains (the latch
+       and delay feedback pmos of every stage).
      - project rows gain_slow_cold and gain_fast_hot_low_supply, and make crossings
