@@ -300,3 +300,43 @@ add resolve latency at the slow corner, where α3 and α4 rise to 3.75 and 4.11.
 ss_hot keeps width ratios of 4.3 and 2.2 at those stages. The shortest working period at ss_hot
 has not been measured again, and the reset pull-up of stage 3 (input pmos 0.42/0.35 µm) is the
 first place to look.
+
+Arbiter reset with a weak first pmos
+------------------------------------
+
+The first try at matching area in the stage-3 and stage-4 arbiters kept the pull-up of the
+first buffer weak and long (0.42/2 and 0.42/4 µm), so that it only resets the buffer and draws
+little crowbar current. A screening deck with one stage output inverter per copy and twelve
+mismatch samples at tt (run arbiter/screen/v3) showed that the first buffer output rose only to
+0.7 to 1.0 V in the 4.5 ns between a falling and the next rising input at 100 MHz, and with the
+default second buffer behind a 4/2 µm nmos it did not rise at all. The arbiter would then have
+missed the next edge. A 0.42/0.5 µm pull-up with the small second buffer of stages 3 and 4 resets
+the node to 1.80 V in the same time (run arbiter/screen/v4).
+
+Arbiter offset in stages 3 and 4
+--------------------------------
+
+The small arbiters of stages 3 and 4 (0.84/0.15 µm first nmos and pmos) gave an offset of 14.2
+and 19.6 ps rms at the stage outputs (arbiter bench, 30 samples at tt, run arbiter/arb_base),
+because the threshold mismatch of two minimum devices is read on stage edges that rise in about
+0.8 ns. The first buffer now has a 2/1 µm nmos and a 0.42/0.5 µm pmos that only resets it, which
+takes the pmos out of the threshold and keeps the crowbar current low, and the latch nmos is
+2 µm wide. The second buffer stays small, because a larger one slowed the reset and gave no
+better offset in the screening runs. The same bench (run arbiter/arb_A) then gave 3.22 and
+2.93 ps rms at stages 3 and 4, with 1.14 and 2.36 ps at stages 1 and 2, whose arbiters are
+unchanged. Larger first nmos gave no lower offset in screening, because the added gate load
+slows the very edge that the arbiter reads (a 4/2 µm nmos lengthened the stage-3 rise from 0.87
+to 1.6 ns). The power bench at tt went from 0.856 mW (run arbiter/power_base) to 0.873 mW (run
+arbiter/power_A), mostly from charging the larger gate.
+
+Arbiter bench hid the input load
+--------------------------------
+
+The arbiter bench drives each copy from a stage output inverter scaled by three to eight, with
+the load scaled alike, but places a single arbiter on it. The arbiter input load was then
+divided by the scale, which was harmless for the small arbiters and not for a 2/1 µm first
+nmos, whose gate slows the stage edge by about a fifth in the chain. Each copy node now also
+carries one inverter at the first buffer's lengths and the summed widths of the other arbiters
+that the scaled load stands for. The added devices take mismatch draws of their own, so a
+sample's draws differ from those of earlier runs. The unchanged arbiters of stages 1 and 2 gave
+1.14 and 2.36 ps against 1.20 and 2.39 ps before (runs arbiter/arb_A and arbiter/arb_base).

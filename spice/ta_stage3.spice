@@ -33,10 +33,11 @@ xcore core_a core_b out_a out_b a_mid b_mid a_early b_early a_slow b_slow a_late
 * output inverter: 0.45 um lengths for matching on the slow latch edge, narrow for crowbar current
 + own=0.6 owp=3 oln=0.45 olp=0.45
 
-* small arbiter buffers: the default ones on these slow edges cost 36 uW of crowbar current
+* first buffer 2/1 um nmos for matching on the slow stage edge, and a weak 0.42/0.5 um pmos
+* that only resets it, so that the edge draws little crowbar current
 xarbiter out_a out_b arb_en a_first b_first arb_in_a_b arb_in_b_b arb_race_a arb_race_b arb_q arb_q_b arb_won_a arb_won_b arb_won_a_b arb_won_b_b
 + vdd vss ta_arbiter
-+ fwn=0.84 fln=0.15 fwp=0.84 swn=0.42 swp=2 slp=0.15 lwn=1
++ fwn=2 fln=1 fwp=0.42 flp=0.5 swn=0.42 swp=2 slp=0.15 lwn=2
 
 * estimated wire loads
 cw_core_a core_a vss 2f

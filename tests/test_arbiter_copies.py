@@ -71,7 +71,9 @@ def test_driver_scales_the_stage_output_inverter(k):
 def test_a_drifted_copy_is_seen():
     stage = stage_lines(3)["xarbiter"]
     copy = instances(BENCH.read_text())["xcopy3"]
-    assert differences(copy.replace("lwn=1", "lwn=2"), stage)
-    assert differences(copy.replace(" fwn=0.84", ""), stage)
+    parameters = [word for word in copy.split() if "=" in word]
+    name, value = parameters[-1].split("=")
+    assert differences(copy.replace(parameters[-1], f"{name}={float(value) * 2:g}"), stage)
+    assert differences(copy.replace(" " + parameters[0], ""), stage)
     assert not differences(copy, stage_lines(4)["xarbiter"])
     assert differences(copy, stage_lines(1)["xarbiter"])
