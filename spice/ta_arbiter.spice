@@ -2,13 +2,13 @@
 
 * the inputs see only the first buffer inverter, so their load does not change with en
 .subckt ta_arbiter in_a in_b en a_first b_first in_a_b in_b_b race_a race_b q q_b won_a won_b won_a_b won_b_b vdd vss
-+ fwn=4 fln=0.4 fwp=0.84 flp=0.15 swn=0.84 sln=0.15 swp=6 slp=0.3 lwn=2 lwp=1 ll=0.15 lpl=0.5
++ fwn=4 fln=0.4 fwp=0.84 flp=0.15 swn=0.84 swp=6 slp=0.3 lwn=2 lwp=1 ll=0.15 lpl=0.5
 
 * input buffers
 xbuf1_a in_a in_a_b vdd vss ta_inv wn={fwn} wp={fwp} nlen={fln} plen={flp}
 xbuf1_b in_b in_b_b vdd vss ta_inv wn={fwn} wp={fwp} nlen={fln} plen={flp}
-xbuf2_a in_a_b race_a vdd vss ta_inv wn={swn} wp={swp} nlen={sln} plen={slp}
-xbuf2_b in_b_b race_b vdd vss ta_inv wn={swn} wp={swp} nlen={sln} plen={slp}
+xbuf2_a in_a_b race_a vdd vss ta_inv wn={swn} wp={swp} nlen=0.15 plen={slp}
+xbuf2_b in_b_b race_b vdd vss ta_inv wn={swn} wp={swp} nlen=0.15 plen={slp}
 
 * nand3 latch, both outputs held high while en is low
 xna1 q race_a sa vss sky130_fd_pr__nfet_01v8 w={lwn} l={ll} ad={lwn*0.29} as={lwn*0.29} pd={2*(lwn+0.29)} ps={2*(lwn+0.29)}
