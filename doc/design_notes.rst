@@ -329,6 +329,15 @@ slows the very edge that the arbiter reads (a 4/2 µm nmos lengthened the stage-
 to 1.6 ns). The power bench at tt went from 0.856 mW (run arbiter/power_base) to 0.873 mW (run
 arbiter/power_A), mostly from charging the larger gate.
 
+With these arbiters, 30 mismatch samples at tt with stage 1 extracted (run arbiter/mm_A) read
+76 of 80 eligible stages right, which meets the polarity row at exactly 0, and the worst offset
+after trim is 2.84 ps. No misread is left at a test-mode offset above 2.7 ps. Three of the four
+come from a test-mode offset that differs from β by 3.5 to 4.4 ps and leaves 1.6 to 2.6 ps for
+a stage-2 or stage-3 arbiter to read (stage 2 in samples 6 and 23, stage 3 in sample 10). The
+fourth, stage 4 in sample 7, reads right in test mode, where the offset is −5.3 ps against a β of
++13.5 ps. The trim bench at tt (run arbiter/trim_A) has no misses, and its sample 3 now reads
+the 6.9 ps test-mode offset of stage 3 right.
+
 Arbiter bench hid the input load
 --------------------------------
 
