@@ -331,8 +331,8 @@ arbiter/power_A), mostly from charging the larger gate.
 
 With these arbiters, 30 mismatch samples at tt with stage 1 extracted (run arbiter/mm_A) read
 76 of 80 eligible stages right, which meets the polarity row at exactly 0, and the worst offset
-after trim is 2.84 ps. No misread is left at a test-mode offset above 2.7 ps. Three of the four
-come from a test-mode offset that differs from β by 3.5 to 4.4 ps and leaves 1.6 to 2.6 ps for
+after trim is 2.84 ps. No arbiter misreads a test-mode offset larger than 2.7 ps. Three of
+the four misreads come from a test-mode offset that differs from β by 3.5 to 4.4 ps and leaves 1.6 to 2.6 ps for
 a stage-2 or stage-3 arbiter to read (stage 2 in samples 6 and 23, stage 3 in sample 10). The
 fourth, stage 4 in sample 7, reads right in test mode, where the offset is −5.3 ps against a β of
 +13.5 ps. The trim bench at tt (run arbiter/trim_A) has no misses, and its sample 3 now reads
@@ -341,10 +341,11 @@ the 6.9 ps test-mode offset of stage 3 right.
 Arbiter bench hid the input load
 --------------------------------
 
-The arbiter bench drives each copy from a stage output inverter scaled by three to eight, with
+The arbiter bench drives each copy from a stage output inverter scaled by three to six, with
 the load scaled alike, but places a single arbiter on it. The arbiter input load was then
 divided by the scale, which was harmless for the small arbiters and not for a 2/1 µm first
-nmos, whose gate slows the stage edge by about a fifth in the chain. Each copy node now also
+nmos, whose gate slowed the stage-3 edge by about a fifth behind the unscaled inverter
+(run arbiter/screen/v1). Each copy node now also
 carries one inverter at the first buffer's lengths and the summed widths of the other arbiters
 that the scaled load stands for. The added devices take mismatch draws of their own, so a
 sample's draws differ from those of earlier runs. The unchanged arbiters of stages 1 and 2 gave
