@@ -315,3 +315,53 @@ the cold gain of those stages more than the hot one. The same sweep then gives 6
 the stage-1 schematic gave 3.50, 3.50 and 3.45 for stages 2 to 4 at ff, 1.7 V, 100 °C against
 3.24, 3.54 and 3.53 before, so the fast, hot crossing moves by about 4 %. The wider devices cost
 23 µW at 100 MHz, tt (0.879 against 0.856 mW, power bench).
+
+Arbiter reset with a weak first pmos
+------------------------------------
+
+The first try at matching area in the stage-3 and stage-4 arbiters kept the pull-up of the
+first buffer weak and long (0.42/2 and 0.42/4 µm), so that it only resets the buffer and draws
+little crowbar current. A screening deck with one stage output inverter per copy and twelve
+mismatch samples at tt (run arbiter/screen/v3) showed that the first buffer output rose only to
+0.7 to 1.0 V in the 4.5 ns between a falling and the next rising input at 100 MHz, and with the
+default second buffer behind a 4/2 µm nmos it did not rise at all. The arbiter would then have
+missed the next edge. A 0.42/0.5 µm pull-up with the small second buffer of stages 3 and 4 resets
+the node to 1.80 V in the same time (run arbiter/screen/v4).
+
+Arbiter offset in stages 3 and 4
+--------------------------------
+
+The small arbiters of stages 3 and 4 (0.84/0.15 µm first nmos and pmos) gave an offset of 14.2
+and 19.6 ps rms at the stage outputs (arbiter bench, 30 samples at tt, run arbiter/arb_base),
+because the threshold mismatch of two minimum devices is read on stage edges that rise in about
+0.8 ns. The first buffer now has a 2/1 µm nmos and a 0.42/0.5 µm pmos that only resets it, which
+takes the pmos out of the threshold and keeps the crowbar current low, and the latch nmos is
+2 µm wide. The second buffer stays small, because a larger one slowed the reset and gave no
+better offset in the screening runs. The same bench (run arbiter/arb_A) then gave 3.22 and
+2.93 ps rms at stages 3 and 4, with 1.14 and 2.36 ps at stages 1 and 2, whose arbiters are
+unchanged. Larger first nmos gave no lower offset in screening, because the added gate load
+slows the very edge that the arbiter reads (a 4/2 µm nmos lengthened the stage-3 rise from 0.87
+to 1.6 ns). The power bench at tt went from 0.856 mW (run arbiter/power_base) to 0.873 mW (run
+arbiter/power_A), mostly from charging the larger gate.
+
+With these arbiters, 30 mismatch samples at tt with stage 1 extracted (run arbiter/mm_A) read
+76 of 80 eligible stages right, which meets the polarity row at exactly 0, and the worst offset
+after trim is 2.84 ps. No arbiter misreads a test-mode offset larger than 2.7 ps. Three of
+the four misreads come from a test-mode offset that differs from β by 3.5 to 4.4 ps and leaves 1.6 to 2.6 ps for
+a stage-2 or stage-3 arbiter to read (stage 2 in samples 6 and 23, stage 3 in sample 10). The
+fourth, stage 4 in sample 7, reads right in test mode, where the offset is −5.3 ps against a β of
++13.5 ps. The trim bench at tt (run arbiter/trim_A) has no misses, and its sample 3 now reads
+the 6.9 ps test-mode offset of stage 3 right.
+
+Arbiter bench hid the input load
+--------------------------------
+
+The arbiter bench drives each copy from a stage output inverter scaled by three to six, with
+the load scaled alike, but places a single arbiter on it. The arbiter input load was then
+divided by the scale, which was harmless for the small arbiters and not for a 2/1 µm first
+nmos, whose gate slowed the stage-3 edge by about a fifth behind the unscaled inverter
+(run arbiter/screen/v1). Each copy node now also
+carries one inverter at the first buffer's lengths and the summed widths of the other arbiters
+that the scaled load stands for. The added devices take mismatch draws of their own, so a
+sample's draws differ from those of earlier runs. The unchanged arbiters of stages 1 and 2 gave
+1.14 and 2.36 ps against 1.20 and 2.39 ps before (runs arbiter/arb_A and arbiter/arb_base).
