@@ -542,6 +542,12 @@ proc crossbar {y0} {
     }
   }
 
+  # vdd shield between the facing core stripes of the middle columns, tied to the rails of the
+  # bands on either side; without it core_a and core_b couple by 1.5 fF, which pulls the later
+  # input edge forward
+  rect m1 -0.07 $y0 0.07 [expr {$nbase(b) + $wn}] vdd
+  rect m1 -0.07 [expr {$nbase(t) - $wn}] 0.07 $band(x,top) vdd
+
   # wells and the substrate tap between the nmos rows
   set xw [expr {$xa + 0.6}]
   rect nwell -$xw [expr {$y0 - 0.6}] $xw [expr {$pbase(b) + 0.35}]

@@ -12,8 +12,9 @@ xna2 na a vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.960 as=6.960 pd=48.58
 xna3 na a sa vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.280 as=9.280 pd=64.58 ps=64.58
 xna4 sa en_l vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.280 as=9.280 pd=64.58 ps=64.58
 xna6 sa ya vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* driver for the stage-1 switch and core, about 60 fF
-xya1 ya na vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 ad=27.840 as=27.840 pd=192.58 ps=192.58
+* driver for the stage-1 switch and core, about 60 fF; the 192 um pmos gives a rising edge
+* stiff enough that the other line reaches it only weakly through the stage-1 crossbar
+xya1 ya na vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58
 xya2 ya na vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.960 as=6.960 pd=48.58 ps=48.58
 
 * gate b, a mirror of gate a
@@ -23,7 +24,7 @@ xnb2 nb b vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.960 as=6.960 pd=48.58
 xnb3 nb b sb vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.280 as=9.280 pd=64.58 ps=64.58
 xnb4 sb en_l vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.280 as=9.280 pd=64.58 ps=64.58
 xnb6 sb yb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xyb1 yb nb vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 ad=27.840 as=27.840 pd=192.58 ps=192.58
+xyb1 yb nb vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58
 xyb2 yb nb vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.960 as=6.960 pd=48.58 ps=48.58
 
 * both inputs low: nor of a and b opens the enable latch
@@ -71,4 +72,12 @@ cw10 en_l vss 2f
 cw12 en_1 vss 1f
 cw13 en_2 vss 1f
 cw11 fb vss 1f
+
+* planned coupling: ya runs beside nb and yb beside na, as parallel metal when the block is drawn.
+* The drawn stage-1 crossbar couples each input line to the other by about 4.9 fF (mostly the
+* source to drain metal of the off swap gates), which pulls the later edge forward. nb falls
+* as yb rises, so this coupling pulls ya back by about as much. Wiring and not mim, so that it
+* tracks the wiring it cancels over the corners
+cn1 ya nb 3.5f
+cn2 yb na 3.5f
 .ends ta_edge_in
