@@ -300,3 +300,46 @@ add resolve latency at the slow corner, where α3 and α4 rise to 3.75 and 4.11.
 ss_hot keeps width ratios of 4.3 and 2.2 at those stages. The shortest working period at ss_hot
 has not been measured again, and the reset pull-up of stage 3 (input pmos 0.42/0.35 µm) is the
 first place to look.
+
+Input slope lost to the drawn crossbar
+--------------------------------------
+
+With stage 1 extracted, the sweep bench passed only 0.9395 of dT(in) to the stage-1 input n0 at
+tt (run inpass/base, 0.9452 at ss_hot and 0.9348 at ff_cold in runs lead/sweepss and
+lead/sweepff). A deck of ta_edge_in, stage 1 and stage 2 with the sweep's sources (run
+inpass/probe) gave the same 0.9395 on the extracted stage and 0.9948 on its schematic. With the
+5.7 fF between the a and b lines of the extracted stage (core_a to in_b, core_b to in_a, core_a
+to core_b, in_a to in_b) moved to ground, it gave 0.9942. Moving the
+3.1 fF from each core line to the edge node did nothing, because the test edge driver holds that
+node. Each line couples to the other line's edge, so the later edge is pulled forward and the
+difference shrinks by about 1 % for each femtofarad. About 1.8 fF of each 2 fF between a core
+line and the other input is the source and drain metal of the off swap gate itself, which no
+route change removes.
+
+Three changes restore the slope. An m1 vdd shield now runs between the facing core stripes of
+the two middle crossbar columns, which takes core_a to core_b from 1.48 to 0.83 fF. The driver
+pmos of ta_edge_in is 192 µm (96 µm before), which gains about 2.3 % at every corner. The rest is
+cancelled by 3.5 fF of planned coupling from ya to nb and from yb to na, because nb falls while
+yb rises. The stiffer driver also slows nb, so the cancelling keeps nearly the same strength at
+every corner (in the probe deck without the shield, 10 fF with the 96 µm driver gave 1.012 at
+ss_hot and 0.975 at ff_cold). The
+coupling is drawn as wiring rather than a mim, so that it follows the wiring it cancels over
+the corners. It must be drawn when ta_edge_in is laid out.
+
+The sweep on the extracted stage (run inpass/a1) gives the slopes below. alpha_1 comes from the
+stage1 bench on the extracted stage, in the same run.
+
+=================  =============  =======
+Condition          dT(n0)/dT(in)  alpha_1
+=================  =============  =======
+tt                 0.9995         3.104
+tt, -20 C          0.9983
+tt, 100 C, 1.7 V   1.0022
+ss_hot             1.0041         3.216
+ss, 1.7 V, -20 C   1.0025
+ff_cold            0.9935         3.035
+=================  =============  =======
+
+The stiffer driver costs power. The power bench deck at tt, run by hand on the same cells
+(run inpass/pwr), gives 0.971 mW against 0.879 mW before (run lead/pow2), so 0.03 mW are left
+under the limit of 1 mW.
