@@ -338,6 +338,7 @@ tt, 100 C, 1.7 V   1.0022
 ss_hot             1.0041         3.216
 ss, 1.7 V, -20 C   1.0025
 ff_cold            0.9935         3.035
+ff, 1.7 V, 100 C   1.0007
 =================  =============  =======
 
 The stiffer driver costs power. The power bench deck at tt, run by hand on the same cells
