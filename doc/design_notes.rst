@@ -409,3 +409,18 @@ ff, 1.7 V, 100 C   1.0007
 The stiffer driver costs power. The power bench deck at tt, run by hand on the same cells
 (run inpass/pwr), gives 0.971 mW against 0.879 mW before (run lead/pow2), so 0.03 mW are left
 under the limit of 1 mW.
+
+With the arbiter sizes and the wider feedback pmos of stages 2 to 4 that margin was too small, so
+the driver went back to 128 µm and the planned coupling up to 5.75 fF. The probe deck with the
+shielded, extracted stage gives the slopes below for the driver widths and couplings tried
+(run lead/probe). 128 µm with 5.75 fF stays within 1 % at all three corners, with the least
+margin at ff_cold.
+
+======================  ======  =======  =======
+Driver pmos, coupling   tt      ss_hot   ff_cold
+======================  ======  =======  =======
+96 µm, 6 fF             0.9813  0.9909   0.9661
+128 µm, 5 fF            0.9950  1.0016   0.9854
+128 µm, 5.75 fF         1.0011  1.0081   0.9906
+128 µm, 6.5 fF          1.0072  1.0145   0.9957
+======================  ======  =======  =======

@@ -12,9 +12,10 @@ xna2 na a vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.960 as=6.960 pd=48.58
 xna3 na a sa vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.280 as=9.280 pd=64.58 ps=64.58
 xna4 sa en_l vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.280 as=9.280 pd=64.58 ps=64.58
 xna6 sa ya vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* driver for the stage-1 switch and core, about 60 fF; the 192 um pmos gives a rising edge
-* stiff enough that the other line reaches it only weakly through the stage-1 crossbar
-xya1 ya na vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58
+* driver for the stage-1 switch and core, about 60 fF; the 128 um pmos gives a rising edge
+* stiff enough that the other line reaches it only weakly through the stage-1 crossbar, and
+* 192 um gives a flatter slope over the corners for about 60 uW more
+xya1 ya na vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=0.15 ad=37.12 as=37.12 pd=256.58 ps=256.58
 xya2 ya na vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.960 as=6.960 pd=48.58 ps=48.58
 
 * gate b, a mirror of gate a
@@ -24,7 +25,7 @@ xnb2 nb b vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.960 as=6.960 pd=48.58
 xnb3 nb b sb vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.280 as=9.280 pd=64.58 ps=64.58
 xnb4 sb en_l vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.280 as=9.280 pd=64.58 ps=64.58
 xnb6 sb yb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xyb1 yb nb vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=0.15 ad=55.68 as=55.68 pd=384.58 ps=384.58
+xyb1 yb nb vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=0.15 ad=37.12 as=37.12 pd=256.58 ps=256.58
 xyb2 yb nb vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.960 as=6.960 pd=48.58 ps=48.58
 
 * both inputs low: nor of a and b opens the enable latch
@@ -78,6 +79,6 @@ cw11 fb vss 1f
 * source to drain metal of the off swap gates), which pulls the later edge forward. nb falls
 * as yb rises, so this coupling pulls ya back by about as much. Wiring and not mim, so that it
 * tracks the wiring it cancels over the corners
-cn1 ya nb 3.5f
-cn2 yb na 3.5f
+cn1 ya nb 5.75f
+cn2 yb na 5.75f
 .ends ta_edge_in
