@@ -18,8 +18,9 @@ xcore core_a core_b out_a out_b a_mid b_mid a_early b_early a_slow b_slow a_late
 + wni=4 lni=0.15
 * feedback nmos 1.98/1.65: gate area sets tau, ratio 1.2 sets the current
 + wnf=1.98 lnf=1.65
-* input pmos: minimum, reset pull-up
-+ wpi=0.42 lpi=0.15
+* input pmos 0.64/0.15 um: the minimum one stretched the pulse until stage 4 never reset at
+* ss_hot and 100 MHz, and a 1 um one left the stage-4 input high for only 1.39 resolve latencies at tt
++ wpi=0.64 lpi=0.15
 * feedback pmos 10/0.3 um: flattens the gain over temperature, long for matching
 + wpf=10 lpf=0.3
 * latch mim: minimum, so that latch and delay hold the same share of mim

@@ -18,7 +18,8 @@ xcore core_a core_b out_a out_b a_mid b_mid a_early b_early a_slow b_slow a_late
 + wni=3 lni=0.15
 * feedback nmos 1.06/3.03: long channel keeps the current and power low
 + wnf=1.06 lnf=3.03
-* input pmos 0.35 um long: slow reset, so that the pulse keeps its width
+* input pmos 0.42/0.35 um: a stronger pull-up fights the weak stack on the rising input
+* and moves Toff, so a 1/0.15 um one raised alpha_3 from 3.28 to 4.47 at tt
 + wpi=0.42 lpi=0.35
 * feedback pmos 4/0.3 um: flattens the gain over temperature, long for matching
 + wpf=4 lpf=0.3
