@@ -300,3 +300,53 @@ add resolve latency at the slow corner, where α3 and α4 rise to 3.75 and 4.11.
 ss_hot keeps width ratios of 4.3 and 2.2 at those stages. The shortest working period at ss_hot
 has not been measured again, and the reset pull-up of stage 3 (input pmos 0.42/0.35 µm) is the
 first place to look.
+
+Reset pull-up and pulse width at 100 MHz
+----------------------------------------
+
+When a stage input falls, the latch input pmos (wpi, lpi) pulls the winning node up against the
+MIM, the output inverter and the long feedback devices of the other gate, so it sets the fall
+latency of the stage. With 0.42/0.15 µm in stage 2 and 0.42/0.35 µm in stage 3 the fall latency
+at ss_hot exceeded the rise latency by 0.84 and 2.29 ns. The high time grew from 5.08 ns at the
+stage-1 input to 9.28 ns at the stage-4 input, stage 4 saw 0.69 ns of low time, never reset and
+held its output high, so the power bench gave one output edge of eleven (run reset/base_power_ss,
+stage 1 extracted, as are all figures below).
+
+A 1/0.15 µm pmos in stages 2 to 4 (runs reset/a1_*) reset every latch between pulses, but the
+chain then lost all eleven edges at ss_hot. The stronger pmos fights the weak long-channel stack
+of stage 3 during the rising input and moves Toff, so α3 rose from 3.28 to 4.47 at tt and the
+gain at ff, 1.7 V, 100 °C rose from 147 to 214. The same pmos raised α4 from 3.56 to 3.73 (run
+reset/a2_sweep_tt). Stage 2 is much less sensitive, with α2 moving from 2.805 to 2.792.
+
+Stage 2 now has a 0.64/0.15 µm input pmos, while stages 3 and 4 keep 0.42/0.35 and 0.42/0.15 µm.
+Stage 2 stretches the pulse by 0.2 ns at ss_hot instead of 0.84 ns, so stage 3 leaves stage 4 a
+low time of about 2.8 ns. A 1 µm stage-2 pmos stretched less still and left the stage-4 input high
+for only 1.39 resolve latencies at tt, against the plan's 1.5.
+
+A full reset cannot carry every edge at ss_hot and 100 MHz. Fully reset, stages 3 and 4 resolve
+in 3.8 and 7.2 ns there (run reset/a1_sweep_ss, first pulse), and stage 3 must hold its output
+high for the whole stage-4 resolve time and still reset before its next input edge, all within
+the 10 ns period. With these sizes the slow corner passes edges only because stage 3 starts each
+race from a partly reset latch, so the first two pulses after the idle time are lost.
+
+The chain sweep at tt (run reset/a3_sweep_tt) gives a gain of 97.6 with α of 3.186, 2.791, 3.283
+and 3.560, against 98.1 and 3.186, 2.805, 3.284 and 3.560 before. The power bench at 100 MHz
+gives the table below.
+
+=====================  ==========  =============  ===============  ========================
+Condition              Edges out   Power (mW)     Width ratio min  Run
+=====================  ==========  =============  ===============  ========================
+tt                     11 of 11    0.858          1.50             reset/a3_power_tt
+ss_hot                 9 of 11     0.782          1.96             reset/a3_power_ss
+ff_cold                11 of 11    0.944          2.17             reset/period, 10 ns row
+ss, 1.7 V, -20 °C      1 of 11     0.634          2.65             reset/a3_power_ss_cold
+ff, 1.7 V, 100 °C      11 of 11    0.824          1.14             reset/a3_power_ff_hot
+=====================  ==========  =============  ===============  ========================
+
+The slow cold crossing still fails the same way. The stage-3 pull-up is slowest there, the fall
+latency of stage 3 is 3.43 ns against a rise latency of 0.67 ns, and stage 4 sees 0.33 ns of low
+time and holds its output high. Faster stages 3 and 4, or a reset path that does not load the
+race, are needed before the slow corners can run at 100 MHz.
+
+Over periods of 10, 8, 6, 5 and 4 ns (make period, run reset/period) the shortest period with
+every edge is 8 ns at tt and 6 ns at ff_cold. At ss_hot no period in that list passes every edge.
