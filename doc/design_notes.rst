@@ -474,3 +474,16 @@ race, are needed before the slow corners can run at 100 MHz.
 
 Over periods of 10, 8, 6, 5 and 4 ns (make period, run reset/period) the shortest period with
 every edge is 8 ns at tt and 6 ns at ff_cold. At ss_hot no period in that list passes every edge.
+
+Gain at 100 MHz lower than at 40 MHz
+------------------------------------
+
+The power bench fits the transfer of its last ten pulses at 100 MHz. At tt it gives a gain of
+63.9 against 98.1 from the 40 MHz sweep on the same tree (runs lead/pow0 and lead/sweep), and
+74.9 against 97.6 with the stage-2 reset pull-up (runs reset/a3_power_tt and reset/a3_sweep_tt).
+The first pulse after the idle time, which starts from fully reset latches, lands 55 % and 31 %
+of full scale off the steady line. The latches of stages 2 to 4 are not fully reset when the next
+pulse arrives 5 ns after the falling input, so each race starts from the level the last one left
+behind. The gain rows are judged by the 40 MHz sweep, where every latch resets. A reset that
+does not load the race (its own pull-up device beside the input pmos) is the next step, and it
+is not built.
