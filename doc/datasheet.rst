@@ -9,17 +9,18 @@ Four Lee–Abidi stages are cascaded. Each stage races its two input edges in tw
 NAND latches, one against a copy of the other edge delayed by Toff, so the difference of the
 two resolve times is about τ·ln((Toff + ΔT)/(Toff − ΔT)), with a gain of about 2τ/Toff near
 zero. The delay is built from the latch's own gate and capacitor kinds, so τ/Toff tracks
-process, supply and temperature. A transmission-gate crossbar at each stage input can swap the
-two lines, which negates every offset accumulated ahead of that stage. A symmetric test short
-drives both core inputs of a stage from its own test edge driver, and a balanced SR-latch
-arbiter with a metastability filter reads the sign of the stage's output offset. Each stage is
-reset by the falling edges of its inputs, so the inputs are pulses.
+process, supply and temperature, and the width of the feedback pmos of each latch and delay
+trims what remains of the temperature slope. A transmission-gate crossbar at each stage input
+can swap the two lines, which negates every offset accumulated ahead of that stage. A
+symmetric test short drives both core inputs of a stage from its own test edge driver, and a
+balanced SR-latch arbiter with a metastability filter reads the sign of the stage's output
+offset. Each stage is reset by the falling edges of its inputs, so the inputs are pulses.
 
-Every figure below names its run. "CI" is ``signoff run signoff/timeamp.toml`` in a clean
-clone, which runs every bench at tt, ss_hot and ff_cold and the mismatch rows with 30
-fixed-seed samples at tt. The CI figures were taken on the schematic, with its estimated wire
-loads, before stage 1 was drawn. Every chain bench now simulates the extracted stage 1, which
-lowers the gain (see Stage 1 layout).
+Stage 1 is drawn and every chain bench simulates its extracted netlist (capacitance only).
+Stages 2 to 4, the edge buffers and the control drivers are schematics with estimated wire
+loads. Every figure below names its run. "CI" is ``signoff run signoff/timeamp.toml`` in a clean
+clone of this tree, which runs every bench at tt, ss_hot and ff_cold and the mismatch rows
+with 30 fixed-seed samples at tt. "signoff sim" is one bench run on its own on the same design.
 
 Pins
 ----
@@ -55,6 +56,7 @@ Pins
      - supply
      - analog and digital supplies
 
+
 Characteristics
 ---------------
 
@@ -66,60 +68,107 @@ Characteristics
      - tt
      - ss_hot
      - ff_cold
-     - Source
-   * - total gain, least-squares slope over ±5 ps
+   * - total gain, least-squares slope over ±5 ps, 40 MHz
      - 50 to 200
-     - 99.1
-     - 113.6
-     - 96.8
-     - CI, sweep bench, schematic
+     - 118.5
+     - 149.9
+     - 101.0
    * - deviation from the best-fit line, % of full scale
      - ≤ 5
-     - 0.60
-     - 0.40
-     - 1.78
-     - CI, sweep bench, schematic
+     - 0.54
+     - 0.44
+     - 1.27
    * - stage gains α1 to α4
      -
-     - 3.22, 3.27, 3.13, 3.18
-     - 3.28, 3.38, 3.17, 3.38
-     - 3.47, 3.36, 3.12, 2.91
-     - CI, sweep bench, schematic
+     - 3.10, 3.12, 3.36, 3.64
+     - 3.21, 3.32, 3.57, 3.92
+     - 3.03, 3.12, 3.29, 3.29
+   * - slope of dT(n0) against dT(in), the input side
+     - 1 within 1 % (plan)
+     - 1.0011
+     - 1.0081
+     - 0.9906
    * - gain after the trim by the sequencer (d_cosim)
      - 50 to 200
-     - 98.4
-     - 113.2
-     - 94.8
-     - CI, trim bench, schematic
+     - 130.3
+     - 168.7
+     - 105.4
    * - power at 100 MHz, mW
      - ≤ 1
-     - 0.665
+     - 0.951
      -
      -
-     - CI, power bench, schematic
-   * - shortest stage input high time over its resolve latency, 100 MHz
-     - ≥ 1.5 (plan)
-     - 3.70
-     -
-     -
-     - CI, power bench, schematic
-   * - deviation over ±10 ps, % (stretch)
-     - ≤ 5
-     - 2.51
-     - 0.97
-     - 9.13
-     - CI, sweep_wide bench, schematic
    * - added jitter, input-referred, ps rms (.noise estimate)
      - ≤ 1.5 (0.7 stretch at tt)
-     - 0.052
-     - 0.088
-     - no value, the run is void
+     - 0.062
+     - 0.111
+     - 0.041
+   * - deviation over ±10 ps, % (stretch)
+     - ≤ 5
+     - 2.53
+     - 1.20
+     - 6.19
 
-     - CI, noise bench, schematic
+Every figure in the table comes from CI, with stage 1 extracted. The gain figures come from the
+sweep bench, except the gain after the trim, which comes from the trim bench without mismatch.
+The input-side slope is taken from the sweep's waves over its eleven pulses. The trim bench
+runs at reltol 1e-4, and its pulses follow the twists that the sequencer sets, so its gain
+differs from the sweep's.
 
-The gain at the crossings of the supply and temperature ranges is 51.5 at ss, 1.7 V, −20 °C
-(high R and C) and 99.7 at ff, 1.7 V, 100 °C (low R and C), both from CI rows of the sweep
-bench on the schematic. The slow, cold crossing is the lowest gain seen, 3 % above the limit.
+At the crossings of the supply and temperature ranges (CI rows of the sweep bench) the gain is
+63.7 at ss, 1.7 V, −20 °C and 163.5 at ff, 1.7 V, 100 °C. The stage gains are 2.85, 2.51, 2.77
+and 3.24 at the slow, cold crossing and 3.43, 3.60, 3.64 and 3.63 at the fast, hot one, and the
+input-side slope is 0.9988 and 1.0056. Both crossings lie inside 57.5 to 174, the range that
+leaves 15 % to each limit.
+
+Operation at 100 MHz
+--------------------
+
+The power bench runs eleven 5 ns pulses at a 10 ns period, with ΔT stepped from −5 to +5 ps.
+At tt (CI) it gives 0.951 mW, every output edge, and a shortest stage input high time of 1.33
+resolve latencies. Its steady gain, fitted over the last ten pulses, is 73.5, and the first pulse
+after the idle time lands 62 % of full scale off that line. The latches of stages 2 to 4 are not
+fully reset in the 5 ns low time, so each race starts from the level the previous one left
+behind, and the gain at 100 MHz is lower than the 40 MHz gain of the sweep. This is listed as
+missed in signoff/pending.
+
+``make period`` runs the power bench over periods at every corner. It was last run on an earlier
+state of this design, before the latch and delay feedback pmos of stages 2 to 4 were doubled,
+the stage-3 and stage-4 arbiters enlarged and the input driver changed (run reset/period, stage
+1 extracted). It gave the edges out of eleven below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Period
+     - tt
+     - ss_hot
+     - ff_cold
+   * - 10 ns
+     - 11
+     - 9
+     - 11
+   * - 8 ns
+     - 11
+     - 1
+     - 11
+   * - 6 ns
+     - 1
+     - 1
+     - 11
+   * - 5 ns
+     - 1
+     - 1
+     - 1
+   * - 4 ns
+     - 1
+     - 1
+     - 1
+
+The shortest period with every edge is 8 ns at tt and 6 ns at ff_cold. At ss_hot no period of the
+list passes every edge, and at ss, 1.7 V, −20 °C the 10 ns period passes one edge of eleven. Fully
+reset, stages 3 and 4 resolve in 3.8 and 7.2 ns at ss_hot, and stage 3 must also reset within the
+same 10 ns. The 100 MHz rate at the slow corners is listed as missed in signoff/pending.
 
 Offset and trim
 ---------------
@@ -127,8 +176,9 @@ Offset and trim
 The mismatch bench simulates one sample a deck: three untwisted pulses at −2, 0 and +2 ps
 give each stage's α and β at every stage boundary, one test-mode edge is read by the
 arbiters, and the twist rule sets the crossbars. The 0 ps pulse then runs alone, twisted by the
-rule, and once more with every twist set. The CI run below still ran all three pulses twisted.
-Over its 30 samples at tt:
+rule, and once more with every twist set. The deck runs at reltol 1e-4, which on one sample
+moved the input-referred offsets by at most 0.006 ps against 1e-5. Over the 30 samples at tt
+(CI):
 
 .. list-table::
    :header-rows: 1
@@ -137,37 +187,39 @@ Over its 30 samples at tt:
      - Limit
      - Result
      - Status
-   * - input-referred offset before trim, worst sample (stretch)
-     - ≤ 3 ps
-     - 5.09 ps
-     - missed
    * - input-referred offset after trim, worst sample
      - ≤ 3 ps
-     - 3.93 ps (1 of 30 samples above 3 ps)
-     - missed
+     - 2.58 ps (sample 7)
+     - met
    * - mean of 0.81·before² − after² (RMS ratio ≤ 0.9)
      - ≥ 0
-     - 10176 ps²
+     - 25586 ps²
      - met
    * - mean of matches − 0.95·eligible
      - ≥ 0
-     - −0.062 (77 of 83 eligible stages read right)
+     - 0.012 (83 of 87 eligible stages read right)
+     - met
+   * - input-referred offset before trim, worst sample (stretch)
+     - ≤ 3 ps
+     - 3.90 ps (sample 15)
      - missed
    * - σβ output-referred, stages 1 to 4 (plan budget 1.6, 5, 16, 50 ps)
      -
-     - 2.6, 12.1, 29.4, 60.3 ps
+     - 2.86, 11.5, 30.0, 62.6 ps
      - above budget
 
-The misreads are on stages 2 to 4 with |β| of a few picoseconds above the 4 ps threshold.
-Stages 1 and 2 carry more than their offset budgets, which is what leaves the offset after
-trim above 3 ps in one sample.
+The polarity row holds with one stage to spare. Two of the four misreads are stage-2 reads
+(samples 6 and 23) where the test-mode offset is only 2.2 and 2.7 ps against a β of 7.0 and
+−6.5 ps. The other two are stage-4 reads (samples 7 and 25) whose test-mode offset has the wrong
+sign (−9.1 ps against 10.7 ps, and 3.3 ps against −34.1 ps).
 
 Offset components
 -----------------
 
 Each mismatch sample also prints the parts of the offset, so that they can be held to the
 plan's budgets. No row gates them. Differences are taken at the 0 ps pulse unless stated, and
-the crossbar skews at the core input nets of each stage (xchain.xsK.core_a, core_b).
+the crossbar skews at the core input nets of each stage (xchain.xsK.core_a, core_b). The rms
+figures below are over the 30 samples of the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -179,19 +231,19 @@ the crossbar skews at the core input nets of each stage (xchain.xsK.core_a, core
    * - β referred to the input
      - β_k / (α_1 ⋯ α_k)
      - 0.5 ps each
-     - 0.83, 1.23, 0.96, 0.63 ps
+     - 0.92, 1.20, 0.92, 0.52 ps
    * - test-mode β less β in normal use
      - stage-k output difference at the test edge, from n_k in the test-mode run, less β_k
      - 1 ps
-     - 1.59, 3.71, 14.2, 23.0 ps
+     - 1.18, 2.84, 8.81, 21.3 ps
    * - straight pair skew
      - dT(core) − dT(n_k−1), untwisted
      - 0.1, 0.3, 1, 3 ps
-     - 0.043, 0.21, 3.63, 9.64 ps
+     - 0.057, 0.32, 1.41, 2.72 ps
    * - crossed pair skew
      - dT(core) + dT(n_k−1), every twist set
      - 0.1, 0.3, 1, 3 ps
-     - 0.034, 0.27, 2.79, 10.4 ps
+     - 0.079, 0.31, 1.87, 2.13 ps
 
 .. list-table::
    :header-rows: 1
@@ -202,67 +254,57 @@ the crossbar skews at the core input nets of each stage (xchain.xsK.core_a, core
      - rms
    * - ta_edge_in skew
      - dT(n0) − dT(in)
-     - 0.15 ps with the stage-1 pair in use
-     - 0.116 ps
+     - 0.1 ps
+     - 0.123 ps
    * - ta_edge_out skew at its own input
      - dT(out) − dT(n4)
      - 10 ps
-     - 32.2 ps
+     - 6.0 ps
    * - ta_edge_out skew referred to the input
      - the same over α_1 ⋯ α_4
      - 0.1 ps
-     - 0.34 ps
+     - 0.050 ps
 
-These rms figures come from ``signoff sim`` of the mismatch bench, 30 samples at tt, on the
-schematic, while the deck still held the arbiter copies. The same run gave 4.19 ps worst offset
-after trim (2 of 30 samples above 3 ps), a mean RMS-ratio margin of 8341 ps² and a polarity
-margin of −0.062 (77 of 83). Without the copies, samples 1 to 3 at tt (stage 1 extracted) give
-the same figures to within 0.003 ps at the input and 0.04 ps at a stage output, because the
-chain no longer shares its time points with the copies.
+Every stage is above its 0.5 ps input-referred budget except stage 4, ta_edge_in is above its
+0.1 ps budget, and the test-mode difference is far above its 1 ps budget at stages 3 and 4. The offset after trim still meets its
+row because the twists alternate the signs of the larger output-referred offsets.
 
 Arbiter offset
 --------------
 
 The arbiter bench holds one copy of each stage's arbiter, with the parameters of the
 ta_arbiter instance in that stage's file. Each copy is driven through 50 Ω and a scaled copy of
-its stage's output inverter with the load scaled alike, so that its inputs rise as that stage's
-output does in the chain. A unit test compares the copies and their drivers with the stage
-files. The offset is the difference t(b) − t(a) at the copy's own inputs at which it turns from
-b_first to a_first, so the drivers' own skew does not enter it. It is found by bisection over
-13 runs of one edge each, starting from ±128 ps at the sources, which leaves a bracket of about
-0.031 ps. A read with neither output high counts as b_first in the search and is left out of the
-figure. An offset outside the search is printed as nan.
+its stage's output inverter, with the load scaled alike and the input load of the other
+arbiters that the scaled load stands for, so that its inputs rise as that stage's output does in
+the chain. A unit test compares the copies and their drivers with the stage files. The offset is
+the difference t(b) − t(a) at the copy's own inputs at which it turns from b_first to a_first, so
+the drivers' own skew does not enter it. It is found by bisection over 13 runs of one edge each,
+starting from ±128 ps at the sources, which leaves a bracket of about 0.031 ps.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
-     - Arbiter
-     - Input rise, 10 to 90 %, copy (chain)
+     - First buffer (nmos, pmos), µm
      - σ of the offset at the stage output
    * - 1
-     - default
-     - 170 ps (197 ps)
-     - 1.20 ps
+     - 4/0.4, 0.84/0.15
+     - 1.14 ps
    * - 2
-     - default
-     - 385 ps (383 ps)
-     - 1.60 ps
+     - 4/0.4, 0.84/0.15
+     - 2.36 ps
    * - 3
-     - small buffers
-     - 700 ps (694 ps)
-     - 12.4 ps
+     - 2/1, 0.42/0.5
+     - 3.22 ps
    * - 4
-     - small buffers
-     - 780 ps (774 ps)
-     - 18.2 ps
+     - 2/1, 0.42/0.5
+     - 2.93 ps
 
-The offsets come from ``signoff sim`` of the arbiter bench, 30 samples at tt, with schematic
-copies. The chain rise times are from mismatch sample 1 at tt with stage 1 extracted. The
-stage-1 copy keeps the rise time of the schematic stage, which is 27 ps faster than the extracted
-one. The plan budgets every arbiter at σ ≤ 0.3 ps, and four stretch rows (arbiter_offset_1 to
-arbiter_offset_4) print each figure against it. Every stage is above that budget, and the copies
-of stages 3 and 4 spread by more than the 4 ps at which a stage counts in the polarity row.
+The offsets come from CI, 30 samples at tt, with schematic copies. In stages 3 and 4 the first
+buffer has a long nmos for matching and a weak pmos that only resets it, which keeps its crowbar
+current on the slow stage edges low. The plan budgets every arbiter at σ ≤ 0.3 ps, and four
+stretch rows (arbiter_offset_1 to arbiter_offset_4) print each figure against it. Every stage is
+above that budget.
 
 Trim procedure
 --------------
@@ -298,6 +340,52 @@ trim_done rises, 67 cycles after the start (0.67 µs at 100 MHz).
      - flow bench report
 
 Stage 1 layout
+
+Trim and test mode on transistors
+---------------------------------
+
+The trim bench runs the procedure on the transistor chain, with the sequencer co-simulated at
+100 MHz, then applies pulses at −3 and +3 ps for the gain after the trim. Corner runs have no
+mismatch, so their arbiters see exact ties, and the trim row therefore runs three fixed-seed
+mismatch samples at every corner. It counts two kinds of miss. The first is a stage whose own
+output difference at the first test edge exceeds 4 ps in magnitude while the sequencer's
+polarity for it disagrees or is undecided. The second is a twist line of the chain at the end of
+the run that differs from the rule applied to the sequencer's own polarity bits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain after trim, no mismatch
+     - Eligible stages, samples 1, 2, 3
+     - Misses
+   * - tt
+     - 130.3
+     - 2 3 4, 1 2 3 4, 3 4
+     - 0
+   * - ss_hot
+     - 168.7
+     - 1 2 3 4, 1 2 3 4, 2 3 4
+     - 0
+   * - ff_cold
+     - 105.4
+     - 3 4, 2 3 4, 3 4
+     - 0
+
+These come from CI. Stage 4 is eligible in every sample, so the planted fault arbiter4_swapped
+(the stage-4 arbiter wired to the stage outputs in the wrong order) must be read wrong in each
+of them, and CI checks that it fails the row.
+
+The runt bench runs the chain with 100 MHz inputs of 5 ns and holds test mode for one period
+from each of eight phases 1.25 ns apart, so that every phase sees one entry and one exit. A runt
+at the stage-1 input (n0a, n0b) is a pulse shorter than 0.8 of the source's high time, a swing
+that turns back before it reaches 10 % or 90 % of the supply, or an edge with no partner on the
+other line within 1 ns. In CI it counts no runt at tt, ss_hot or ff_cold, with 8 of the 18 source
+pulses held back by test mode at each corner. ta_edge_in keeps a pulse that has started until its
+input falls, so an enable change during a pulse cannot cut it short.
+
+
+Stage 1 layout
 --------------
 
 Stage 1 (ta_stage1, with its crossbar, test short and arbiter) is drawn by ``make layout``,
@@ -321,22 +409,19 @@ the two delays, the two latch bands, the output inverters and the arbiter.
   each latch row ends in a dummy input finger tied to vss.
 * The two delays interleave their input and feedback fingers a b a b across the centre line,
   with their capacitors mirrored.
-* A net that crosses the centre line runs on a track next to its mirror net, between two vdd
-  shields, so that both see the same neighbours, and the access lines of both run to the
-  farther of the two tracks.
+* Every crossbar and short gate has its own pair of minimum gate-driver inverters beside the
+  decode, so the a and b lines share no gate node.
+* A vdd shield on m1 runs between the facing core_a and core_b stripes of the two middle
+  crossbar columns.
 
 Magic's full rules and the kit's KLayout deck find no error, and netgen matches the extracted
-stage to spice/ta_stage1.spice. Extraction is capacitance only.
-Trim and test mode on transistors
----------------------------------
+stage to spice/ta_stage1.spice. Extraction is capacitance only. ``signoff run
+signoff/ta_stage1.toml`` judges the drawn stage on its own (DRC, LVS, extraction, the stage gain
+at every corner and the planted layout fault latch_feedback, a missing contact on one latch
+feedback device), and in CI it ends with SIGNOFF PASS. The stage is 3174.3 µm².
 
-The trim bench runs the procedure on the transistor chain, with the sequencer co-simulated at
-100 MHz, then applies pulses at −3 and +3 ps for the gain after the trim. Corner runs have no
-mismatch, so their arbiters see exact ties, and the trim row therefore runs three fixed-seed
-mismatch samples at every corner. It counts two kinds of miss. The first is a stage whose own
-output difference at the first test edge exceeds 4 ps in magnitude while the sequencer's
-polarity for it disagrees or is undecided. The second is a twist line of the chain at the end of
-the run that differs from the rule applied to the sequencer's own polarity bits.
+The stage bench drives stage 1 through the input buffer, 50 Ω and 30 ps edges, and loads it
+with a copy of stage 2. On the extracted stage (CI, stage-1 configuration) it gives:
 
 .. list-table::
    :header-rows: 1
@@ -346,142 +431,75 @@ the run that differs from the rule applied to the sequencer's own polarity bits.
      - tt
      - ss_hot
      - ff_cold
-     - Source
    * - stage gain α1 over ±4 ps, 40 MHz
      - 2.8 to 3.55 (plan)
-     - 2.47
-     - 2.52
-     - 2.53
-     - stage1 bench, extracted stage
-   * - the same before drawing, with the estimated wire loads
-     -
-     - 3.14
-     - 3.20
-     - 3.37
-     - stage1 bench, schematic
+     - 3.107
+     - 3.217
+     - 3.040
    * - stage offset with no mismatch, input-referred, ps
      - ≤ 0.1 (plan)
-     - −0.095
-     - −0.123
-     - −0.076
-     - stage1 bench, extracted stage
-   * - chain gain over ±5 ps
-     - 50 to 200
-     - 63.7
-     - 75.4
-     -
-     - sweep bench, extracted stage 1
-   * - chain gain at −20 °C
-     - 50 to 200
-     - 47.9
-     - 35.8
-     -
-     - sweep bench, extracted stage 1
-   * - added jitter, ps rms (.noise estimate)
-     - ≤ 1.5
-     - 0.067
-     -
-     -
-     - noise bench, extracted stage 1
+     - 0.033
+     - 0.115
+     - −0.024
 
-The stage bench drives stage 1 through the input buffer, 50 Ω and 30 ps edges, and loads it
-with a copy of stage 2. The extracted stage misses the gain band at every corner, and the chain
-misses its gain limit at the slow, cold crossing, because the wiring on the timing nets is 3 to
-8 times the schematic's estimates (table below). The delay nodes set the gain. On the
-schematic at tt, five times the estimated load on a_slow and a_late alone takes α1 from 3.14 to
-2.08, while five times the load on the latch nodes raises it to 3.55. The stage sizes have not
-been revised for the extracted loads.
-   * - Corner
-     - Gain after trim, no mismatch
-     - Eligible stages, samples 1, 2, 3
-     - Misses
-   * - tt
-     - 87.5
-     - 2 3 4, 2 3 4, 3 4
-     - 0
-   * - ss_hot
-     - 102.3
-     - 2 3 4, 2 3 4, 1 2 3
-     - 0
-   * - ff_cold
-     - 82.4
-     - 2 3 4, 2 3 4, 3 4
-     - 0
-
-These come from ``signoff sim`` of the trim bench on the schematic, one run without mismatch
-and samples 1 to 3 at each corner. The trim bench runs at reltol 1e-4, so its gain can differ
-from the sweep bench's by about 1 %. With the stage-4 arbiter inputs swapped (the planted fault
-arbiter4_swapped) the row counted a miss in samples 1 and 2 at tt.
-
-The runt bench runs the chain with 100 MHz inputs of 5 ns and holds test mode for one period
-from each of eight phases 1.25 ns apart, so that every phase sees one entry and one exit. A runt
-at the stage-1 input (n0a, n0b) is a pulse shorter than 0.8 of the source's high time, a swing
-that turns back before it reaches 10 % or 90 % of the supply, or an edge with no partner on the
-other line within 1 ns.
+The offset with no mismatch is the layout's own asymmetry, and it is above the plan's 0.1 ps at
+ss_hot. The extracted wiring capacitance of the timing nets, from ``python3
+layout/extracted_caps.py build/signoff/ta_stage1/netlists/ta_stage1.spice`` on the CI
+extraction, is:
 
 .. list-table::
    :header-rows: 1
 
    * - Net
      - Extracted, fF
-     - Estimate, fF
+     - Estimate before drawing, fF
      - a − b, fF
      - Route, µm
    * - win_a
-     - 13.40
+     - 14.37
      - 2
-     - 0.000
-     - 55.9
+     - 0.0010
+     - 58.8
    * - lose_a
-     - 13.84
+     - 14.74
      - 2
-     - −0.001
-     - 59.3
+     - −0.0008
+     - 62.2
    * - a_slow
-     - 8.10
+     - 8.92
      - 1
-     - 0.003
-     - 30.1
+     - 0.0033
+     - 31.8
    * - a_late
-     - 6.81
+     - 7.01
      - 2
-     - −0.001
-     - 28.1
+     - −0.0004
+     - 30.3
    * - a_early
-     - 13.15
+     - 13.20
      - 2
-     - 0.074
-     - 66.2
+     - 0.0732
+     - 67.2
    * - core_a
-     - 13.92
+     - 14.76
      - 2
-     - −0.029
-     - 42.5
+     - −0.0366
+     - 45.2
 
 The extracted figure is the net's whole wiring capacitance, coupling to other nets included,
 and the route is the length of the lines that the script draws for that net. The b nets carry
-the same figures with the sign of the difference turned. ``python3 layout/extracted_caps.py``
-prints the table from build/extracted/ta_stage1.spice, which ``signoff extract
-signoff/ta_stage1.toml ta_stage1`` writes.
-   * - Corner
-     - Runts
-     - Pulses held back of 18
-   * - tt
-     - 0
-     - 8
-   * - ss_hot
-     - 2 (one 0.42 ns pulse on both lines, test mode entered 1.25 ns before it)
-     - 7
-   * - ff_cold
-     - 0
-     - 8
+the same figures with the sign of the difference turned. The stage was resized for the drawn
+loads (latch feedback devices and the crossbar gate drivers), which is what brings α1 back inside
+its band.
 
-These come from ``signoff sim`` of the runt bench on the schematic. The runt at ss_hot is a
-missed row, described in the design notes.
+The drawn crossbar couples each input line to the other by about 5 fF, mostly through the
+source and drain metal of the off swap gates, which pulled the later edge forward and passed
+only 0.94 of ΔT to the stage input. ta_edge_in cancels it with 5.75 fF of planned cross-coupling
+from each output to the other line's driver gate, which falls while the other output rises, and
+a 128 µm driver pmos. That coupling is wiring, and it must be drawn when ta_edge_in is laid out.
 
 Area
 ----
 
-Stage 1 is 2888 µm² (28.6 µm × 101.1 µm, ta_stage1.area_um2 from signoff). The rest of the
-analog macro is not drawn yet. The sequencer's routed block is
-100 µm × 100 µm.
+Stage 1 is 3174.3 µm² (ta_stage1.area_um2 from signoff, CI). The rest of the analog macro is not
+drawn yet. The sequencer's routed block is 100 µm × 100 µm.

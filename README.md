@@ -23,64 +23,63 @@ in doc/design_review.rst.
 
 ## Results
 
-Every figure in this table comes from the schematic, with its estimated wire loads, taken
-before stage 1 was drawn. "CI" is the whole `signoff run signoff/timeamp.toml` in a clean
-clone, run by `make test`; the mismatch rows take 30 fixed-seed samples at tt. Stage 1 is now
-drawn and every chain bench simulates its extracted netlist, which lowers the gain: 63.7 at tt,
-75.4 at ss_hot and 35.8 at the slow, cold crossing (sweep bench, outside CI). The drawn stage
-and its figures are in the datasheet (Stage 1 layout).
-Every figure comes from the schematic (no block is drawn yet). "CI" is the whole
-`signoff run signoff/timeamp.toml` in a clean clone, run by `make test`; the mismatch rows take
-30 fixed-seed samples at tt. "signoff sim" is one bench run on its own after that CI run, on the
-circuits of this tree.
+Stage 1 is drawn, and every chain bench simulates its extracted netlist. Stages 2 to 4 and the
+edge buffers are schematics with estimated wire loads. "CI" is the whole
+`signoff run signoff/timeamp.toml` in a clean clone of this tree, run by `make test`. The
+mismatch rows take 30 fixed-seed samples at tt.
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| total gain over ±5 ps | 50 to 200 | 96.8 (99.1 at tt, 113.6 at ss_hot) | ff_cold | CI, sweep | met |
-| deviation from the best-fit line | ≤ 5 % | 1.78 % | ff_cold | CI, sweep | met |
-| input-referred offset after trim | ≤ 3 ps | 3.93 ps | tt, sample 11 of 30 | CI, mismatch | missed, pending |
-| RMS offset after over before trim | ≤ 0.9 (mean margin ≥ 0) | margin 10176 ps² | tt, 30 samples | CI, mismatch | met |
-| polarity test matches β sign | ≥ 95 % (margin ≥ 0) | −0.062 (77 of 83) | tt, 30 samples | CI, mismatch | missed, pending |
-| added jitter, .noise estimate | ≤ 1.5 ps | no value at ff_cold; 0.088 ps at ss_hot, 0.052 ps at tt | ss_hot | CI, noise | pending, ff_cold run void |
-| power at 100 MHz | ≤ 1 mW | 0.665 mW | tt | CI, power | met |
-| gain after the sequencer's trim (d_cosim) | 50 to 200 | 82.4 (87.5 at tt, 102.3 at ss_hot) | ff_cold | signoff sim, trim | met |
-| trim at every corner: eligible stages misread, twist lines off the rule (project row) | 0 | 0 | samples 1 to 3 at each corner | signoff sim, trim | met |
-| runts at the stage-1 input, test mode at eight phases (project row) | 0 | 2 | ss_hot | signoff sim, runt | missed, pending |
+| total gain over ±5 ps | 50 to 200 | 149.9 (118.5 at tt, 101.0 at ff_cold) | ss_hot | CI, sweep | met |
+| deviation from the best-fit line | ≤ 5 % | 1.27 % | ff_cold | CI, sweep | met |
+| input-referred offset after trim | ≤ 3 ps | 2.58 ps | tt, sample 7 of 30 | CI, mismatch | met |
+| RMS offset after over before trim | ≤ 0.9 (mean margin ≥ 0) | margin 25586 ps² | tt, 30 samples | CI, mismatch | met |
+| polarity test matches β sign | ≥ 95 % (margin ≥ 0) | 0.012 (83 of 87) | tt, 30 samples | CI, mismatch | met |
+| added jitter, .noise estimate | ≤ 1.5 ps | 0.111 ps (0.062 at tt, 0.041 at ff_cold) | ss_hot | CI, noise | met |
+| power at 100 MHz | ≤ 1 mW | 0.951 mW | tt | CI, power | met |
+| gain after the sequencer's trim (d_cosim) | 50 to 200 | 168.7 (130.3 at tt, 105.4 at ff_cold) | ss_hot | CI, trim | met |
+| trim at every corner: eligible stages misread, twist lines off the rule (project row) | 0 | 0 | samples 1 to 3 at each corner | CI, trim | met |
+| runts at the stage-1 input, test mode at eight phases (project row) | 0 | 0 | every corner | CI, runt | met |
+| gain at ss, 1.7 V, −20 °C (project row) | 50 to 200 | 63.7 | | CI, sweep | met |
+| gain at ff, 1.7 V, 100 °C (project row) | 50 to 200 | 163.5 | | CI, sweep | met |
+| stage-1 gain α1, drawn stage (stage-1 configuration) | 2.8 to 3.55 | 3.040 (3.107 at tt, 3.217 at ss_hot) | ff_cold | CI, stage1 | met |
 | model gain against transistors | ≤ 5 % | none | | | pending, model bench not built |
 | sequencer bench around the model, failures | 0 | 0 | | CI, logic (Icarus) | met |
 | sequencer outputs unknown after reset | 0 | 0 | | CI, logic (Icarus) | met |
 | routed sequencer setup and hold slack | ≥ 0 | 1.374 ns, 0.123 ns | slow and fast, 5 % derate | CI, flow | met |
 | routed sequencer violations | 0 | 0 | | CI, flow | met |
-| gain at ss, 1.7 V, −20 °C (project row) | 50 to 200 | 51.5 | | CI, sweep | met |
-| gain at ff, 1.7 V, 100 °C (project row) | 50 to 200 | 99.7 | | CI, sweep | met |
-| offset before trim (stretch) | ≤ 3 ps | 5.09 ps | tt, 30 samples | CI, mismatch | missed |
-| arbiter offset σ at each stage output (stretch, the plan's budget) | ≤ 0.3 ps | 18.2 ps (1.20, 1.60, 12.4 and 18.2 ps for stages 1 to 4) | stage 4, tt, 30 samples | signoff sim, arbiter | missed |
-| jitter at tt (stretch) | ≤ 0.7 ps | 0.052 ps | tt | CI, noise | met |
-| deviation over ±10 ps (stretch) | ≤ 5 % | 9.13 % | ff_cold | CI, sweep_wide | missed |
+| offset before trim (stretch) | ≤ 3 ps | 3.90 ps | tt, sample 15 | CI, mismatch | missed |
+| arbiter offset σ at each stage output (stretch, the plan's budget) | ≤ 0.3 ps | 3.22 ps (1.14, 2.36, 3.22 and 2.93 ps for stages 1 to 4) | stage 3, tt, 30 samples | CI, arbiter | missed |
+| jitter at tt (stretch) | ≤ 0.7 ps | 0.062 ps | tt | CI, noise | met |
+| deviation over ±10 ps (stretch) | ≤ 5 % | 6.19 % | ff_cold | CI, sweep_wide | missed |
 
-The last line of `signoff run` is SIGNOFF OPEN while the rows above marked pending stand in
-signoff/pending, together with the parts not built yet (the model bench, two planted circuit
-faults, and the benches listed there). The stage-1 gain and the gain at the slow, cold crossing
-with the stage extracted stand there too.
+The last line of `signoff run signoff/timeamp.toml` is SIGNOFF OPEN while signoff/pending holds
+the model bench row. The same list holds the parts that are not built or not met outside the
+rows: the model bench and its planted circuit fault, the crossing runs of `make crossings`, the
+100 MHz rate at the slow corners, and the gain at 100 MHz, which is lower than the 40 MHz gain of
+the sweep (73.5 against 118.5 at tt, power bench in CI). The stage-1 configuration ends with
+SIGNOFF PASS.
 
-CPU time on one thread (from this machine): the sweep 2.5 min and the noise bench about 3 min
-on the schematic. A whole CI run took 23 min of wall time and 141 CPU-min on 8 cores, before
-the benches in the table below changed. The extracted stage 1 makes the chain benches slower:
-the sweep's three runs at tt took 794 CPU-s against 555 CPU-s on the schematic, timed back to
-back on this machine, and the noise bench 216 CPU-s. The stage-1 configuration
-(`signoff run signoff/ta_stage1.toml`) takes DRC, LVS, three stage-bench runs of about 25 CPU-s
-and its layout fault.
+CPU time, in CPU-minutes of one thread on this machine, taken from the runs' file times while
+other runs shared the cores (so they are upper bounds):
 
 | Bench | CPU-min a run | Runs in CI |
 |---|---|---|
-| mismatch | 1.9 (4.3 while it held the arbiter staircases) | 30 |
+| sweep | 4.5 | 5: three corners and two crossing rows |
+| sweep_wide | 4.5 | 3 |
+| power | 4 | 1 |
+| mismatch | 2.0 at reltol 1e-4 (3.7 at 1e-5) | 30 |
 | arbiter | 0.45 | 30 |
-| trim | 2.3 | 21: 3 for the gain rows, 9 for the trim row, 9 for its fault |
-| runt | 1.3 to 1.4 | 3 |
+| trim | 4.5 | 21: 3 for the gain rows, 9 for the trim row, 9 for its fault arbiter4_swapped |
+| runt | 1.4 | 3 |
+| noise | 4 to 8 | 3 |
+| logic (Icarus) and its fault vote_early | under 0.5 | 1 each |
+| flow (OpenROAD) | about 10 | 1 |
+| stage1 (stage-1 configuration) with DRC, LVS, extraction and the fault latch_feedback | about 3 | 3 stage runs |
 
-The mismatch and arbiter figures are from `signoff sim` at tt with stage 1 extracted (samples 1
-to 3 of the mismatch bench before and after the staircases left it, 30 samples of the arbiter
-bench). A whole run with these benches has not been timed.
+The whole `.ci/run` took 33.9 min of wall time and 212 CPU-min on 8 cores, above the 30 min that
+CI aims at. The rows of `signoff run signoff/timeamp.toml` took 23 min, and its two faults 9.5 min
+after them. The fault arbiter4_swapped alone runs nine trim simulations.
 
 ## Use
 
@@ -91,8 +90,11 @@ From a fresh clone:
 
 `make corners` repeats the sweep and power benches at every corner, `make mismatch SEED=7`
 runs 30 samples of the mismatch and arbiter benches, and `make trim` runs the production trim
-by the sequencer on the transistor chain at tt. `make layout` draws stage 1 in Magic
-(build/layout/ta_stage1.gds), and `make layout-picture` redraws doc/ta_stage1.png from it with
+by the sequencer on the transistor chain at tt. `make period` runs the power bench over periods
+of 4 to 10 ns at every corner, `make crossings` runs the sweep, power and trim benches at the
+crossings of the supply and temperature ranges and at passive corners opposite to the
+transistors, and `make logic` runs the sequencer's benches and takes it through the flow.
+`make layout` draws stage 1 in Magic (build/layout/ta_stage1.gds), and `make layout-picture` redraws doc/ta_stage1.png from it with
 KLayout.
 
 The project needs `signoff`, the sign-off command installed on the machine, besides ngspice,
