@@ -132,10 +132,8 @@ fully reset in the 5 ns low time, so each race starts from the level the previou
 behind, and the gain at 100 MHz is lower than the 40 MHz gain of the sweep. This is listed as
 missed in signoff/pending.
 
-``make period`` runs the power bench over periods at every corner. It was last run on an earlier
-state of this design, before the latch and delay feedback pmos of stages 2 to 4 were doubled,
-the stage-3 and stage-4 arbiters enlarged and the input driver changed (run reset/period, stage
-1 extracted). It gave the edges out of eleven below.
+``make period`` runs the power bench over periods at every corner (run lead/period, this design,
+stage 1 extracted). It gave the output edges below, out of eleven, and the power.
 
 .. list-table::
    :header-rows: 1
@@ -145,17 +143,17 @@ the stage-3 and stage-4 arbiters enlarged and the input driver changed (run rese
      - ss_hot
      - ff_cold
    * - 10 ns
-     - 11
-     - 9
-     - 11
+     - 11, 0.951 mW
+     - 1, 0.759 mW
+     - 11, 1.048 mW
    * - 8 ns
-     - 11
-     - 1
-     - 11
+     - 1, 1.018 mW
+     - 1, 0.901 mW
+     - 11, 1.298 mW
    * - 6 ns
      - 1
      - 1
-     - 11
+     - 1
    * - 5 ns
      - 1
      - 1
@@ -163,12 +161,17 @@ the stage-3 and stage-4 arbiters enlarged and the input driver changed (run rese
    * - 4 ns
      - 1
      - 1
-     - 1
+     - 0
 
-The shortest period with every edge is 8 ns at tt and 6 ns at ff_cold. At ss_hot no period of the
-list passes every edge, and at ss, 1.7 V, −20 °C the 10 ns period passes one edge of eleven. Fully
-reset, stages 3 and 4 resolve in 3.8 and 7.2 ns at ss_hot, and stage 3 must also reset within the
-same 10 ns. The 100 MHz rate at the slow corners is listed as missed in signoff/pending.
+The shortest period with every edge is 10 ns at tt and 8 ns at ff_cold. At ss_hot no period of
+the list passes every edge. The crossing runs (below) give 1 edge of eleven at ss, 1.7 V, −20 °C
+and 9 at ff, 1.7 V, 100 °C at the 10 ns period. Fully reset, stages 3 and 4 resolve in 3.8 and
+7.2 ns at ss_hot (sweep, first pulse, an earlier state of stages 2 to 4), and stage 3 must also
+reset within the same 10 ns, so a stage latched high holds the next stage's input high. A 0.64 µm
+stage-2 reset pull-up had brought ss_hot to 9 edges of eleven on the earlier sizes. With the
+wider feedback pmos, the larger arbiters and the new input driver it passes one, and which of
+these costs the edges was not isolated. The 100 MHz rate at the slow corners is listed as
+missed in signoff/pending.
 
 Offset and trim
 ---------------

@@ -487,3 +487,14 @@ pulse arrives 5 ns after the falling input, so each race starts from the level t
 behind. The gain rows are judged by the 40 MHz sweep, where every latch resets. A reset that
 does not load the race (its own pull-up device beside the input pmos) is the next step, and it
 is not built.
+
+Edges at ss_hot lost again after the last changes
+-------------------------------------------------
+
+The stage-2 reset pull-up passed 9 of 11 edges at ss_hot and 100 MHz on the sizes it was tuned on
+(run reset/a3_power_ss). After the feedback pmos of stages 2 to 4 were doubled, the stage-3 and
+stage-4 arbiters enlarged and the input driver changed, ``make period`` passes one edge of eleven
+at ss_hot and 10 ns (run lead/period), and 8 ns no longer works at tt. The wider feedback pmos
+adds gate capacitance to the latch nodes that the reset pull-up must charge, which is the first
+suspect, but the cause was not isolated. A reset device of its own, which does not load the race,
+is the fix in view, and it is not built.
