@@ -121,6 +121,48 @@ and 3.24 at the slow, cold crossing and 3.43, 3.60, 3.64 and 3.63 at the fast, h
 input-side slope is 0.9988 and 1.0056. Both crossings lie inside 57.5 to 174, the range that
 leaves 15 % to each limit.
 
+Crossings
+---------
+
+``make crossings`` runs the sweep, power and trim benches at the crossings of the supply and
+temperature ranges and at two corners with the passives opposite to the transistors (run
+lead/crossings, this design, stage 1 extracted, outside CI). The trim bench runs without
+mismatch for the gain after the trim and with samples 1 to 3 for the trim row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain, sweep
+     - Gain after trim
+     - Trim row misses
+     - Edges at 100 MHz, power
+   * - ss, 1.7 V, −20 °C, high R and C
+     - 63.7
+     - 76.8
+     - 0
+     - 1 of 11, 0.681 mW
+   * - ff, 1.7 V, 100 °C, low R and C
+     - 163.5
+     - 175.6
+     - 0
+     - 9 of 11, 0.902 mW
+   * - ss, 1.7 V, 100 °C, low R and C
+     - 170.3
+     - 192.3
+     - 0
+     - 0 of 11, 0.763 mW
+   * - ff, 1.9 V, −20 °C, high R and C
+     - 88.7
+     - 93.0
+     - 0
+     - 11 of 11, 1.055 mW
+
+Every gain stays inside 50 to 200, but the slow corner with low R and C is 2 % above 174, and the
+gain after the trim there is 192.3, close to the limit. The slow crossings lose their edges at
+100 MHz, as described below. The power limit applies at tt, and the fast corner with high R and C
+draws 1.055 mW at 1.9 V. The block benches (stage1, arbiter) have not been run at these crossings.
+
 Operation at 100 MHz
 --------------------
 
