@@ -158,8 +158,9 @@ mismatch for the gain after the trim and with samples 1 to 3 for the trim row.
      - 0
      - 11 of 11, 1.055 mW
 
-Every gain stays inside 50 to 200, but the slow corner with low R and C is 2 % above 174, and the
-gain after the trim there is 192.3, close to the limit. The slow crossings lose their edges at
+Every gain stays inside 50 to 200. The slow, hot corner with low R and C reaches 170.3, just
+inside the 174 that leaves 15 % to the limit, and its gain after the trim is 192.3, 4 % below
+the limit. The slow crossings lose their edges at
 100 MHz, as described below. The power limit applies at tt, and the fast corner with high R and C
 draws 1.055 mW at 1.9 V. The block benches (stage1, arbiter) have not been run at these crossings.
 
