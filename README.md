@@ -55,9 +55,10 @@ mismatch rows take 30 fixed-seed samples at tt.
 
 The last line of `signoff run signoff/timeamp.toml` is SIGNOFF OPEN while signoff/pending holds
 the model bench row. The same list holds the parts that are not built or not met outside the
-rows: the model bench and its planted circuit fault, the crossing runs of `make crossings`, the
-100 MHz rate at the slow corners, and the gain at 100 MHz, which is lower than the 40 MHz gain of
-the sweep (73.5 against 118.5 at tt, power bench in CI). The stage-1 configuration ends with
+rows: the model bench and its planted circuit fault, the block benches at the crossings (the
+chain benches of `make crossings` are run, and their results are in the datasheet), the 100 MHz
+rate at the slow corners, the gain at 100 MHz, which is lower than the 40 MHz gain of the sweep
+(73.5 against 118.5 at tt, power bench in CI), and the CI time. The stage-1 configuration ends with
 SIGNOFF PASS.
 
 CPU time, in CPU-minutes of one thread on this machine, taken from the runs' file times while
