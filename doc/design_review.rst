@@ -169,7 +169,8 @@ is not built yet.
      - The mismatch deck's twisted run ends after its 0 ps pulse, the flow runs once in make test,
        and every bench, row and fault is timed in the README. The mismatch and trim decks run at
        reltol 1e-4, with the effect on their figures measured and written in each deck.
-     - CI wall time of the clean-clone run
+     - CI wall time of the clean-clone run, 33.9 min in the last one, above the 30 min aim and
+       listed in signoff/pending
    * - M1
      - Stage 3's offset was above its budget too (0.90 ps rms at the input against 0.5 ps), and
        the worst sample after trim carried 2.2 ps from stage 3.
