@@ -32,6 +32,14 @@ def split(line):
     return positional[:-1], positional[-1], {name: float(value) for name, value in parameters.items()}
 
 
+def arbiter_defaults():
+    """Parameter defaults of the ta_arbiter subcircuit."""
+    text = (ROOT / "spice" / "ta_arbiter.spice").read_text()
+    header = text[text.index(".subckt ta_arbiter"):].split("\n* ")[0]
+    words = header.replace("\n+", " ").split()
+    return {word.split("=")[0]: float(word.split("=")[1]) for word in words if "=" in word}
+
+
 def stage_lines(k):
     return instances((ROOT / "spice" / f"ta_stage{k}.spice").read_text())
 
@@ -77,3 +85,19 @@ def test_a_drifted_copy_is_seen():
     assert differences(copy.replace(" " + parameters[0], ""), stage)
     assert not differences(copy, stage_lines(4)["xarbiter"])
     assert differences(copy, stage_lines(1)["xarbiter"])
+
+
+@pytest.mark.parametrize("k", STAGES)
+def test_added_load_stands_for_the_other_arbiters(k):
+    bench = instances(BENCH.read_text())
+    _, _, core = split(stage_lines(k)["xcore"])
+    _, _, driver = split(bench[f"xea{k}"])
+    _, _, copy = split(bench[f"xcopy{k}"])
+    others = round(driver["wn"] / core["own"]) - 1
+    first = {name: copy.get(name, value) for name, value in arbiter_defaults().items()}
+    for side in "ab":
+        _, cell, load = split(bench[f"xi{side}{k}"])
+        assert cell == "ta_inv"
+        assert load["wn"] == pytest.approx(others * first["fwn"])
+        assert load["wp"] == pytest.approx(others * first["fwp"])
+        assert (load["nlen"], load["plen"]) == (first["fln"], first["flp"])
