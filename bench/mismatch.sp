@@ -68,12 +68,13 @@ alter vtw2 dc = $&level2
 alter vtw3 dc = $&level3
 alter vtw4 dc = $&level4
 
-* the 0 ps pulse alone opens each later run, which ends once it is out
+* the 0 ps pulse alone opens each later run. Only rising edges are measured, so the run ends
+* 0.1 ns before the inputs fall, 2.3 ns after the latest output edge of the 30 samples at tt
 alter @vsa[pulse] = [ 0 $&vdd_level 5n $&rise_time $&rise_time 12.5n 25n 1 ]
 alter @vsb[pulse] = [ 0 $&vdd_level 5n $&rise_time $&rise_time 12.5n 25n 1 ]
 
 * twisted by the rule
-tran 1p 30n 0 20p
+tran 1p 17.4n 0 20p
 wrdata mm_twisted.txt in_a in_b xchain.n0a xchain.n0b xchain.n1a xchain.n1b xchain.n2a xchain.n2b
 + xchain.n3a xchain.n3b xchain.n4a xchain.n4b out_a out_b
 
@@ -82,7 +83,7 @@ alter vtw1 dc = $&vdd_level
 alter vtw2 dc = $&vdd_level
 alter vtw3 dc = $&vdd_level
 alter vtw4 dc = $&vdd_level
-tran 1p 30n 0 20p
+tran 1p 17.4n 0 20p
 wrdata mm_crossed.txt in_a in_b xchain.n0a xchain.n0b xchain.n1a xchain.n1b xchain.n2a xchain.n2b
 + xchain.n3a xchain.n3b xchain.n4a xchain.n4b
 + xchain.xs1.core_a xchain.xs1.core_b xchain.xs2.core_a xchain.xs2.core_b

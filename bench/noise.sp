@@ -49,47 +49,17 @@ ce5a e5a 0 20f
 ce5b e5b 0 20f
 
 .control
-* buffer thresholds by bisection on operating points; the bounds live in global variables
-* because each op opens a plot
+* buffer thresholds and the metastable point of each stage copy, all six in one bisection,
+* because every operating point needs gmin stepping at ff_cold. The bounds live in global
+* variables because each op opens a plot
 let top = @vdda[dc]
 let half = top / 2
 set half_volts = "$&half"
 set top_volts = "$&top"
-
-set low_volts = 0
-set high_volts = $top_volts
-repeat 16
-  let middle = ($low_volts + $high_volts) / 2
-  set middle_volts = "$&middle"
-  alter vbias_in dc = $middle_volts
-  op
-  let level = v(e0a)
-  if level gt $half_volts
-    set high_volts = $middle_volts
-  else
-    set low_volts = $middle_volts
-  end
-end
-set input_threshold = $middle_volts
-
-set low_volts = 0
-set high_volts = $top_volts
-repeat 16
-  let middle = ($low_volts + $high_volts) / 2
-  set middle_volts = "$&middle"
-  alter vbias_out dc = $middle_volts
-  op
-  let level = v(e5a)
-  if level gt $half_volts
-    set high_volts = $middle_volts
-  else
-    set low_volts = $middle_volts
-  end
-end
-set output_threshold = $middle_volts
-
-* metastable point of each stage copy, all four in one bisection: below it the losing output
-* sits above the winning one
+set low_in = 0
+set high_in = $top_volts
+set low_out = 0
+set high_out = $top_volts
 set low1 = 0
 set high1 = $top_volts
 set low2 = 0
@@ -99,6 +69,12 @@ set high3 = $top_volts
 set low4 = 0
 set high4 = $top_volts
 repeat 16
+  let middle = ($low_in + $high_in) / 2
+  set input_threshold = "$&middle"
+  alter vbias_in dc = $input_threshold
+  let middle = ($low_out + $high_out) / 2
+  set output_threshold = "$&middle"
+  alter vbias_out dc = $output_threshold
   let middle = ($low1 + $high1) / 2
   set middle1 = "$&middle"
   alter vmeta1 dc = $middle1
@@ -112,6 +88,19 @@ repeat 16
   set middle4 = "$&middle"
   alter vmeta4 dc = $middle4
   op
+  let level = v(e0a)
+  if level gt $half_volts
+    set high_in = $input_threshold
+  else
+    set low_in = $input_threshold
+  end
+  let level = v(e5a)
+  if level gt $half_volts
+    set high_out = $output_threshold
+  else
+    set low_out = $output_threshold
+  end
+  * below its metastable point a copy's losing output sits above the winning one
   let above = v(xcopy1.lose_a) - v(xcopy1.win_a)
   if above gt 0
     set low1 = $middle1
@@ -193,6 +182,8 @@ setplot previous
 wrdata noise_out4.txt onoise_spectrum
 
 * slews and stage gains from the chain, with the copies at rest
+* ngspice's default trtol of 7, as in the sweep bench, where it moved the gain by 0.3 %
+option trtol=7
 alter vcopies dc = 0
 alter vhigh dc = 0
 alter vheld dc = 0
