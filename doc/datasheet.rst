@@ -363,6 +363,12 @@ majority of nine gives p_k, then twist_k = ~(p_k−1 ^ p_k) for k = 2 to 4 and t
 twist_2 ^ twist_3 ^ twist_4, which keeps the gain positive. test_mode then drops and
 trim_done rises, 67 cycles after the start (0.67 µs at 100 MHz).
 
+A trim starts when trim_start is first seen high while the sequencer is idle. A request held
+high therefore runs one trim, and a request raised during a trim is ignored, also when it is
+still high after trim_done. A second trim clears trim_done at its start and replaces every
+polarity, undecided and twist bit. A reset at any point of the procedure returns every output
+to 0 at once, and the next request runs a whole trim.
+
 .. list-table::
    :header-rows: 1
 
@@ -370,7 +376,7 @@ trim_done rises, 67 cycles after the start (0.67 µs at 100 MHz).
      - Result
      - Source
    * - self-checking bench around the real-number model
-     - 0 failures (175 checks)
+     - 0 failures (163 cases, 2436 checks)
      - CI, logic bench, Icarus
    * - outputs unknown after reset
      - 0
