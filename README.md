@@ -97,6 +97,7 @@ crossings of the supply and temperature ranges and at passive corners opposite t
 transistors, and `make logic` runs the sequencer's benches and takes it through the flow.
 `make layout` draws stage 1 in Magic (build/layout/ta_stage1.gds), and `make layout-picture` redraws doc/ta_stage1.png from it with
 KLayout.
+`make plots` redraws doc/transfer.png and doc/offsets.png from the sign-off folder build/signoff/timeamp (another with `SIGNOFF_OUT=folder`) in a venv of its own with matplotlib.
 
 The project needs `signoff`, the sign-off command installed on the machine, besides ngspice,
 Icarus Verilog, Verilator, Yosys and Magic (KLayout's Python module for the picture).
