@@ -4,7 +4,7 @@ CROSSING_BENCHES ?= sweep power trim
 PERIOD_DIR      := build/period
 PERIODS         ?= 10n,8n,6n,5n,4n
 
-.PHONY: crossings period
+.PHONY: crossings period schematic
 
 # the crossings of the specification's ranges, outside CI. The passive corners opposite to the
 # transistors need corners of their own, so a configuration that adds them to the project's is
@@ -34,3 +34,12 @@ period: cosim layout
 	mkdir -p $(PERIOD_DIR)
 	$(SIGNOFF) sim $(CONFIG) power --corner tt,ss_hot,ff_cold --at period=$(PERIODS) \
 	  --out $(PERIOD_DIR)/runs | tee $(PERIOD_DIR)/period.log
+
+# the chain with every block as a schematic, stage 1 with its estimated wire loads in place of
+# the extraction, beside CI's figures on the extracted stage
+SCHEMATIC_DIR := build/schematic
+
+schematic: cosim
+	mkdir -p $(SCHEMATIC_DIR)
+	$(SIGNOFF) sim $(CONFIG) sweep power noise --corner tt,ss_hot,ff_cold --schematic \
+	  --out $(SCHEMATIC_DIR)/runs | tee $(SCHEMATIC_DIR)/schematic.log
