@@ -126,7 +126,7 @@ Crossings
 
 ``make crossings`` runs the sweep, power and trim benches at the crossings of the supply and
 temperature ranges and at two corners with the passives opposite to the transistors (run
-lead/crossings, this design, stage 1 extracted, outside CI). The trim bench runs without
+work/crossings, this design, stage 1 extracted, outside CI). The trim bench runs without
 mismatch for the gain after the trim and with samples 1 to 3 for the trim row.
 
 .. list-table::
@@ -175,7 +175,7 @@ fully reset in the 5 ns low time, so each race starts from the level the previou
 behind, and the gain at 100 MHz is lower than the 40 MHz gain of the sweep. This is listed as
 missed in signoff/pending.
 
-``make period`` runs the power bench over periods at every corner (run lead/period, this design,
+``make period`` runs the power bench over periods at every corner (run work/period, this design,
 stage 1 extracted). It gave the output edges below, out of eleven, and the power.
 
 .. list-table::

@@ -370,8 +370,8 @@ Input slope lost to the drawn crossbar
 --------------------------------------
 
 With stage 1 extracted, the sweep bench passed only 0.9395 of dT(in) to the stage-1 input n0 at
-tt (run inpass/base, 0.9452 at ss_hot and 0.9348 at ff_cold in runs lead/sweepss and
-lead/sweepff). A deck of ta_edge_in, stage 1 and stage 2 with the sweep's sources (run
+tt (run inpass/base, 0.9452 at ss_hot and 0.9348 at ff_cold in runs work/sweepss and
+work/sweepff). A deck of ta_edge_in, stage 1 and stage 2 with the sweep's sources (run
 inpass/probe) gave the same 0.9395 on the extracted stage and 0.9948 on its schematic. With the
 5.7 fF between the a and b lines of the extracted stage (core_a to in_b, core_b to in_a, core_a
 to core_b, in_a to in_b) moved to ground, it gave 0.9942. Moving the
@@ -407,13 +407,13 @@ ff, 1.7 V, 100 C   1.0007
 =================  =============  =======
 
 The stiffer driver costs power. The power bench deck at tt, run by hand on the same cells
-(run inpass/pwr), gives 0.971 mW against 0.879 mW before (run lead/pow2), so 0.03 mW are left
+(run inpass/pwr), gives 0.971 mW against 0.879 mW before (run work/pow2), so 0.03 mW are left
 under the limit of 1 mW.
 
 With the arbiter sizes and the wider feedback pmos of stages 2 to 4 that margin was too small, so
 the driver went back to 128 µm and the planned coupling up to 5.75 fF. The probe deck with the
 shielded, extracted stage gives the slopes below for the driver widths and couplings tried
-(run lead/probe). 128 µm with 5.75 fF stays within 1 % at all three corners, with the least
+(run work/probe). 128 µm with 5.75 fF stays within 1 % at all three corners, with the least
 margin at ff_cold.
 
 ======================  ======  =======  =======
@@ -479,7 +479,7 @@ Gain at 100 MHz lower than at 40 MHz
 ------------------------------------
 
 The power bench fits the transfer of its last ten pulses at 100 MHz. At tt it gives a gain of
-63.9 against 98.1 from the 40 MHz sweep on the same tree (runs lead/pow0 and lead/sweep), and
+63.9 against 98.1 from the 40 MHz sweep on the same tree (runs work/pow0 and work/sweep), and
 74.9 against 97.6 with the stage-2 reset pull-up (runs reset/a3_power_tt and reset/a3_sweep_tt).
 The first pulse after the idle time, which starts from fully reset latches, lands 55 % and 31 %
 of full scale off the steady line. The latches of stages 2 to 4 are not fully reset when the next
@@ -494,7 +494,7 @@ Edges at ss_hot lost again after the last changes
 The stage-2 reset pull-up passed 9 of 11 edges at ss_hot and 100 MHz on the sizes it was tuned on
 (run reset/a3_power_ss). After the feedback pmos of stages 2 to 4 were doubled, the stage-3 and
 stage-4 arbiters enlarged and the input driver changed, ``make period`` passes one edge of eleven
-at ss_hot and 10 ns (run lead/period), and 8 ns no longer works at tt. The wider feedback pmos
+at ss_hot and 10 ns (run work/period), and 8 ns no longer works at tt. The wider feedback pmos
 adds gate capacitance to the latch nodes that the reset pull-up must charge, which is the first
 suspect, but the cause was not isolated. A reset device of its own, which does not load the race,
 is the fix in view, and it is not built.
