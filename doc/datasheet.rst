@@ -57,6 +57,77 @@ Pins
      - analog and digital supplies
 
 
+The sequencer (rtl/ta_sequencer.sv, sky130_fd_sc_hd cells on vddd) drives the control pins of
+the analog macro and reads its arbiter outputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sequencer pin
+     - Direction
+     - Function
+   * - clk
+     - input
+     - sequencer clock, 100 MHz rated; stopped outside a trim
+   * - rst_n
+     - input
+     - asynchronous reset, active low; every output low
+   * - trim_start
+     - input
+     - starts a trim on its first high sample while the sequencer is idle
+   * - a_first[3:0], b_first[3:0]
+     - input
+     - from the macro's arbiter outputs, through a two-flop synchroniser
+   * - test_mode, test_edge, arb_en, twist[3:0]
+     - output
+     - to the macro's control pins
+   * - polarity[3:0], undecided[3:0]
+     - output
+     - the sign read for each stage and whether its reads were void
+   * - trim_done
+     - output
+     - high from the end of a trim until the next trim or reset
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - vdda, vddd
+     - 1.7 to 1.9 V (1.8 V typical), the two rails equal within the range
+   * - temperature
+     - −20 to 100 °C
+   * - input edges
+     - rising edges of in_a and in_b within ±5 ps of each other for the rated gain and
+       linearity (±10 ps with the deviation given below), 30 ps rise through 50 Ω as
+       characterised
+   * - input pulse
+     - high for 12.5 ns at a 40 MHz rate for the gain and linearity figures; 5 ns high at
+       100 MHz at tt (see Operation at 100 MHz)
+   * - output load
+     - 20 fF on each of out_a and out_b
+   * - sequencer clock
+     - 100 MHz, 67 cycles a trim
+
+Integration
+-----------
+
+After power-up, hold rst_n low for at least one clock cycle. Every twist is then 0 and the macro
+amplifies untrimmed. To trim, keep the clock running and raise trim_start. The sequencer puts
+the macro in test mode, reads each stage's offset sign nine times, sets the twists by the rule
+and raises trim_done 67 cycles later. The twists hold until the next trim or reset, and the
+clock may then be stopped. The input buffer's enable latch changes only while both inputs are
+low, so test mode can be entered and left while in_a and in_b are running, and no runt pulse
+reaches stage 1 (runt bench, below). Pulses that arrive during test mode are blocked and give
+no output edge.
+
+The macro contains no feedback amplifier and no self-biased block. Every stage is built from
+CMOS gates, cross-coupled latches and MIM capacitors that draw current only while switching,
+so no stability or start-up row applies to it.
+
 Characteristics
 ---------------
 
