@@ -498,3 +498,26 @@ at ss_hot and 10 ns (run work/period), and 8 ns no longer works at tt. The wider
 adds gate capacitance to the latch nodes that the reset pull-up must charge, which is the first
 suspect, but the cause was not isolated. A reset device of its own, which does not load the race,
 is the fix in view, and it is not built.
+
+Noise bench slow at ff_cold
+---------------------------
+
+The noise bench took 11.6 min at ff_cold against 4.3 min at tt in CI, and it was the longest run
+of the whole sign-off. At ff_cold every operating point of the bench failed dynamic gmin stepping
+and converged only through true gmin stepping, and the bench solved 48 of them, 16 bisection
+steps for each buffer threshold and 16 for the four stage copies together. A DC sweep of one
+shared bias source, which carries each point's solution to the next, was tried first and was
+slower, because at ff_cold every sweep point fell back to gmin stepping as well. The fix runs all
+six bisections in the same 16 operating points. The three corners then took 4.2 min together on
+three cores (run work/dev, noise), with the same thresholds and metastable points to the last
+digit printed and jitter figures within 0.001 ps of CI's.
+
+Tolerances that do not speed the trim bench
+-------------------------------------------
+
+The sweep benches take a third less time at ngspice's default trtol of 7 (run work/nz, sw20
+against swa), so the sweep, sweep_wide and noise transients set it in their control sections.
+The trim bench gave the same 21348 time points and the same figures at trtol 7, set in the deck or
+in the header (runs work/nz, trim_tt_base, trim_tt_t7 and trim_o). Its steps are set by the
+sequencer's clock edges and the bridges of the co-simulation rather than by the truncation error,
+and a largest step of 1 ns in place of 250 ps saved only 7 %. Its time stays as it is.
