@@ -6,7 +6,7 @@ LOGIC_SOURCES   := rtl/ta_sequencer.sv model/ta_model.sv
 IVERILOG ?= iverilog
 VVP      ?= vvp
 
-.PHONY: model logic logic-bench
+.PHONY: model model-run logic logic-bench
 
 # real-number model and its unit test
 $(MODEL_DIR)/ta_model_tb.vvp: $(MODEL_SOURCES) model/ta_model_tb.sv
@@ -47,3 +47,16 @@ logic-bench: $(LOGIC_BENCH_DIR)/ta_logic_tb.vvp $(LOGIC_BENCH_DIR)/reset_test.vv
 	fi; \
 	echo "failures = $$failures"; \
 	echo "unknown_outputs = $$unknown"
+
+# cascade of measured blocks for the model and mismatch benches:
+#   vvp -n $(MODEL_RUN) +blocks=N +alpha1=A +beta1=B ... +alphaN=A +betaN=B [+first_stage=F +stages=S]
+# with beta in ps at each block's output, and blocks F to F+S-1 the stages with a crossbar
+# (default: every block). It prints gain, offset_pattern_P_ps for every twist pattern P,
+# rule_pattern, rule_offset_ps, smallest_pattern and smallest_offset_ps as name = value lines.
+MODEL_RUN ?= $(MODEL_DIR)/ta_model_run.vvp
+
+$(MODEL_RUN): $(MODEL_SOURCES) model/ta_model_run.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -o $@ -s ta_model_run $^
+
+model-run: $(MODEL_RUN)

@@ -1,0 +1,46 @@
+from pathlib import Path
+
+import pytest
+
+from test_arbiter_copies import differences, instances, split, stage_lines
+
+ROOT = Path(__file__).parent.parent
+
+
+def deck(name):
+    return instances((ROOT / "bench" / f"model_{name}.sp").read_text())
+
+
+# the block that each deck drives, and the stage whose output inverters drive it
+DRIVEN = [("stage2", 1), ("stage3", 2), ("stage4", 3), ("edge_out", 4)]
+
+
+@pytest.mark.parametrize("name, k", DRIVEN)
+def test_driver_is_the_stage_output_inverter(name, k):
+    _, _, core = split(stage_lines(k)["xcore"])
+    for side in "ab":
+        _, cell, driver = split(deck(name)[f"xdrive_{side}"])
+        assert cell == "ta_inv"
+        assert driver == {"wn": core["own"], "wp": core["owp"],
+                          "nlen": core["oln"], "plen": core["olp"]}
+
+
+@pytest.mark.parametrize("name, k", DRIVEN)
+def test_driver_carries_the_stage_arbiter(name, k):
+    assert differences(deck(name)["xarbiter"], stage_lines(k)["xarbiter"]) == []
+
+
+def test_stage1_is_driven_by_the_input_buffer():
+    _, cell, _ = split(deck("stage1")["xdrive"])
+    assert cell == "ta_edge_in"
+
+
+@pytest.mark.parametrize("name, cell", [("edge_in", "ta_edge_in"), ("stage1", "ta_stage1"),
+                                        ("stage2", "ta_stage2"), ("stage3", "ta_stage3"),
+                                        ("stage4", "ta_stage4"), ("edge_out", "ta_edge_out")])
+def test_each_deck_holds_its_block_and_the_next(name, cell):
+    blocks = deck(name)
+    assert split(blocks["xdut"])[1] == cell
+    order = ["ta_edge_in", "ta_stage1", "ta_stage2", "ta_stage3", "ta_stage4", "ta_edge_out"]
+    if cell != "ta_edge_out":
+        assert split(blocks["xload"])[1] == order[order.index(cell) + 1]
