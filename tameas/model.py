@@ -30,9 +30,11 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
-# lines of an ngspice log that void a run
-FAILED_RUN = re.compile(r"^\s*(error|fatal)|gmin stepping failed|source stepping failed|"
-                        r"timestep too small|simulation\(s\) aborted", re.I | re.M)
+# lines of an ngspice log that void a run. A failed gmin step is not among them, because
+# ngspice goes on to true gmin and then source stepping; only when the last of these fails
+# does the operating point silently become a transient one.
+FAILED_RUN = re.compile(r"^\s*(error|fatal)|source stepping failed|timestep too small|"
+                        r"simulation\(s\) aborted", re.I | re.M)
 
 
 def block_fit(path, vdd, points=POINTS):

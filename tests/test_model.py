@@ -161,3 +161,9 @@ def test_model_run_buffers_around_the_stages(model_run):
 def test_model_run_fails_on_missing_plusargs(model_run):
     with pytest.raises(MeasureError, match="exited with"):
         run_model(model_run, [3.0, 3.0], [1 * PS, 1 * PS], first_stage=1, stages=3)
+
+
+def test_simulate_accepts_a_recovered_gmin_step(tmp_path):
+    ngspice = fake_ngspice(tmp_path, "echo 'Warning: Dynamic gmin stepping failed'; "
+                                     "echo 'Note: True gmin stepping completed'; touch out.txt")
+    simulate(tmp_path, "deck", "out.txt", ngspice=ngspice)

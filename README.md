@@ -77,6 +77,7 @@ other runs shared the cores (so they are upper bounds):
 | logic (Icarus) and its fault vote_early | under 0.5 | 1 each |
 | flow (OpenROAD) | about 10 | 1 |
 | stage1 (stage-1 configuration) with DRC, LVS, extraction and the fault latch_feedback | about 3 | 3 stage runs |
+| model: six block benches (1.7) and the chain reference (5.35) | 7.0 | 3 |
 
 The whole `.ci/run` took 33.9 and 33.0 min of wall time (212 and 209 CPU-min) on 8 cores in two
 clean-clone runs, above the 30 min that CI aims at. The rows of `signoff run signoff/timeamp.toml` took 23 min, and its two faults 9.5 min
