@@ -14,7 +14,7 @@ from .waves import read_waves
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "bench"
 
-# blocks in chain order; a stage sees the input range of the chain times the gain ahead of it
+# blocks in chain order
 BLOCKS = ["edge_in", "stage1", "stage2", "stage3", "stage4", "edge_out"]
 FIRST_STAGE = 2
 STAGES = 4
