@@ -1,4 +1,4 @@
-* model bench, output buffer: driven through the output inverters of stage 4, loaded by 20 fF
+* model bench, output buffer: driven through stage 4, loaded by 20 fF
 
 .include model_controls.spice
 
@@ -12,30 +12,38 @@ vsb src_b 0 pulse({vdd} 0 {start-reach} {rise} {rise} {width} {period+step} {poi
 rsa src_a drive_a 50
 rsb src_b drive_b 50
 
-* output inverters of stage 4 as xcore places them, with the stage-4 arbiter on their outputs
-xdrive_a drive_a in_a vdda 0 ta_inv wn=0.6 wp=3 nlen=0.6 plen=0.6
-xdrive_b drive_b in_b vdda 0 ta_inv wn=0.6 wp=3 nlen=0.6 plen=0.6
-xarbiter in_a in_b ae copy_af copy_bf c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 vdda 0 ta_arbiter
+* the whole of stage 4 drives the buffer, as the stages are driven by the stage before
+* stage 4 itself is fed by copies of the stage-3 output inverters and arbiter
+xinv_a drive_a pre_a vdda 0 ta_inv wn=0.6 wp=3 nlen=0.45 plen=0.45
+xinv_b drive_b pre_b vdda 0 ta_inv wn=0.6 wp=3 nlen=0.45 plen=0.45
+xarbiter pre_a pre_b ae copy_af copy_bf c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 vdda 0 ta_arbiter
 + fwn=2 fln=1 fwp=0.42 flp=0.5 swn=0.42 swp=2 slp=0.15 lwn=2
+xdrive pre_a pre_b te4 tw4 tm ae in_a in_b af4 bf4 vdda 0 ta_stage4
 
 xdut in_a in_b out_a out_b vdda 0 ta_edge_out
 cla out_a 0 20f
 clb out_b 0 20f
 
 * estimated wire loads between the blocks
+cw_pre_a pre_a 0 2f
+cw_pre_b pre_b 0 2f
 cw_in_a in_a 0 2f
 cw_in_b in_b 0 2f
 
 * arbiter outputs to the sequencer's buffers
+cfa4 af4 0 5f
+cfb4 bf4 0 5f
 cfa_copy copy_af 0 5f
 cfb_copy copy_bf 0 5f
 
 .control
 * reltol 1e-4 and trtol 7 rather than the project's 1e-5 and 1, to keep the model bench
-* within its time. At tt they moved alpha by +0.08 % and beta by 0.02 ps.
+* within its time
 option reltol=1e-4 trtol=7
 save in_a in_b out_a out_b
-tran 1p 265n 0 250p
+* 15 ns past the last source edge, because stages 3 and 4 together resolve in up to 11 ns
+* at ss_hot
+tran 1p 280n 0 250p
 set wr_singlescale
 set wr_vecnames
 wrdata model_edge_out.txt in_a in_b out_a out_b

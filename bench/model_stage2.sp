@@ -1,4 +1,4 @@
-* model bench, stage 2: driven through the output inverters of stage 1, loaded by stage 3
+* model bench, stage 2: driven through the input buffer and stage 1, loaded by stage 3
 
 .include model_controls.spice
 
@@ -6,21 +6,24 @@
 .param period=25n width=12.5n rise=30p start=5n points=11
 .param step={2*reach/(points-1)}
 
-* the sources fall so that the inverters rise, edge b one step later each period
-vsa src_a 0 pulse({vdd} 0 {start} {rise} {rise} {width} {period} {points})
-vsb src_b 0 pulse({vdd} 0 {start-reach} {rise} {rise} {width} {period+step} {points})
+* edge b runs one step later each period, so pulse j has dT = -reach + j*step
+vsa src_a 0 pulse(0 {vdd} {start} {rise} {rise} {width} {period} {points})
+vsb src_b 0 pulse(0 {vdd} {start-reach} {rise} {rise} {width} {period+step} {points})
 rsa src_a drive_a 50
 rsb src_b drive_b 50
 
-* output inverters of stage 1 as xcore places them, with the stage-1 arbiter on their outputs
-xdrive_a drive_a in_a vdda 0 ta_inv wn=2 wp=16 nlen=0.15 plen=0.3
-xdrive_b drive_b in_b vdda 0 ta_inv wn=2 wp=16 nlen=0.15 plen=0.3
-xarbiter in_a in_b ae copy_af copy_bf c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 vdda 0 ta_arbiter
+* the whole stage before drives the block, because the edges that its latches hand to its
+* output inverters change shape with dT, and inverter copies driven from the sources gave a
+* stage-2 gain 4 % below the chain's
+xbuffer drive_a drive_b en pre_a pre_b vdda 0 ta_edge_in
+xdrive pre_a pre_b te1 tw1 tm ae in_a in_b af1 bf1 vdda 0 ta_stage1
 
 xdut in_a in_b te2 tw2 tm ae out_a out_b af2 bf2 vdda 0 ta_stage2
 xload out_a out_b te3 tw3 tm ae next_a next_b af3 bf3 vdda 0 ta_stage3
 
 * estimated wire loads between the blocks
+cw_pre_a pre_a 0 2f
+cw_pre_b pre_b 0 2f
 cw_in_a in_a 0 2f
 cw_in_b in_b 0 2f
 cw_out_a out_a 0 2f
@@ -29,16 +32,16 @@ cw_next_a next_a 0 2f
 cw_next_b next_b 0 2f
 
 * arbiter outputs to the sequencer's buffers
+cfa1 af1 0 5f
+cfb1 bf1 0 5f
 cfa2 af2 0 5f
 cfb2 bf2 0 5f
 cfa3 af3 0 5f
 cfb3 bf3 0 5f
-cfa_copy copy_af 0 5f
-cfb_copy copy_bf 0 5f
 
 .control
 * reltol 1e-4 and trtol 7 rather than the project's 1e-5 and 1, to keep the model bench
-* within its time. At tt they moved alpha by -0.68 % and beta by 0.02 ps.
+* within its time
 option reltol=1e-4 trtol=7
 save in_a in_b out_a out_b
 tran 1p 265n 0 250p

@@ -1,4 +1,4 @@
-* model bench, stage 3: driven through the output inverters of stage 2, loaded by stage 4
+* model bench, stage 3: driven through stage 2, loaded by stage 4
 
 .include model_controls.spice
 
@@ -12,15 +12,21 @@ vsb src_b 0 pulse({vdd} 0 {start-reach} {rise} {rise} {width} {period+step} {poi
 rsa src_a drive_a 50
 rsb src_b drive_b 50
 
-* output inverters of stage 2 as xcore places them, with the stage-2 arbiter on their outputs
-xdrive_a drive_a in_a vdda 0 ta_inv wn=1.5 wp=6 nlen=0.3 plen=0.3
-xdrive_b drive_b in_b vdda 0 ta_inv wn=1.5 wp=6 nlen=0.3 plen=0.3
-xarbiter in_a in_b ae copy_af copy_bf c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 vdda 0 ta_arbiter
+* the whole stage before drives the block, because the edges that its latches hand to its
+* output inverters change shape with dT, and inverter copies driven from the sources gave a
+* stage-2 gain 4 % below the chain's
+* stage 2 itself is fed by copies of the stage-1 output inverters and arbiter
+xinv_a drive_a pre_a vdda 0 ta_inv wn=2 wp=16 nlen=0.15 plen=0.3
+xinv_b drive_b pre_b vdda 0 ta_inv wn=2 wp=16 nlen=0.15 plen=0.3
+xarbiter pre_a pre_b ae copy_af copy_bf c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 vdda 0 ta_arbiter
+xdrive pre_a pre_b te2 tw2 tm ae in_a in_b af2 bf2 vdda 0 ta_stage2
 
 xdut in_a in_b te3 tw3 tm ae out_a out_b af3 bf3 vdda 0 ta_stage3
 xload out_a out_b te4 tw4 tm ae next_a next_b af4 bf4 vdda 0 ta_stage4
 
 * estimated wire loads between the blocks
+cw_pre_a pre_a 0 2f
+cw_pre_b pre_b 0 2f
 cw_in_a in_a 0 2f
 cw_in_b in_b 0 2f
 cw_out_a out_a 0 2f
@@ -29,6 +35,8 @@ cw_next_a next_a 0 2f
 cw_next_b next_b 0 2f
 
 * arbiter outputs to the sequencer's buffers
+cfa2 af2 0 5f
+cfb2 bf2 0 5f
 cfa3 af3 0 5f
 cfb3 bf3 0 5f
 cfa4 af4 0 5f
@@ -38,7 +46,7 @@ cfb_copy copy_bf 0 5f
 
 .control
 * reltol 1e-4 and trtol 7 rather than the project's 1e-5 and 1, to keep the model bench
-* within its time. At tt they moved alpha by -0.77 % and beta by 0.06 ps.
+* within its time
 option reltol=1e-4 trtol=7
 save in_a in_b out_a out_b
 tran 1p 265n 0 250p

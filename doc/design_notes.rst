@@ -521,3 +521,24 @@ The trim bench gave the same 21348 time points and the same figures at trtol 7, 
 in the header (runs work/nz, trim_tt_base, trim_tt_t7 and trim_o). Its steps are set by the
 sequencer's clock edges and the bridges of the co-simulation rather than by the truncation error,
 and a largest step of 1 ns in place of 250 ps saved only 7 %. Its time stays as it is.
+
+Model gain short behind inverter drivers
+----------------------------------------
+
+The model bench first drove each of stages 2 to 4 through copies of the preceding stage's output
+inverters, fed from the sources. The model's gain then came out 5.30 % below the chain at tt,
+5.86 % at ss_hot and 7.81 % at ff_cold (block benches at reltol 1e-4, chain at the project's
+tolerances, stage 1 extracted), against the 5 % of its row. Stage 2 gained 2.99 behind the
+inverter copies and 3.12 in the chain at tt, and stage 3 3.31 against 3.36. Stage 2 gained 3.119
+when the whole of stage 1, behind a copy of the input buffer, drove it. Its gain moved by less
+than 0.05 % with a 6 fF load on the driver or with 100 ps source edges, so neither the load nor the
+edge rate is the cause. The edges that a stage's latches hand to its output inverters change shape
+with ΔT, and inverters driven from clean source edges cannot copy that, which is the likely
+mechanism but was not isolated further.
+
+Each block from stage 2 on is now driven by the whole stage before it (stage 2 through the input
+buffer and stage 1, the later ones through a stage fed by copies of the output inverters before
+it). The model's gain then lies 1.20 % above the chain at tt and 0.99 % below it at ff_cold (run
+work/dev, model). The decks of stage 4 and the output buffer run 15 ns past the last source edge,
+because stages 3 and 4 together take up to 11 ns at ss_hot, and the first run at ss_hot lost the
+last output edge at 265 ns.

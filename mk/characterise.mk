@@ -1,6 +1,6 @@
 CROSSING_DIR    := build/crossings
 CROSSING_CONFIG := $(CROSSING_DIR)/crossings.toml
-CROSSING_BENCHES ?= sweep power trim
+CROSSING_BENCHES ?= sweep power trim model
 PERIOD_DIR      := build/period
 PERIODS         ?= 10n,8n,6n,5n,4n
 

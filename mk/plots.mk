@@ -12,3 +12,4 @@ $(PLOT_VENV)/installed:
 
 plots: $(PLOT_VENV)/installed
 	$(PLOT_VENV)/bin/python doc/plots.py $(SIGNOFF_OUT) --out doc
+	$(PLOT_VENV)/bin/python doc/rule_misses.py $(SIGNOFF_OUT)

@@ -50,16 +50,21 @@ def block_fit(path, vdd, points=POINTS):
     return line_fit(x, y), max(abs(value) for value in x)
 
 
+# blocks ahead of each block that its own bench places as drivers: the input buffer for
+# stage 1, the buffer and stage 1 for stage 2, and the stage before for the later blocks
+DRIVERS = {"edge_in": 0, "stage1": 1, "stage2": 2, "stage3": 1, "stage4": 1, "edge_out": 1}
+
+
 def source_reach(block, alphas):
     """Half range of dT at the sources that puts +-5 ps times the gain ahead at the block input.
 
-    Stage 1 is driven through a copy of the input buffer, which applies its own gain, and the
-    later blocks through inverter copies, which pass dT at about 1.
+    The drivers that the bench places apply their own gains, and the inverter copies in front
+    of a driving stage pass dT at about 1.
     """
-    ahead = math.prod(alphas)
-    if block == "stage1":
-        ahead /= alphas[0]
-    return REACH * ahead
+    placed = DRIVERS[block]
+    if placed > len(alphas):
+        raise MeasureError(f"{block}: {placed} driving blocks, but only {len(alphas)} measured ahead")
+    return REACH * math.prod(alphas[:len(alphas) - placed])
 
 
 def gain_error_pct(model_gain, chain_gain):

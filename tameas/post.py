@@ -274,6 +274,20 @@ def mismatch(run_dir, vdd):
             (f"crossed_skew_{k}_ps", crossbar_skew(crossed[0], k, crossed=True) / PS),
         ]
 
+    # the real-number model on this sample's own stages: the rule on the exact beta signs
+    # against the smallest offset of every pattern. Imported here because the model bench
+    # imports this module
+    from .model import build_model, run_model
+    model = run_model(build_model(run_dir), [fit.slope for fit in fits],
+                      [fit.intercept for fit in fits], first_stage=1, stages=STAGES)
+    figures += [
+        ("model_rule_pattern", model["rule_pattern"]),
+        ("model_best_pattern", model["smallest_pattern"]),
+        ("model_rule_offset_in_ps", abs(model["rule_offset_ps"]) / model["gain"]),
+        ("model_best_offset_in_ps", abs(model["smallest_offset_ps"]) / model["gain"]),
+        ("model_rule_misses", int(model["rule_pattern"] != model["smallest_pattern"])),
+    ]
+
     zero = untwisted[1]
     edge_out = zero.dt("out") - zero.dt("n4")
     figures += [("edge_in_skew_ps", (zero.dt("n0") - zero.dt("in")) / PS),

@@ -54,8 +54,9 @@ def test_block_fit_counts_pulses(tmp_path):
 def test_source_reach_follows_the_gain_ahead():
     assert source_reach("edge_in", []) == pytest.approx(5 * PS)
     assert source_reach("stage1", [1.02]) == pytest.approx(5 * PS)
-    assert source_reach("stage2", [1.02, 3.1]) == pytest.approx(5 * PS * 1.02 * 3.1)
-    assert source_reach("edge_out", [1.0, 3.0, 3.0, 3.0, 3.0]) == pytest.approx(405 * PS)
+    assert source_reach("stage2", [1.02, 3.1]) == pytest.approx(5 * PS)
+    assert source_reach("stage3", [1.02, 3.1, 3.2]) == pytest.approx(5 * PS * 1.02 * 3.1)
+    assert source_reach("edge_out", [1.0, 3.0, 3.0, 3.0, 3.0]) == pytest.approx(135 * PS)
 
 
 # the figure

@@ -11,23 +11,37 @@ def deck(name):
     return instances((ROOT / "bench" / f"model_{name}.sp").read_text())
 
 
-# the block that each deck drives, and the stage whose output inverters drive it
+# the block that each deck measures, and the stage that drives it
 DRIVEN = [("stage2", 1), ("stage3", 2), ("stage4", 3), ("edge_out", 4)]
 
+# the decks whose driving stage is fed by copies of the output inverters of the stage before it
+FED = [("stage3", 1), ("stage4", 2), ("edge_out", 3)]
+
 
 @pytest.mark.parametrize("name, k", DRIVEN)
-def test_driver_is_the_stage_output_inverter(name, k):
+def test_driver_is_the_whole_stage_before(name, k):
+    assert split(deck(name)["xdrive"])[1] == f"ta_stage{k}"
+
+
+@pytest.mark.parametrize("name, k", FED)
+def test_driving_stage_is_fed_by_the_output_inverters_before_it(name, k):
     _, _, core = split(stage_lines(k)["xcore"])
     for side in "ab":
-        _, cell, driver = split(deck(name)[f"xdrive_{side}"])
+        _, cell, inverter = split(deck(name)[f"xinv_{side}"])
         assert cell == "ta_inv"
-        assert driver == {"wn": core["own"], "wp": core["owp"],
-                          "nlen": core["oln"], "plen": core["olp"]}
+        assert inverter == {"wn": core["own"], "wp": core["owp"],
+                            "nlen": core["oln"], "plen": core["olp"]}
 
 
-@pytest.mark.parametrize("name, k", DRIVEN)
-def test_driver_carries_the_stage_arbiter(name, k):
+@pytest.mark.parametrize("name, k", FED)
+def test_driving_stage_input_carries_the_arbiter_before_it(name, k):
     assert differences(deck(name)["xarbiter"], stage_lines(k)["xarbiter"]) == []
+
+
+def test_stage2_is_driven_through_the_input_buffer_and_stage1():
+    blocks = deck("stage2")
+    assert split(blocks["xbuffer"])[1] == "ta_edge_in"
+    assert split(blocks["xdrive"])[1] == "ta_stage1"
 
 
 def test_stage1_is_driven_by_the_input_buffer():
