@@ -233,7 +233,8 @@ Every gain stays inside 50 to 200. The slow, hot corner with low R and C reaches
 inside the 174 that leaves 15 % to the limit, and its gain after the trim is 192.3, 4 % below
 the limit. The slow crossings lose their edges at
 100 MHz, as described below. The power limit applies at tt, and the fast corner with high R and C
-draws 1.055 mW at 1.9 V. The block benches (stage1, arbiter) have not been run at these crossings.
+draws 1.055 mW at 1.9 V. Each block's own bench runs at the crossings inside the model bench
+(see Real-number model).
 
 Operation at 100 MHz
 --------------------
@@ -287,6 +288,103 @@ wider feedback pmos, the larger arbiters and the new input driver it passes one,
 these costs the edges was not isolated. The 100 MHz rate at the slow corners is listed as
 missed in signoff/pending.
 
+Real-number model
+-----------------
+
+The model (model/ta_model.sv) cascades ΔTout = α·ΔTin + β over six blocks, with the sign of
+each stage's twist. The model bench measures every block's α and β at the corner in a bench of
+its own, in chain order. ta_edge_in is driven through 50 Ω with 30 ps edges and loaded by stage 1.
+Stage 1 is driven through a copy of ta_edge_in. Each later stage, and the output buffer, is
+driven by a copy of the whole stage before it and loaded by the next block (the output buffer
+by 20 fF). Each block is swept over ±5 ps times the gain measured ahead of it, in eleven pulses
+at 40 MHz, and α and β are the least-squares slope and intercept over the ΔT measured at the
+block's own pins (β at the block output). The reference is the chain's own sweep at the same
+corner. The block benches run at reltol 1e-4 (stage 4 at the project's trtol of 1), and every
+deck states what that moved. Stage 1 is extracted throughout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block α (β at its output, ps)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ta_edge_in
+     - 1.0037 (−0.002)
+     - 1.0098 (−0.003)
+     - 0.9972 (−0.002)
+   * - stage 1
+     - 3.089 (0.082)
+     - 3.196 (0.283)
+     - 2.966 (−0.115)
+   * - stage 2
+     - 3.128 (0.100)
+     - 3.375 (0.198)
+     - 3.121 (0.059)
+   * - stage 3
+     - 3.341 (−0.028)
+     - 3.500 (−0.113)
+     - 3.255 (0.042)
+   * - stage 4
+     - 3.675 (−0.120)
+     - 3.945 (0.038)
+     - 3.308 (0.042)
+   * - ta_edge_out
+     - 1.0096 (0.034)
+     - 1.0120 (0.080)
+     - 1.0056 (−0.032)
+   * - model gain
+     - 120.2
+     - 152.2
+     - 99.95
+   * - chain gain, sweep
+     - 118.8
+     - 150.7
+     - 100.96
+   * - model against chain (limit 5 %)
+     - 1.20 %
+     - 1.02 %
+     - 0.99 %
+
+All figures in the table come from CI (model bench). The β values are the layout's and the
+schematic's own asymmetry, since corner runs have no mismatch.
+
+Behind copies of the preceding stage's output inverters, fed from the sources, stage 2 gained
+4 % less than in the chain and the model missed its row by 5.3 to 7.8 % (see the design notes).
+The whole preceding stage is therefore the driver.
+
+``make crossings`` runs the model bench, and with it each block's bench, at the crossings
+(run work/dev3, stage 1 extracted, outside CI):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Model gain
+     - Chain gain
+     - Model against chain
+   * - ss, 1.7 V, −20 °C, high R and C
+     - 70.7
+     - 64.6
+     - 9.45 %
+   * - ff, 1.7 V, 100 °C, low R and C
+     - 162.3
+     - 164.2
+     - 1.18 %
+   * - ss, 1.7 V, 100 °C, low R and C
+     - 170.8
+     - 171.0
+     - 0.16 %
+   * - ff, 1.9 V, −20 °C, high R and C
+     - 88.5
+     - 88.8
+     - 0.28 %
+
+At the slow, cold crossing stage 2 gains 2.62 in its bench against 2.52 in the chain. Rerun at
+reltol 1e-5 the same bench gives 2.52, so the block benches' reltol of 1e-4 is the cause there.
+This crossing is listed in signoff/pending, and the model's row is judged at the three corners
+of the specification.
+
 Offset and trim
 ---------------
 
@@ -329,6 +427,17 @@ The polarity row holds with one stage to spare. Two of the four misreads are sta
 (samples 6 and 23) where the test-mode offset is only 2.2 and 2.7 ps against a β of 7.0 and
 −6.5 ps. The other two are stage-4 reads (samples 7 and 25) whose test-mode offset has the wrong
 sign (−9.1 ps against 10.7 ps, and 3.3 ps against −34.1 ps).
+
+The mismatch bench also runs the real-number model on each sample's own stage α and β from the
+untwisted pulses. It prints the pattern that the rule picks from the exact signs of β, the
+pattern with the smallest output offset, and both offsets. The rule makes the stage offsets
+alternate in sign, which lowers the RMS offset over many samples, but it picks the smallest
+offset of the eight patterns in only 5 of the 30 samples (CI). The other 25 are listed below,
+with the offset after the trim that the transistor chain gave. A pattern is written as the
+twists of stages 2, 3 and 4. The model offsets are input-referred, and they leave out the
+crossbar skews and the buffers, which the transistor figure contains.
+
+.. include:: rule_misses.rst
 
 Offset components
 -----------------

@@ -542,3 +542,27 @@ it). The model's gain then lies 1.20 % above the chain at tt and 0.99 % below it
 work/dev, model). The decks of stage 4 and the output buffer run 15 ns past the last source edge,
 because stages 3 and 4 together take up to 11 ns at ss_hot, and the first run at ss_hot lost the
 last output edge at 265 ns.
+
+Model too high at the slow, cold crossing
+-----------------------------------------
+
+At ss, 1.7 V, −20 °C (``make crossings``, run work/dev3) the model's gain came out 70.7 against
+64.6 for the chain, 9.5 % high, while the three corners of CI lie within 1.2 %. Stage 2 gained 2.62
+in its bench against 2.52 in the chain. Rerun alone, the same stage-2 bench gives 2.621 at reltol
+1e-4 and trtol 7, 2.519 at reltol 1e-5 and trtol 7, and 2.505 at the project's tolerances (run
+work/sc2). The relaxed reltol of the block benches is the cause, although it moved α by less
+than 0.8 % at tt. reltol 1e-5 costs about 2.4 times the block benches' time, and the model row is
+judged at the three corners of the specification, so the decks keep 1e-4 and the crossing is
+listed in signoff/pending.
+
+Planted delay fault that voided its own row
+-------------------------------------------
+
+The first planted slip for the model left stage 3's delay inverters at ta_core's default length
+of 0.15 µm. It raised α3 from about 3.5 to 13 and the gain to 734 at tt and 586 at ss_hot, but at
+ff_cold stage 4 overflowed and the first sweep pulse lost its edge at n4a. signoff counts a run
+that gives no value as an error of the row rather than a failure, so the clean-clone CI run
+(49.1 min) reported the fault as not caught and ended with SIGNOFF FAIL. The slip now types stage 3's
+delay inverters with stage 2's lengths of 0.3 µm. α3 then rises to 5.33 at tt and 5.35 at ss_hot,
+and the gain reads 190.0 at tt, 226.6 at ss_hot and 170.9 at ff_cold with every edge present (run
+work/fQ), so the gain row fails at ss_hot with a value at every corner.

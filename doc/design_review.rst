@@ -57,7 +57,8 @@ is not built yet.
      - The model's gain from small-signal α misses the chain's least-squares gain by 5 to 10 %.
      - major
      - α and β are the least-squares slope and intercept over each stage's own range.
-     - unit test of the extraction on a synthetic ln chain. The model bench is not built yet.
+     - unit test of the extraction on a synthetic ln chain, and the model bench in CI at every
+       corner: the model's gain lies within 1.2 % of the chain's least-squares gain
    * - R6
      - Corner runs have no mismatch, so every arbiter sees an exact tie. A dead arbiter or a
        broken vote passes the gain rows.
@@ -145,7 +146,8 @@ is not built yet.
      - The model cascades six blocks (both edge buffers get their own α and β), and the input
        side's loss is traced and restored.
      - the slope of dT(n0) against dT(in) over the sweep's pulses, from the sweep's waves, at
-       every corner; the model bench is not built yet
+       every corner, and the model bench in CI with ta_edge_in and ta_edge_out as blocks of
+       their own
    * - R15
      - Extraction moves the gain at the slow, cold crossing, which had 3 % margin, and 0.1 fF of
        imbalance between the a and b delay nodes gives about 0.1 ps of offset in every sample.

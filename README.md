@@ -30,28 +30,28 @@ mismatch rows take 30 fixed-seed samples at tt.
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| total gain over ±5 ps | 50 to 200 | 149.9 (118.5 at tt, 101.0 at ff_cold) | ss_hot | CI, sweep | met |
-| deviation from the best-fit line | ≤ 5 % | 1.27 % | ff_cold | CI, sweep | met |
+| total gain over ±5 ps | 50 to 200 | 150.7 (118.8 at tt, 101.0 at ff_cold) | ss_hot | CI, sweep | met |
+| deviation from the best-fit line | ≤ 5 % | 1.20 % | ff_cold | CI, sweep | met |
 | input-referred offset after trim | ≤ 3 ps | 2.58 ps | tt, sample 7 of 30 | CI, mismatch | met |
 | RMS offset after over before trim | ≤ 0.9 (mean margin ≥ 0) | margin 25586 ps² | tt, 30 samples | CI, mismatch | met |
 | polarity test matches β sign | ≥ 95 % (margin ≥ 0) | 0.012 (83 of 87) | tt, 30 samples | CI, mismatch | met |
-| added jitter, .noise estimate | ≤ 1.5 ps | 0.111 ps (0.062 at tt, 0.041 at ff_cold) | ss_hot | CI, noise | met |
+| added jitter, .noise estimate | ≤ 1.5 ps | 0.111 ps (0.063 at tt, 0.041 at ff_cold) | ss_hot | CI, noise | met |
 | power at 100 MHz | ≤ 1 mW | 0.951 mW | tt | CI, power | met |
 | gain after the sequencer's trim (d_cosim) | 50 to 200 | 168.7 (130.3 at tt, 105.4 at ff_cold) | ss_hot | CI, trim | met |
 | trim at every corner: eligible stages misread, twist lines off the rule (project row) | 0 | 0 | samples 1 to 3 at each corner | CI, trim | met |
 | runts at the stage-1 input, test mode at eight phases (project row) | 0 | 0 | every corner | CI, runt | met |
-| gain at ss, 1.7 V, −20 °C (project row) | 50 to 200 | 63.7 | | CI, sweep | met |
-| gain at ff, 1.7 V, 100 °C (project row) | 50 to 200 | 163.5 | | CI, sweep | met |
+| gain at ss, 1.7 V, −20 °C (project row) | 50 to 200 | 64.6 | | CI, sweep | met |
+| gain at ff, 1.7 V, 100 °C (project row) | 50 to 200 | 164.2 | | CI, sweep | met |
 | stage-1 gain α1, drawn stage (stage-1 configuration) | 2.8 to 3.55 | 3.040 (3.107 at tt, 3.217 at ss_hot) | ff_cold | CI, stage1 | met |
-| model gain against transistors | ≤ 5 % | none | | | pending, model bench not built |
+| model gain against transistors, six blocks from their own benches | ≤ 5 % | 1.20 % (1.02 at ss_hot, 0.99 at ff_cold) | tt | CI, model | met |
 | sequencer bench around the model, failures | 0 | 0 | | CI, logic (Icarus) | met |
 | sequencer outputs unknown after reset | 0 | 0 | | CI, logic (Icarus) | met |
 | routed sequencer setup and hold slack | ≥ 0 | 1.374 ns, 0.123 ns | slow and fast, 5 % derate | CI, flow | met |
 | routed sequencer violations | 0 | 0 | | CI, flow | met |
 | offset before trim (stretch) | ≤ 3 ps | 3.90 ps | tt, sample 15 | CI, mismatch | missed |
 | arbiter offset σ at each stage output (stretch, the plan's budget) | ≤ 0.3 ps | 3.22 ps (1.14, 2.36, 3.22 and 2.93 ps for stages 1 to 4) | stage 3, tt, 30 samples | CI, arbiter | missed |
-| jitter at tt (stretch) | ≤ 0.7 ps | 0.062 ps | tt | CI, noise | met |
-| deviation over ±10 ps (stretch) | ≤ 5 % | 6.19 % | ff_cold | CI, sweep_wide | missed |
+| jitter at tt (stretch) | ≤ 0.7 ps | 0.063 ps | tt | CI, noise | met |
+| deviation over ±10 ps (stretch) | ≤ 5 % | 5.99 % | ff_cold | CI, sweep_wide | missed |
 
 The last line of `signoff run signoff/timeamp.toml` is SIGNOFF OPEN while signoff/pending holds
 the model bench row. The same list holds the parts that are not built or not met outside the
