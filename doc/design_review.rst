@@ -195,3 +195,90 @@ is not built yet.
        extracted, by flattening the temperature and supply slope of the stage gains (the latch
        and delay feedback pmos of every stage).
      - project rows gain_slow_cold and gain_fast_hot_low_supply, and make crossings
+
+Review of the re-twist plan
+---------------------------
+
+The periodic re-twist mode goes beyond the specification. Its plan (Periodic re-twist: plan)
+was reviewed once, before any design, by a reviewer who had no part in it and read only the
+specification and the plan. The findings and their disposition follow. The mode is not built,
+and the plan is to be revised on these findings before it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 47
+
+   * - Id
+     - Finding
+     - Severity
+     - Disposition
+   * - P1
+     - The plan claims the gain stays positive, but the specification's three-stage example has
+       single-twist patterns, so a drift of β1 through zero could flip the output sign.
+     - critical
+     - The rule sets twist_1 to the parity of twists 2 to 4 (datasheet, Trim procedure), which
+       keeps the product at +1. The plan must say so, and the bench must check the sign of the
+       gain after every re-twist.
+   * - P2
+     - inputs_low arrives two synchroniser flops and a decision cycle late, so an edge in the last
+       cycles before entry is still inside the stages when the shorts switch.
+     - critical
+     - Accepted: close the input enable first, raise busy then, wait a fixed drain count before
+       switching the shorts and arbiters, and leave in the reverse order.
+   * - P3
+     - Sampling the input level can miss edges between samples of periodic inputs, or never see
+       a quiet window, which leaves busy high for good.
+     - critical
+     - Accepted: an edge flag that any input edge sets asynchronously, and twists applied after
+       the drain count while the enable still blocks pulses.
+   * - P4
+     - Stages with |β| below 4 ps vote close to randomly, so twists can change at every interval,
+       and the vote runs with the old twists and running inputs, which production never tested.
+     - major
+     - Accepted: a twist changes only on two agreeing votes in a row, and the polarity test is run
+       on transistors with both crossbar states and running inputs.
+   * - P5
+     - A twist change steps the output offset by up to the trimmed 3 ps in the middle of a
+       user's jitter record, and the user cannot read the twists back.
+     - major
+     - Accepted: a hold input, a twist readback and a sticky changed flag.
+   * - P6
+     - The model has no latency, reset, pulses in flight or arbiter noise, so the bench cannot
+       see the hazards it targets, and the planted fault does no harm.
+     - major
+     - Accepted: stage latency, arbiter offset and noise from the block benches in the model,
+       and a planted quiet counter that a low sample fails to clear.
+   * - P7
+     - A transistor runt bench in which the sequencer chooses the moment never lands a change
+       under an edge, and eight phases are too coarse.
+     - major
+     - Accepted: a test-only request input driven by the bench, and a fine phase sweep at the
+       slow and fast crossings as a make target with recorded results.
+   * - P8
+     - A reset or retwist_en falling during test mode releases the shorts under an edge, and
+       twists kept through reset are unknown at power-up.
+     - major
+     - Accepted: every abort takes the ordered exit and keeps the old twists, and power-on reset
+       keeps clearing every twist.
+   * - P9
+     - Turning the mode off keeps the last re-twist, not the production twists, a trim_start
+       during a re-twist is lost silently, and a re-twist can fire during production test.
+     - major
+     - Accepted: production twists in their own register, restored when the mode is off, and
+       trim_start aborts a re-twist.
+   * - P10
+     - quiet and interval have no limits, and the sequencer clock is not stated.
+     - minor
+     - Accepted: a hardware minimum drain count from the worst measured latency, interval 0 as
+       off, and the clock stated.
+   * - P11
+     - A pulse near either edge of busy can be blocked while busy is low, or lose one edge of its
+       pair.
+     - minor
+     - Accepted: busy rises a cycle before the enable closes and falls a cycle after it opens.
+   * - P12
+     - The synchroniser needs a false path, adjacent placement and an MTBF figure, and the NOR's
+       new buffer loads the input buffer even with the mode off.
+     - minor
+     - Accepted: constraints and MTBF in the flow, and the input buffer's load and power
+       counted.
