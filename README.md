@@ -93,12 +93,15 @@ From a fresh clone:
 `make corners` repeats the sweep and power benches at every corner, `make mismatch SEED=7`
 runs 30 samples of the mismatch and arbiter benches, and `make trim` runs the production trim
 by the sequencer on the transistor chain at tt. `make period` runs the power bench over periods
-of 4 to 10 ns at every corner, `make crossings` runs the sweep, power and trim benches at the
-crossings of the supply and temperature ranges and at passive corners opposite to the
-transistors, and `make logic` runs the sequencer's benches and takes it through the flow.
+of 4 to 10 ns at every corner, `make crossings` runs the sweep, power, trim and model benches at
+the crossings of the supply and temperature ranges and at passive corners opposite to the
+transistors, `make schematic` runs the sweep, power and noise benches with every block as a
+schematic, and `make logic` runs the sequencer's benches and takes it through the flow.
 `make layout` draws stage 1 in Magic (build/layout/ta_stage1.gds), and `make layout-picture` redraws doc/ta_stage1.png from it with
 KLayout.
-`make plots` redraws doc/transfer.png and doc/offsets.png from the sign-off folder build/signoff/timeamp (another with `SIGNOFF_OUT=folder`) in a venv of its own with matplotlib.
+`make plots` redraws doc/transfer.png and doc/offsets.png and rewrites the rule-miss list
+doc/rule_misses.rst from the sign-off folder build/signoff/timeamp (another with
+`SIGNOFF_OUT=folder`), in a venv of its own with matplotlib.
 
 The project needs `signoff`, the sign-off command installed on the machine, besides ngspice,
 Icarus Verilog, Verilator, Yosys and Magic (KLayout's Python module for the picture).
