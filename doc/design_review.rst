@@ -168,11 +168,13 @@ is not built yet.
      - CI time grows past 30 minutes on 8 cores with the trim row, its fault, the model bench and
        the extracted stage.
      - major
-     - The mismatch deck's twisted run ends after its 0 ps pulse, the flow runs once in make test,
-       and every bench, row and fault is timed in the README. The mismatch and trim decks run at
-       reltol 1e-4, with the effect on their figures measured and written in each deck.
-     - CI wall time of the clean-clone run, 33.9 min in the last one, above the 30 min aim and
-       listed in signoff/pending
+     - The mismatch deck's later runs end before the inputs fall, the flow runs once in make
+       test, and every bench, row and fault is timed in the README. The mismatch and trim decks
+       run at reltol 1e-4 and the sweep benches at trtol 7, with the effect on their figures
+       measured and written in each deck. The noise bench runs its six bisections in one set of
+       operating points.
+     - CI wall time of the clean-clone run, 49.1 min in the last one with the model bench and the
+       second circuit fault, above the 30 min aim and listed in signoff/pending
    * - M1
      - Stage 3's offset was above its budget too (0.90 ps rms at the input against 0.5 ps), and
        the worst sample after trim carried 2.2 ps from stage 3.

@@ -53,35 +53,40 @@ mismatch rows take 30 fixed-seed samples at tt.
 | jitter at tt (stretch) | ≤ 0.7 ps | 0.063 ps | tt | CI, noise | met |
 | deviation over ±10 ps (stretch) | ≤ 5 % | 5.99 % | ff_cold | CI, sweep_wide | missed |
 
-The last line of `signoff run signoff/timeamp.toml` is SIGNOFF OPEN while signoff/pending holds
-the model bench row. The same list holds the parts that are not built or not met outside the
-rows: the model bench and its planted circuit fault, the block benches at the crossings (the
-chain benches of `make crossings` are run, and their results are in the datasheet), the 100 MHz
-rate at the slow corners, the gain at 100 MHz, which is lower than the 40 MHz gain of the sweep
-(73.5 against 118.5 at tt, power bench in CI), and the CI time. The stage-1 configuration ends with
-SIGNOFF PASS.
+Every row of `signoff run signoff/timeamp.toml` is met, its three planted faults (arbiter4_swapped,
+stage3_delay_lengths and vote_early) are caught, and the stage-1 configuration ends with SIGNOFF
+PASS. signoff/pending holds no row of a sign-off run. It lists what is not met outside the rows:
+the 100 MHz rate at the slow corners, the gain at 100 MHz, which is lower than the 40 MHz gain of
+the sweep (73.5 against 118.8 at tt, power bench in CI), the model at the slow, cold crossing, the CI
+time, and the periodic re-twist mode, which goes beyond the specification and is planned but not
+built.
 
-CPU time, in CPU-minutes of one thread on this machine, taken from the runs' file times while
-other runs shared the cores (so they are upper bounds):
+CPU time of each run, in minutes of one thread, from the file times of the last clean-clone CI
+run, in which every run shared the machine with seven others (identical runs took about half as
+long in earlier CI runs and alone):
 
-| Bench | CPU-min a run | Runs in CI |
+| Bench | Minutes a run | Runs in CI |
 |---|---|---|
-| sweep | 4.5 | 5: three corners and two crossing rows |
-| sweep_wide | 4.5 | 3 |
-| power | 4 | 1 |
-| mismatch | 2.0 at reltol 1e-4 (3.7 at 1e-5) | 30 |
-| arbiter | 0.45 | 30 |
-| trim | 4.5 | 21: 3 for the gain rows, 9 for the trim row, 9 for its fault arbiter4_swapped |
-| runt | 1.4 | 3 |
-| noise | 4 to 8 | 3 |
+| sweep | 5.8 | 5 (three corners, two crossing rows), and 3 for the fault stage3_delay_lengths |
+| sweep_wide | 5.0 | 3 |
+| power | 5.7 | 1 |
+| mismatch | 2.5 | 30 |
+| arbiter | 0.5 | 30 |
+| trim | 4.1 | 21 (3 for the gain rows, 9 for the trim row, 9 for its fault arbiter4_swapped) |
+| runt | 2.2 | 3 |
+| noise | 4.8 (6.5 at ff_cold) | 3 |
+| model: six block benches and the chain reference | 7.7 | 3 |
 | logic (Icarus) and its fault vote_early | under 0.5 | 1 each |
-| flow (OpenROAD) | about 10 | 1 |
+| flow (OpenROAD) | 2.0 | 1 |
 | stage1 (stage-1 configuration) with DRC, LVS, extraction and the fault latch_feedback | about 3 | 3 stage runs |
-| model: six block benches (1.7) and the chain reference (5.35) | 7.0 | 3 |
 
-The whole `.ci/run` took 33.9 and 33.0 min of wall time (212 and 209 CPU-min) on 8 cores in two
-clean-clone runs, above the 30 min that CI aims at. The rows of `signoff run signoff/timeamp.toml` took 23 min, and its two faults 9.5 min
-after them. The fault arbiter4_swapped alone runs nine trim simulations.
+The last clean-clone `.ci/run`, with an empty HOME, exited 0 in 49.1 min of wall time (261
+CPU-min) on 8 cores, and the one before it, whose stage-3 fault lost an edge (see the design
+notes), took 49.1 min (270 CPU-min). That is far above the 30 min that CI aims at, and it is
+listed in signoff/pending. The rows of `signoff run signoff/timeamp.toml` took 29.7 min and its
+faults 17.9 min after them, because signoff runs a fault's samples one corner at a time. Two
+earlier clean-clone runs of a tree without the model bench and the stage-3 fault took 33.9 and
+33.0 min (212 and 209 CPU-min), when identical runs took about half as long as now.
 
 ## Use
 
