@@ -400,6 +400,10 @@ Behind copies of the preceding stage's output inverters, fed from the sources, s
 4 % less than in the chain and the model missed its row by 5.3 to 7.8 % (see the design notes).
 The whole preceding stage is therefore the driver.
 
+The planted fault stage3_delay_lengths types stage 3's delay inverters with stage 2's lengths
+(0.3 µm in place of 0.45 µm). It raises α3 in the model bench from 3.50 to 5.30 at ss_hot (run
+work/fQ, outside CI) and the chain's gain to 226.6 there, which the gain row catches in CI.
+
 ``make crossings`` runs the model bench, and with it each block's bench, at the crossings
 (run work/dev3, stage 1 extracted, outside CI):
 

@@ -566,3 +566,10 @@ that gives no value as an error of the row rather than a failure, so the clean-c
 delay inverters with stage 2's lengths of 0.3 µm. α3 then rises to 5.33 at tt and 5.35 at ss_hot,
 and the gain reads 190.0 at tt, 226.6 at ss_hot and 170.9 at ff_cold with every edge present (run
 work/fQ), so the gain row fails at ss_hot with a value at every corner.
+
+The same slip in the model bench at ss_hot (run work/fQ, outside CI) gives α3 = 5.30 from the
+stage-3 bench against 3.50 without it, so the slip moves a figure of the model. The bench for the
+output buffer then loses stage 4's first output edge at −290 ps, where stage 4 is driven by
+copies of the stage-3 output inverters, so the model bench ends in an error there rather than
+with a gain. The fault is therefore judged by the gain row, which keeps every edge at every
+corner.
