@@ -11,8 +11,8 @@ vsa src_a 0 pulse(0 {vdd} {start} {rise} {rise} {width} {period})
 vsb src_b 0 pulse(0 {vdd} {start+first} {rise} {rise} {width} {period+step})
 
 .control
-* ngspice's default trtol of 7 in place of the project's 1 takes a third less time. At tt it
-* moved the gain by 0.3 % (118.47 to 118.79) and the fit error by 0.01 point of full scale
+* ngspice's default trtol of 7 in place of the project's 1, as in the sweep bench, where it took
+* a third less time and moved the gain at tt by 0.3 %
 option trtol=7
 save in_a in_b xchain.n0a xchain.n0b xchain.n1a xchain.n1b xchain.n2a xchain.n2b
 + xchain.n3a xchain.n3b xchain.n4a xchain.n4b out_a out_b

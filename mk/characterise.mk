@@ -35,8 +35,8 @@ period: cosim layout
 	$(SIGNOFF) sim $(CONFIG) power --corner tt,ss_hot,ff_cold --at period=$(PERIODS) \
 	  --out $(PERIOD_DIR)/runs | tee $(PERIOD_DIR)/period.log
 
-# the chain with every block as a schematic, stage 1 with its estimated wire loads in place of
-# the extraction, beside CI's figures on the extracted stage
+# the chain with every block as a schematic, beside CI's figures on the extracted stage. Stage 1's
+# schematic carries no wire load since it was drawn, so its gain reads high here
 SCHEMATIC_DIR := build/schematic
 
 schematic: cosim

@@ -8,7 +8,7 @@ from pathlib import Path
 from . import MeasureError
 from .edges import Edges
 from .fit import line_fit
-from .post import GUARD, PS, sweep, voltage
+from .post import GUARD, PS, show, supply, sweep
 from .waves import read_waves
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -193,13 +193,12 @@ def main():
         run_dir = Path(environment("SIGNOFF_DIR"))
         header = Path(environment("SIGNOFF_HEADER")).resolve()
         netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-        vdd = voltage(environment("SIGNOFF_VDD"), "SIGNOFF_VDD")
-        figures = bench(run_dir, header, netlist, vdd)
+        figures = bench(run_dir, header, netlist, supply())
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     for name, value in figures:
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {show(value)}")
     return 0
 
 
