@@ -48,6 +48,9 @@ xcopy_out bias_out bias_out e5a e5b copies 0 ta_edge_out
 ce5a e5a 0 20f
 ce5b e5b 0 20f
 
+* ngspice runs no noise analysis under KLU, so this deck keeps the sparse solver
+.options sparse
+
 .control
 * buffer thresholds and the metastable point of each stage copy, all six in one bisection,
 * because every operating point needs gmin stepping at ff_cold. The bounds live in global
