@@ -43,9 +43,8 @@ cfa_copy copy_af 0 5f
 cfb_copy copy_bf 0 5f
 
 .control
-* reltol 1e-4 rather than the project's 1e-5, to keep the model bench within its time. trtol 7
-* as well moved alpha_4 by +2.9 % behind inverter copies, so trtol stays at 1 here
-option reltol=1e-4
+* the project's own tolerances, because trtol 7 moved alpha_4 by +2.9 % when this bench was
+* driven through copies of the stage-3 output inverters
 save in_a in_b out_a out_b
 * 15 ns past the last source edge, because stages 3 and 4 together resolve in up to 11 ns
 * at ss_hot

@@ -346,8 +346,8 @@ driven by a copy of the whole stage before it and loaded by the next block (the 
 by 20 fF). Each block is swept over ±5 ps times the gain measured ahead of it, in eleven pulses
 at 40 MHz, and α and β are the least-squares slope and intercept over the ΔT measured at the
 block's own pins (β at the block output). The reference is the chain's own sweep at the same
-corner. The block benches run at reltol 1e-4 (stage 4 at the project's trtol of 1), and every
-deck states what that moved. Stage 1 is extracted throughout.
+corner. The block benches run at the project's reltol of 1e-5 with trtol 7, as the chain's sweep
+does (stage 4 at the project's trtol of 1). Stage 1 is extracted throughout.
 
 .. list-table::
    :header-rows: 1
@@ -402,10 +402,11 @@ The whole preceding stage is therefore the driver.
 
 The planted fault stage3_delay_lengths types stage 3's delay inverters with stage 2's lengths
 (0.3 µm in place of 0.45 µm). It raises α3 in the model bench from 3.50 to 5.30 at ss_hot (run
-work/fQ, outside CI) and the chain's gain to 226.6 there, which the gain row catches in CI.
+work/fQ, outside CI). In CI it takes the chain's gain at ff, 1.7 V, 100 °C to 260.1, which that
+crossing's gain row catches in one sweep run.
 
-``make crossings`` runs the model bench, and with it each block's bench, at the crossings
-(run work/dev3, stage 1 extracted, outside CI):
+The model bench, and with it each block's bench, was run at the crossings with ``signoff sim``
+on this tree (the same runs as ``make crossings``, stage 1 extracted, outside CI):
 
 .. list-table::
    :header-rows: 1
@@ -415,26 +416,25 @@ work/fQ, outside CI) and the chain's gain to 226.6 there, which the gain row cat
      - Chain gain
      - Model against chain
    * - ss, 1.7 V, −20 °C, high R and C
-     - 70.7
-     - 64.6
-     - 9.45 %
+     - 64.82
+     - 64.58
+     - 0.38 %
    * - ff, 1.7 V, 100 °C, low R and C
-     - 162.3
-     - 164.2
-     - 1.18 %
+     - 163.59
+     - 164.29
+     - 0.43 %
    * - ss, 1.7 V, 100 °C, low R and C
-     - 170.8
-     - 171.0
-     - 0.16 %
+     - 170.83
+     - 171.06
+     - 0.13 %
    * - ff, 1.9 V, −20 °C, high R and C
-     - 88.5
-     - 88.8
-     - 0.28 %
+     - 88.74
+     - 88.79
+     - 0.06 %
 
-At the slow, cold crossing stage 2 gains 2.62 in its bench against 2.52 in the chain. Rerun at
-reltol 1e-5 the same bench gives 2.52, so the block benches' reltol of 1e-4 is the cause there.
-This crossing is listed in signoff/pending, and the model's row is judged at the three corners
-of the specification.
+With the block benches at reltol 1e-4 the slow, cold crossing read 70.7 against 64.6 (9.45 %),
+because stage 2 gained 2.62 in its bench against 2.52 in the chain. The block benches now run at
+the project's reltol (see the design notes).
 
 Offset and trim
 ---------------

@@ -551,9 +551,11 @@ At ss, 1.7 V, −20 °C (``make crossings``, run work/dev3) the model's gain cam
 in its bench against 2.52 in the chain. Rerun alone, the same stage-2 bench gives 2.621 at reltol
 1e-4 and trtol 7, 2.519 at reltol 1e-5 and trtol 7, and 2.505 at the project's tolerances (run
 work/sc2). The relaxed reltol of the block benches is the cause, although it moved α by less
-than 0.8 % at tt. reltol 1e-5 costs about 2.4 times the block benches' time, and the model row is
-judged at the three corners of the specification, so the decks keep 1e-4 and the crossing is
-listed in signoff/pending.
+than 0.8 % at tt. Once every transient ran on the KLU solver, the block benches went back to the
+project's reltol of 1e-5 (trtol 7, as in the chain's sweep, with stage 4 at the project's trtol
+of 1) for about 1.4 times their time. The model then lies within 0.38 % of the chain at the slow,
+cold crossing (64.82 against 64.58), and within 0.04, 0.01 and 0.15 % at tt, ss_hot and ff_cold
+(``signoff sim`` of the model bench at each, stage 1 extracted, outside CI).
 
 Planted delay fault that voided its own row
 -------------------------------------------
