@@ -18,19 +18,29 @@ module ta_sequencer_cosim (
   // |            |                | 1           | test_edge      |
   // |            |                | 0           | test_mode      |
 
+  // the re-twist mode is off in the transistor benches
   ta_sequencer sequencer (
-      .clk       (din[0]),
-      .rst_n     (din[1]),
-      .trim_start(din[2]),
-      .a_first   (din[6:3]),
-      .b_first   (din[10:7]),
-      .test_mode (dout[0]),
-      .test_edge (dout[1]),
-      .arb_en    (dout[2]),
-      .twist     (dout[6:3]),
-      .polarity  (dout[10:7]),
-      .undecided (dout[14:11]),
-      .trim_done (dout[15])
+      .clk          (din[0]),
+      .rst_n        (din[1]),
+      .trim_start   (din[2]),
+      .a_first      (din[6:3]),
+      .b_first      (din[10:7]),
+      .retwist_en   (1'b0),
+      .retwist_hold (1'b0),
+      .interval     (16'd0),
+      .quiet        (8'd0),
+      .inputs_low   (1'b1),
+      .changed_clear(1'b0),
+      .test_mode    (dout[0]),
+      .test_edge    (dout[1]),
+      .arb_en       (dout[2]),
+      .twist        (dout[6:3]),
+      .polarity     (dout[10:7]),
+      .undecided    (dout[14:11]),
+      .trim_done    (dout[15]),
+      .retwist_busy (),
+      .twist_changed(),
+      .retwist_count()
   );
 
 endmodule

@@ -21,6 +21,16 @@ module ta_sequencer_tb;
   logic       test_mode, test_edge, arb_en, trim_done;
   logic [3:0] twist, polarity, undecided;
 
+  // re-twist pins, held inactive
+  logic        retwist_en = 1'b0;
+  logic        retwist_hold = 1'b0;
+  logic [15:0] interval = '0;
+  logic [7:0]  quiet = '0;
+  logic        inputs_low = 1'b1;
+  logic        changed_clear = 1'b0;
+  logic        retwist_busy, twist_changed;
+  logic [7:0]  retwist_count;
+
   ta_sequencer dut (.*);
 
   always #(PERIOD / 2) clk = ~clk;
