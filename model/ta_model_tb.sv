@@ -68,11 +68,11 @@ module ta_model_tb;
   logic [3:0] a_first4, b_first4;
 
   ta_chain_model #(.STAGES(3), .RESOLUTION(RESOLUTION), .ANSWER_DELAY(ANSWER_DELAY)) chain3 (
-      .dt_in(dt_in3), .test_mode(1'b0), .test_edge(1'b0), .arb_en(1'b0), .twist(twist3),
+      .dt_in(dt_in3), .pulse_in(1'b0), .test_mode(1'b0), .test_edge(1'b0), .arb_en(1'b0), .twist(twist3),
       .dt_out(dt_out3), .a_first(a_first3), .b_first(b_first3));
 
   ta_chain_model #(.STAGES(4), .RESOLUTION(RESOLUTION), .ANSWER_DELAY(ANSWER_DELAY)) chain4 (
-      .dt_in(dt_in4), .test_mode(test_mode), .test_edge(test_edge), .arb_en(arb_en),
+      .dt_in(dt_in4), .pulse_in(1'b0), .test_mode(test_mode), .test_edge(test_edge), .arb_en(arb_en),
       .twist(twist4), .dt_out(dt_out4), .a_first(a_first4), .b_first(b_first4));
 
   real alpha [];

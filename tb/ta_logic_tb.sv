@@ -44,6 +44,7 @@ module ta_logic_tb;
       .ANSWER_DELAY(ANSWER_DELAY)
   ) chain (
       .dt_in(dt_in),
+      .pulse_in(1'b0),
       .test_mode(test_mode),
       .test_edge(test_edge),
       .arb_en(arb_en),
