@@ -281,19 +281,19 @@ module ta_sequencer (
         end
 
         // busy is announced; an input edge in the drain count aborts the entry, because
-        // its pulse would still be in the stages when the shorts close
+        // its pulse would still be in the stages when the shorts close. Busy stays high
+        // for a requested trim, which starts in the next cycle.
         DRAIN: begin
-          if (cancel || retwist_hold || !low_sync || edge_seen) begin
+          if (cancel || retwist_hold) begin
+            state      <= IDLE;
+            retwisting <= 1'b0;
+            restoring  <= 1'b0;
+            if (!trim_request && !trim_pending) retwist_busy <= 1'b0;
+          end else if (!low_sync || edge_seen) begin
+            state        <= QUIET;
+            wait_count   <= '0;
+            flag_clear   <= 1'b1;
             retwist_busy <= 1'b0;
-            if (cancel || retwist_hold) begin
-              state      <= IDLE;
-              retwisting <= 1'b0;
-              restoring  <= 1'b0;
-            end else begin
-              state      <= QUIET;
-              wait_count <= '0;
-              flag_clear <= 1'b1;
-            end
           end else if (wait_count == 8'(DRAIN_CYCLES - 1)) begin
             slot       <= '0;
             edge_count <= '0;
@@ -368,7 +368,10 @@ module ta_sequencer (
               retwist_count  <= retwist_count + 8'd1;
               if (shadow_twist != twist) twist_changed <= 1'b1;
             end else begin
-              twist <= trim_twist;
+              twist          <= trim_twist;
+              held_polarity  <= polarity;
+              last_polarity  <= polarity;
+              last_undecided <= undecided;
               if (trim_twist != twist) twist_changed <= 1'b1;
             end
           end
