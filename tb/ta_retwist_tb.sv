@@ -335,6 +335,16 @@ module ta_retwist_tb;
   int truth_checked = 0;
   int epoch = 0;
 
+  // busy time of each kind of visit, in cycles
+  localparam int KINDS = 6;
+
+  string kind_names [KINDS] = '{"entry ended before test mode", "re-twist", "re-twist aborted",
+                                "return to the production twists", "return aborted", "trim"};
+  int    episode_kind = 0;
+  int    kind_count [KINDS] = '{0, 0, 0, 0, 0, 0};
+  int    kind_shortest [KINDS];
+  int    kind_longest [KINDS] = '{0, 0, 0, 0, 0, 0};
+
   // one test-mode visit, copied when test mode ends and judged a cycle later, so that a
   // trim that follows at once can open the next visit
   logic       visit_trim, visit_votes;
@@ -418,6 +428,7 @@ module ta_retwist_tb;
 
     if (closed_trim) begin
       trims++;
+      episode_kind = 5;
       check(trim_done === 1'b1, "production trim left test mode without trim_done");
       check(closed_edges == EDGES, $sformatf("production trim with %0d test edges", closed_edges));
       ref_trim_polarity = votes;
@@ -441,6 +452,7 @@ module ta_retwist_tb;
     end else if (closed_votes) begin
       if (retwist_count == 8'(closed_count + 1)) begin
         retwists++;
+        episode_kind = 1;
         check(closed_edges == EDGES, $sformatf("re-twist with %0d test edges", closed_edges));
 
         // the sequencer's own rule on the reads
@@ -483,6 +495,7 @@ module ta_retwist_tb;
                  (twist !== closed_twist) ? "changed" : "kept");
       end else begin
         retwists_aborted++;
+        episode_kind = 2;
         check(twist === closed_twist, $sformatf("aborted re-twist moved the twists from %b to %b", closed_twist, twist));
         check(retwist_count == 8'(closed_count), "aborted re-twist counted");
       end
@@ -490,6 +503,7 @@ module ta_retwist_tb;
     end else begin
       if (twist === ref_trim_twist) begin
         restores++;
+        episode_kind = 3;
         if (closed_twist != ref_trim_twist) ref_changed = 1'b1;
         ref_held = ref_trim_polarity;
         ref_last = ref_trim_polarity;
@@ -498,6 +512,7 @@ module ta_retwist_tb;
         for (int k = 0; k < 4; k++) last_sign[k] = trim_sign[k];
       end else begin
         restores_aborted++;
+        episode_kind = 4;
         check(twist === closed_twist,
               $sformatf("aborted return moved the twists from %b to %b", closed_twist, twist));
       end
@@ -532,6 +547,13 @@ module ta_retwist_tb;
         busy_hold_misses++;
         if (busy_hold_misses <= 10) $display("FAIL at %t: busy rose with hold high", $realtime);
       end
+      if (busy_before && retwist_busy === 1'b0) begin
+        if (kind_count[episode_kind] == 0 || busy_run < kind_shortest[episode_kind])
+          kind_shortest[episode_kind] = busy_run;
+        if (busy_run > kind_longest[episode_kind]) kind_longest[episode_kind] = busy_run;
+        kind_count[episode_kind]++;
+      end
+      if (retwist_busy === 1'b1 && !busy_before) episode_kind = 0;
       busy_run = (retwist_busy === 1'b1) ? busy_run + 1 : 0;
       if (busy_run == BUSY_LIMIT) begin
         busy_long_misses++;
@@ -747,7 +769,7 @@ module ta_retwist_tb;
     repeat (3) @(posedge clk);
 
     // no re-twist without a production trim
-    retwist_en = 1'b1;
+    @(negedge clk) retwist_en = 1'b1;
     repeat (3000) @(posedge clk);
     check(retwist_count == 0 && test_mode === 1'b0 && retwist_busy === 1'b0, "re-twist before any trim");
 
@@ -764,11 +786,11 @@ module ta_retwist_tb;
     wait_retwists(25, 60000, "random pulses");
 
     phase("random pulses, quiet below the drain count");
-    quiet = 8'd0;
+    @(negedge clk) quiet = 8'd0;
     wait_retwists(8, 20000, "quiet 0");
-    quiet = 8'd30;
+    @(negedge clk) quiet = 8'd30;
     wait_retwists(8, 30000, "quiet 30");
-    quiet = 8'd8;
+    @(negedge clk) quiet = 8'd8;
 
     phase("bursts at 100 and 40 MHz");
     source = SOURCE_BURSTS;
@@ -898,11 +920,11 @@ module ta_retwist_tb;
     end
 
     phase("interval 0");
-    interval = 16'd0;
+    @(negedge clk) interval = 16'd0;
     wait_idle(400, "interval 0");
     repeat (4000) @(posedge clk);
     check(twist === ref_trim_twist && retwist_busy === 1'b0, "interval 0 did not return to the production twists");
-    interval = 16'd1;
+    @(negedge clk) interval = 16'd1;
 
     phase("pulses that ignore busy");
     source = SOURCE_ANY;
@@ -941,6 +963,10 @@ module ta_retwist_tb;
              entries_ended);
     $display("pulses %0d, passed %0d, sign checked %0d, announced and lost %0d; beta sign changes %0d, twist pairs checked against beta %0d",
              launched, passed, sign_checked, lost_announced, sign_changes, truth_checked);
+    for (int kind = 0; kind < KINDS; kind++)
+      if (kind_count[kind] > 0)
+        $display("busy for %s: %0d times, %0d to %0d cycles", kind_names[kind], kind_count[kind], kind_shortest[kind],
+                 kind_longest[kind]);
     $display("retwist_failures = %0d", failures);
     $display("retwist_checks = %0d", checks);
     $finish(0);
