@@ -17,8 +17,8 @@ export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # floorplan
-export DIE_AREA      = 0 0 100 100
-export CORE_AREA     = 10 10 90 90
+export DIE_AREA      = 0 0 140 140
+export CORE_AREA     = 10 10 130 130
 export PLACE_DENSITY = 0.55
 
 # repair
