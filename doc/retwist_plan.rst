@@ -1,74 +1,209 @@
-Periodic re-twist: plan
-=======================
+Periodic re-twist
+=================
 
-The production trim sets the twists once. The stage offsets drift with temperature, supply and
-ageing, and a twist pattern chosen at test may no longer make their signs alternate later. The
-re-twist mode repeats the polarity test while the macro is in use and moves the twists to the
-rule's answer for the offsets of the moment. It must never cost the user a pulse that it did not
-announce, a runt, or an output of the wrong sign.
+The production trim sets the twists once, and the stage offsets then drift with temperature,
+supply and ageing. In the re-twist mode the sequencer repeats the polarity test while the macro
+is in use and moves the twists to the rule's answer for the offsets of the moment. The mode
+goes beyond the specification. It never blocks or cuts a pulse that starts while retwist_busy
+is low, never changes a twist or test mode while an edge is in a stage, and keeps the product
+of the twist signs at +1. The sequencer clock is 100 MHz, and every time below is in its cycles.
 
-Interface
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - retwist_en
+     - input, synchronous
+     - enables the mode; low, or interval at 0, keeps the production behaviour
+   * - interval[15:0]
+     - input, synchronous
+     - units of 1024 cycles from the fall of retwist_busy to the start of the next quiet wait;
+       0 turns the mode off
+   * - quiet[7:0]
+     - input, synchronous
+     - cycles with both inputs low and no input edge before an entry; below 4 counts as 4
+   * - retwist_hold
+     - input, synchronous
+     - no entry starts while high, and an entry not yet in test mode is abandoned
+   * - inputs_low
+     - input, asynchronous
+     - high while in_a and in_b are both low, buffered from the NOR of the input buffer's
+       enable latch on the macro's side
+   * - changed_clear
+     - input, synchronous
+     - clears twist_changed
+   * - retwist_busy
+     - output
+     - pulses that start while it is high can be blocked or cut
+   * - twist_changed
+     - output
+     - set when a re-twist or a return moves any twist, held until changed_clear or reset
+   * - retwist_count[7:0]
+     - output
+     - completed re-twists since reset, wrapping
+   * - twist[3:0]
+     - output
+     - the twists applied to the crossbars, which also serve as their readback
+
+Registers
 ---------
 
 .. list-table::
    :header-rows: 1
 
-   * - Pin or register
-     - Direction
-     - Function
-   * - retwist_en
-     - sequencer input
-     - enables the periodic re-twist; low keeps the production behaviour exactly
-   * - interval[15:0]
-     - sequencer input, static
-     - clock cycles times 1024 between the end of one re-twist and the request of the next
-   * - quiet[7:0]
-     - sequencer input, static
-     - clock cycles that both chain inputs must have been low before test mode is entered
-   * - inputs_low
-     - macro output, to the sequencer
-     - high while in_a and in_b are both low, buffered from the NOR that the input buffer
-       already forms for its enable latch, passed through a two-flop synchroniser
-   * - retwist_busy
-     - sequencer output
-     - high from the entry into test mode until the twists are applied
-   * - retwist_count[7:0]
-     - sequencer output
-     - re-twists completed since reset, wrapping
+   * - Register
+     - Set by
+     - Holds
+   * - trim_twist
+     - the production trim
+     - the production twists, restored when the mode is turned off
+   * - held_polarity
+     - the production trim, a completed re-twist, a return
+     - the stage signs that the applied twists follow
+   * - last_polarity, last_undecided
+     - the same
+     - the previous vote, for the two-vote rule
+   * - shadow_polarity, shadow_twist
+     - the end of a re-twist's vote
+     - the new signs and twists until the apply cycle
+
+polarity and undecided keep the production trim's reading. A re-twist does not write them.
 
 Operation
 ---------
 
-1. After the production trim (trim_done high) and with retwist_en high, a counter runs for
-   interval × 1024 cycles.
-2. When it expires, the sequencer waits until inputs_low has been high for quiet cycles in a row.
-   quiet must cover the chain's latency and reset (about 15 ns at ss_hot, 2 cycles at 100 MHz),
-   so that no pulse is still travelling through stages 2 to 4.
-3. It then runs the same procedure as the production trim: test_mode and arb_en, nine test
-   edges, the vote and the twist rule, 67 cycles. The input buffer's enable latch blocks pulses
-   that arrive in this time, so retwist_busy tells the user that those pulses are not measured.
-4. The new twists are held in a shadow register. They are applied, and test mode is left, only
-   when inputs_low has again been high for quiet cycles, so that no crossbar switches under an
-   edge. Every pattern the rule gives keeps the product of signs at +1, so the gain stays
-   positive before, during and after the change.
-5. retwist_busy falls, retwist_count increments and the interval counter restarts.
+The mode runs only after a production trim (trim_done high). The interval timer counts while
+retwist_busy is low, and when it expires the sequencer clears the edge flag and waits for
+max(quiet, 4) cycles in a row in which inputs_low is high and no input edge is flagged. Any
+activity clears the flag and restarts the count.
 
-A reset, or retwist_en going low, stops the mode between steps and leaves the twists applied last.
-A trim_start during a re-twist is ignored until the re-twist ends, as a trim_start during a trim
-is today.
+retwist_busy then rises, and the drain count follows: 4 cycles (40 ns) in which an input edge or
+a low inputs_low sample aborts the entry. Busy then falls and the quiet wait starts again. The
+drain count covers the chain's worst latency, about 15 ns at ss_hot, and the two cycles by
+which the edge flag reaches the state machine. After the drain count test mode and arb_en
+rise, and the nine-edge procedure of the production trim runs unchanged.
+
+The vote gives a sign and an undecided bit for each stage. A stage's held sign moves only when
+this vote and the previous one are both decided and agree. The new twists follow the production
+rule on the held signs, twist_k = ~(s_k−1 ^ s_k) for k = 2 to 4 and twist_1 = twist_2 ^ twist_3
+^ twist_4. Every pattern it gives crosses an even number of stages, so the product of the twist
+signs, and with it the sign of the gain, stays +1.
+
+At the end of the vote the new signs and twists go to the shadow registers. They are applied
+four cycles after the ninth test edge has fallen, while test mode still holds the crossbars off,
+and test mode is left in the next cycle. retwist_count then increments, and twist_changed is set
+if any twist moved. Busy falls one cycle after the first sample, taken at least a cycle after
+test mode ended, that finds inputs_low high or an input edge flagged. Either means that both
+inputs have been low since test mode ended, so the input buffer's enable has reopened. The
+interval timer then restarts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Interval
+     - Cycles
+   * - interval timer
+     - interval × 1024
+   * - quiet wait
+     - at least max(quiet, 4)
+   * - retwist_busy high before test mode
+     - 4
+   * - test mode
+     - 66, as in the production trim
+   * - retwist_busy high after test mode, inputs low
+     - 4
+   * - retwist_busy in a re-twist, inputs low at its end
+     - 74
+   * - retwist_busy in a return to the production twists
+     - 10
+
+Input activity
+--------------
+
+inputs_low passes a two-flop synchroniser. Because a pulse can fall between two samples of
+that level, every falling edge of inputs_low also sets edge_flag, a flop clocked by inputs_low
+and cleared by the state machine, which is read through a second two-flop synchroniser. The flag
+is ignored for the two cycles in which its synchroniser still shows the value from before a
+clear. An edge during the one cycle of a clear is not flagged. This is harmless, because the
+quiet count and the drain count that follow the clear last longer than that pulse can stay in
+the chain. Inputs at 100 MHz locked to the clock therefore hold off an entry whatever their
+phase, and they cannot hold busy high after test mode.
+
+An input edge in the last two cycles of the drain count reaches the state machine only after
+test mode has risen, and its pulse is cut. Such a pulse starts while busy is high. A source
+that starts no pulse after the first clock edge at which it sees retwist_busy high never has a
+pulse cut or blocked.
+
+Hold, aborts and reset
+----------------------
+
+retwist_hold high stops every entry, re-twist or return, that has not yet reached test mode. A
+re-twist already in test mode completes. Raised while busy is low, hold therefore keeps every
+twist until it falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Before test mode
+     - In test mode
+   * - retwist_en falls, or interval goes to 0
+     - the entry ends and busy falls
+     - the test edge under way falls, the test edges stay low for at least five cycles as in the
+       production trim, the old twists are kept and the ordered exit follows
+   * - trim_start rises
+     - the entry ends with busy kept high
+     - as above, busy kept high
+   * - rst_n falls
+     - every output goes low at once
+     - every output goes low at once
+
+A trim requested during a re-twist runs as soon as the sequencer is idle again, and busy stays
+high from the re-twist to the end of the trim. With the mode turned off and the applied twists
+different from trim_twist, the sequencer returns to the production twists by a visit of its
+own: the quiet wait, the drain count, test mode for two cycles with trim_twist applied in the
+first, and the ordered exit. A return also sets held_polarity and the previous vote back to the
+production reading. It is abandoned if the mode is turned on again before the apply cycle.
+
+rst_n is the power-on reset and acts at once, as in the production sequencer, so it clears
+every twist and drops test mode without the ordered exit. A production trim raises busy
+together with test mode on the request, and pulses in flight at that moment are cut. The user
+therefore keeps the inputs low when requesting a trim with busy low.
 
 Verification
 ------------
 
-- A self-checking bench around the real-number model with each stage's β drifting over time
-  (slow ramps and steps through zero), pulses arriving at random, and a check after every
-  re-twist that the twists equal the rule applied to the model's β at the time of the vote, that
-  no twist changed while an input was high, that no pulse was blocked outside retwist_busy, and
-  that no output pulse came out with the wrong sign.
-- A project row at tt on that bench: rule mismatches, twist changes under an edge and unannounced
-  lost pulses, at most 0.
-- The flow with the enlarged sequencer, slack at the slow and fast corners.
-- A planted logic fault: the shadow twists applied as soon as the vote ends, without waiting for
-  inputs_low.
-- On transistors, the runt bench extended to apply a twist change at eight phases of running
-  inputs, with the sequencer deciding when it lands.
+The re-twist bench (tb/ta_retwist_tb.sv, ``make -s retwist-bench``) runs the sequencer in
+Icarus around the real-number model with a latency of 3.75 ns a stage (15 ns through the
+chain), arbiter offsets of 0.2, −0.3, 0.5 and −0.4 ps and arbiter noise of 0.3 ps rms. Each
+stage's β ramps and steps between random targets of up to 1.5 times its budget (1.6, 5, 16 and
+50 ps at the stage output), many of them through zero. Pulses of 5 and 12.5 ns arrive at random,
+in bursts at 100 and 40 MHz, and as 100 MHz trains locked to the clock at both phases. A second
+random source ignores busy. The bench turns the mode off at twelve points of a re-twist,
+requests a trim at twelve, holds, clears the changed flag, returns to the production twists and resets
+during a re-twist. Every seed is fixed. The bench prints retwist_failures and retwist_checks,
+and the project row retwist_safety requires 0 failures.
+
+After every visit to test mode the bench checks the twists against the two-vote rule applied
+to the arbiter reads. Where two votes in a row read a stage beyond its arbiter's resolution,
+offset and five sigma of its noise, it also checks them against the sign of the model's β. The
+model counts every change of a twist or of test mode while a pulse or a test edge is in the
+stage that it controls. The bench fails any such change, except those of the reset, and any
+blocked or cut pulse that started with busy low or came from a source that obeys busy. Every
+pulse that passes must see a positive gain, match the cascade and, where its ΔT exceeds the
+chain's input-referred offset, keep its sign. Every cycle, busy low must mean that test mode is
+off and the model's input enable open.
+
+The planted fault retwist_apply_early writes the new twists at the end of the vote, as the
+ninth test edge falls, and the bench must fail with it.
+
+The macro's side of the mode is not built. This covers the buffered inputs_low output of the
+input buffer and its load and power, the polarity test on transistors with both crossbar states
+and running inputs, and the runt bench with a request input and a fine phase sweep at the slow
+and fast crossings. The flow's constraints time inputs_low like the arbiter lines, but no MTBF
+figure and no placement rule for the synchronisers are set.
