@@ -201,10 +201,12 @@ is not built yet.
 Review of the re-twist plan
 ---------------------------
 
-The periodic re-twist mode goes beyond the specification. Its plan (Periodic re-twist: plan)
-was reviewed once, before any design, by a reviewer who had no part in it and read only the
-specification and the plan. The findings and their disposition follow. The mode is not built,
-and the plan is to be revised on these findings before it is.
+The periodic re-twist mode goes beyond the specification. Its plan was reviewed once, before
+any design, by a reviewer who had no part in it and read only the specification and the plan.
+The plan was then revised on these findings into the mode's design description (Periodic
+re-twist), and the sequencer's part of the mode is built. The last column says how each finding
+is built and which check covers it. "Re-twist bench" is ``make -s retwist-bench`` on this design
+(68587 checks, 0 failures, outside CI), and "flow" is ``bash flow/run.sh`` on the same design.
 
 .. list-table::
    :header-rows: 1
@@ -218,69 +220,99 @@ and the plan is to be revised on these findings before it is.
      - The plan claims the gain stays positive, but the specification's three-stage example has
        single-twist patterns, so a drift of β1 through zero could flip the output sign.
      - critical
-     - The rule sets twist_1 to the parity of twists 2 to 4 (datasheet, Trim procedure), which
-       keeps the product at +1. The plan must say so, and the bench must check the sign of the
-       gain after every re-twist.
+     - Built: the rule sets twist_1 to the parity of twists 2 to 4, so every pattern crosses an
+       even number of stages. The re-twist bench checks the parity at every twist change, the
+       gain sign of every pulse that passes and the output sign where ΔT exceeds the chain's
+       input-referred offset.
    * - P2
      - inputs_low arrives two synchroniser flops and a decision cycle late, so an edge in the last
        cycles before entry is still inside the stages when the shorts switch.
      - critical
-     - Accepted: close the input enable first, raise busy then, wait a fixed drain count before
-       switching the shorts and arbiters, and leave in the reverse order.
+     - Built with test mode as the enable, because the macro has no separate enable pin: busy
+       rises, a drain count of 4 cycles follows in which an input edge or a low sample ends the
+       entry, and only then does test mode close the enable and the shorts. An edge in the last
+       two cycles of the drain count is seen too late, and its pulse, started with busy high, is
+       cut. The re-twist bench checks that test mode follows busy by at least 4 cycles and that
+       no pulse from a source that obeys busy, or started with busy low, is cut or blocked.
    * - P3
      - Sampling the input level can miss edges between samples of periodic inputs, or never see
        a quiet window, which leaves busy high for good.
      - critical
-     - Accepted: an edge flag that any input edge sets asynchronously, and twists applied after
-       the drain count while the enable still blocks pulses.
+     - Built: an edge flag clocked by the falling edge of inputs_low, read through its own
+       synchroniser, holds off the entry and ends busy after test mode. The twists are applied in
+       test mode, four cycles after the last test edge has fallen. The re-twist bench runs 100 MHz
+       trains locked to the clock at both phases for 3500 cycles each with no entry, and a train
+       across the end of test mode, after which busy must fall within 6 cycles.
    * - P4
      - Stages with |β| below 4 ps vote close to randomly, so twists can change at every interval,
        and the vote runs with the old twists and running inputs, which production never tested.
      - major
-     - Accepted: a twist changes only on two agreeing votes in a row, and the polarity test is run
-       on transistors with both crossbar states and running inputs.
+     - Built: a stage's sign moves only when two decided votes in a row agree. The re-twist
+       bench checks every re-twist against that rule on the arbiter reads, with arbiter noise in
+       the model, and against the sign of β where both votes read the stage beyond doubt. The
+       polarity test on transistors with both crossbar states and running inputs is not built.
    * - P5
      - A twist change steps the output offset by up to the trimmed 3 ps in the middle of a
        user's jitter record, and the user cannot read the twists back.
      - major
-     - Accepted: a hold input, a twist readback and a sticky changed flag.
+     - Built: retwist_hold, the twist outputs as readback, twist_changed with changed_clear,
+       and retwist_count. The re-twist bench holds for 4500 cycles with no twist, count or busy
+       change, and checks twist_changed after every visit to test mode and every clear, and
+       retwist_count after every re-twist.
    * - P6
      - The model has no latency, reset, pulses in flight or arbiter noise, so the bench cannot
        see the hazards it targets, and the planted fault does no harm.
      - major
-     - Accepted: stage latency, arbiter offset and noise from the block benches in the model,
-       and a planted quiet counter that a low sample fails to clear.
+     - Built in the model: stage latency, arbiter offset and arbiter noise, the input buffer's
+       enable and a count of twist or test mode changes under a pulse or a test edge. The values
+       are the plan's (15 ns through the chain, 0.3 ps noise), not block-bench figures. The
+       planted fault is retwist_apply_early, with which the re-twist bench gives 115 failures. A
+       quiet counter that ignores a low sample was run against the bench and not caught, because
+       the edge flag and the drain count's own check cover the same pulses. It is not planted.
    * - P7
      - A transistor runt bench in which the sequencer chooses the moment never lands a change
        under an edge, and eight phases are too coarse.
      - major
-     - Accepted: a test-only request input driven by the bench, and a fine phase sweep at the
-       slow and fast crossings as a make target with recorded results.
+     - Not built. The request input and the runt bench's fine phase sweep are on the macro's
+       side.
    * - P8
      - A reset or retwist_en falling during test mode releases the shorts under an edge, and
        twists kept through reset are unknown at power-up.
      - major
-     - Accepted: every abort takes the ordered exit and keeps the old twists, and power-on reset
-       keeps clearing every twist.
+     - Built for retwist_en, interval 0 and trim_start: the test edge under way falls, the
+       stages get at least five low cycles, the old twists are kept and the ordered exit
+       follows. rst_n is the power-on reset and still clears every output at once, also under a
+       test edge. The re-twist bench turns the mode off at twelve points of a re-twist and checks
+       the kept twists, and counts the reset's changes under a test edge apart.
    * - P9
      - Turning the mode off keeps the last re-twist, not the production twists, a trim_start
        during a re-twist is lost silently, and a re-twist can fire during production test.
      - major
-     - Accepted: production twists in their own register, restored when the mode is off, and
-       trim_start aborts a re-twist.
+     - Built: trim_twist holds the production twists, a visit of its own restores them once the
+       mode is off, trim_start ends a re-twist and the trim follows with busy held high, and no
+       re-twist starts before trim_done or during a trim. The re-twist bench checks the return
+       after twelve turn-offs (ten of them away from the production twists), a return ended by
+       turning the mode on, and a trim requested at twelve points with busy high throughout.
    * - P10
      - quiet and interval have no limits, and the sequencer clock is not stated.
      - minor
-     - Accepted: a hardware minimum drain count from the worst measured latency, interval 0 as
-       off, and the clock stated.
+     - Built: quiet below 4 counts as 4, which is 40 ns at the 100 MHz clock, the 15 ns worst
+       latency and the two cycles of the flag's synchroniser; interval 0 turns the mode off. The
+       re-twist bench runs quiet at 0, 8 and 30 and interval at 0.
    * - P11
      - A pulse near either edge of busy can be blocked while busy is low, or lose one edge of its
        pair.
      - minor
-     - Accepted: busy rises a cycle before the enable closes and falls a cycle after it opens.
+     - Built: busy rises 4 cycles before test mode and falls one cycle after a sample taken
+       after test mode shows that the enable has reopened. The re-twist bench checks in every
+       cycle that busy low means test mode off and the model's enable open, and holds a pulse
+       across the end of test mode.
    * - P12
      - The synchroniser needs a false path, adjacent placement and an MTBF figure, and the NOR's
        new buffer loads the input buffer even with the mode off.
      - minor
-     - Accepted: constraints and MTBF in the flow, and the input buffer's load and power
-       counted.
+     - Partly built: inputs_low is timed like the arbiter lines (2 ns into the first
+       synchroniser flop, no hold check), and edge_flag, clocked by inputs_low, is left untimed.
+       The flow gives 0.982 ns setup and 0.156 ns hold slack and 0 violations. No placement rule
+       and no MTBF figure are set, and the buffered inputs_low output, its load and its power are
+       on the macro's side and not built.
