@@ -58,7 +58,9 @@ Pins
 
 
 The sequencer (rtl/ta_sequencer.sv, sky130_fd_sc_hd cells on vddd) drives the control pins of
-the analog macro and reads its arbiter outputs.
+the analog macro and reads its arbiter outputs. inputs_low needs a buffered output of the input
+buffer's NOR, which is on the macro's side and not yet built. All other inputs are synchronous
+to clk.
 
 .. list-table::
    :header-rows: 1
@@ -68,7 +70,7 @@ the analog macro and reads its arbiter outputs.
      - Function
    * - clk
      - input
-     - sequencer clock, 100 MHz rated; stopped outside a trim
+     - sequencer clock, 100 MHz rated; may be stopped outside a trim while retwist_en is low
    * - rst_n
      - input
      - asynchronous reset, active low; every output low
@@ -87,6 +89,34 @@ the analog macro and reads its arbiter outputs.
    * - trim_done
      - output
      - high from the end of a trim until the next trim or reset
+   * - retwist_en
+     - input
+     - enables the periodic re-twist; low keeps the production behaviour
+   * - interval[15:0]
+     - input
+     - time between re-twists in units of 1024 cycles; 0 turns the re-twist off
+   * - quiet[7:0]
+     - input
+     - cycles with both inputs low before a re-twist; below 4 counts as 4
+   * - retwist_hold
+     - input
+     - no re-twist starts while high
+   * - changed_clear
+     - input
+     - clears twist_changed
+   * - inputs_low
+     - input, asynchronous
+     - high while in_a and in_b are both low, from the macro's input buffer
+   * - retwist_busy
+     - output
+     - pulses that start while it is high can be blocked or cut
+   * - twist_changed
+     - output
+     - set when a re-twist or a return to the production twists moves a twist, held until
+       changed_clear or reset
+   * - retwist_count[7:0]
+     - output
+     - completed re-twists since reset, wrapping
 
 Operating conditions
 --------------------
@@ -119,7 +149,7 @@ After power-up, hold rst_n low for at least one clock cycle. Every twist is then
 amplifies untrimmed. To trim, keep the clock running and raise trim_start. The sequencer puts
 the macro in test mode, reads each stage's offset sign nine times, sets the twists by the rule
 and raises trim_done 67 cycles later. The twists hold until the next trim or reset, and the
-clock may then be stopped. The input buffer's enable latch changes only while both inputs are
+clock may then be stopped unless the periodic re-twist is enabled (see Periodic re-twist). The input buffer's enable latch changes only while both inputs are
 low, so test mode can be entered and left while in_a and in_b are running, and no runt pulse
 reaches stage 1 (runt bench, below). Pulses that arrive during test mode are blocked and give
 no output edge.
@@ -614,19 +644,78 @@ to 0 at once, and the next request runs a whole trim.
      - Source
    * - self-checking bench around the real-number model
      - 0 failures (163 cases, 2436 checks)
-     - CI, logic bench, Icarus
+     - CI, logic bench, Icarus, and the same with make -s logic-bench on this design
    * - outputs unknown after reset
      - 0
-     - CI, logic bench, Icarus
+     - CI, logic bench, Icarus, and the same on this design
+   * - re-twist bench around the real-number model
+     - 0 failures (68587 checks)
+     - make -s retwist-bench, this design, outside CI
    * - setup and hold slack, slow and fast corners, 5 % derate
-     - 1.374 ns, 0.123 ns
-     - CI, flow bench, routed sky130_fd_sc_hd netlist
+     - 0.982 ns, 0.156 ns
+     - bash flow/run.sh, this design, outside CI, routed sky130_fd_sc_hd netlist
    * - routing and DRC violations
      - 0
-     - CI, flow bench
+     - bash flow/run.sh, this design, outside CI
    * - area
-     - 278 logic cells, 53 % of a 100 µm × 100 µm die
-     - flow bench report
+     - 858 cells, 9236 µm², 66 % of the 120 µm × 120 µm core of a 140 µm × 140 µm die
+     - bash flow/run.sh, this design, outside CI (6_report.log)
+
+Periodic re-twist
+-----------------
+
+With retwist_en high and interval above 0, and after a production trim, the sequencer repeats
+the polarity test while the macro is in use, so that the twists follow the stage offsets as they
+drift. The design description (Periodic re-twist) gives the whole procedure.
+
+After interval × 1024 cycles the sequencer waits until both inputs have been low, with no input
+edge, for max(quiet, 4) cycles in a row. It then raises retwist_busy and waits 4 more cycles
+(40 ns). An input edge in that time ends the attempt, busy falls, and the wait starts again.
+Test mode follows, with the nine test edges of the production trim. A stage's sign moves only
+when two re-twists in a row read it the same way without a void read, and the twists then
+follow the production rule, which keeps the gain positive. The new twists are applied while test
+mode still holds the crossbars off. Busy falls one cycle after both inputs are seen low
+following test mode, and retwist_count increments. polarity and undecided keep the production
+trim's reading.
+
+Pulses that start while retwist_busy is low are never blocked or cut. Pulses that start while it
+is high may be, and should be discarded. A pulse source that starts no pulse after the first
+clock edge at which it sees busy high loses none. Busy is also high through every production
+trim, from the request onwards. A trim entered at once cuts any pulse in flight, so the inputs
+must be kept low when trim_start is raised with busy low. retwist_hold high stops every
+re-twist that has not yet reached test mode, so hold raised while busy is low keeps every twist
+until it falls. Turning retwist_en off ends a re-twist without changing the twists, and the
+sequencer then returns to the production twists by a short visit to test mode. trim_start ends
+a re-twist the same way and the trim follows, with busy high throughout. rst_n clears every
+output at once, as before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - retwist_busy high
+     - Cycles
+     - Source
+   * - re-twist, inputs low at its end
+     - 74 (4 before test mode, 66 in it, 4 after)
+     - make -s retwist-bench, this design, outside CI
+   * - re-twist, a pulse held across its end
+     - up to 97
+     - the same run
+   * - return to the production twists
+     - 10
+     - the same run
+   * - production trim
+     - 70
+     - the same run
+   * - attempt ended by an input edge
+     - 1 to 4
+     - the same run
+
+The re-twist bench runs the sequencer around the real-number model with 15 ns of chain latency,
+arbiter offset and noise, drifting offsets and running inputs (Periodic re-twist, Verification).
+In that run it completed 115 re-twists, 48 of which moved a twist, through 105 sign changes of
+the stage offsets. It passed 16562 of 16648 pulses, each through a positive gain, and lost 86,
+all from a source that ignored busy and each started with busy high.
 
 Stage 1 layout
 
@@ -790,8 +879,9 @@ a 128 µm driver pmos. That coupling is wiring, and it must be drawn when ta_edg
 Area
 ----
 
-Stage 1 is 3174.3 µm² as drawn (ta_stage1.area_um2 from signoff, CI). The sequencer's routed
-block is 100 µm × 100 µm, with 278 cells at 53 % utilisation (flow bench, CI). The rest of the
+Stage 1 is 3174.3 µm² as drawn (ta_stage1.area_um2 from signoff, CI). With the re-twist mode the
+sequencer's routed block is 140 µm × 140 µm, with 858 cells and 66 % utilisation of its core
+(bash flow/run.sh on this design, outside CI). Without the mode it was 100 µm × 100 µm (CI). The rest of the
 analog macro is not drawn, and its area is an estimate. ``python3 doc/area_estimate.py
 --stage1-um2 3174.3`` sums each block's device footprint (channel width times its length plus
 two 0.29 µm contacted diffusions, MIM area and standard-cell outlines) and scales the drawn
@@ -825,10 +915,10 @@ stage 1's area by the ratio of footprints:
      - 2470
      - estimate
    * - sequencer
-     - 10000
+     - 19600
      - routed block outline
    * - whole macro, without top-level routing
-     - about 27600 (0.028 mm²)
+     - about 37200 (0.037 mm²)
      - estimate
 
 The estimate takes stage 1's packing density for every block. Wide devices such as the input
