@@ -58,8 +58,9 @@ stage3_delay_lengths and vote_early) are caught, and the stage-1 configuration e
 PASS. signoff/pending holds no row of a sign-off run. It lists what is not met outside the rows:
 the 100 MHz rate at the slow corners, the gain at 100 MHz, which is lower than the 40 MHz gain of
 the sweep (73.5 against 118.8 at tt, power bench in CI), the model at the slow, cold crossing, the CI
-time, and the periodic re-twist mode, which goes beyond the specification and is planned but not
-built.
+time, and the macro's side of the periodic re-twist mode, which goes beyond the specification.
+The sequencer's part of that mode, its bench (make -s retwist-bench), its row retwist_safety and
+its planted fault retwist_apply_early came after the CI run above.
 
 CPU time of each run, in minutes of one thread, from the file times of the last clean-clone CI
 run, in which every run shared the machine with seven others (identical runs took about half as
