@@ -16,7 +16,7 @@ rtw4 ctl_tw4 twist4 50
 rae ctl_ae arb_en 50
 
 xchain in_a in_b out_a out_b test_mode test_edge twist1 twist2 twist3 twist4 arb_en
-+ af1 af2 af3 af4 bf1 bf2 bf3 bf4 vdda 0 vddd 0 ta_chain
++ af1 af2 af3 af4 bf1 bf2 bf3 bf4 inputs_low vdda 0 vddd 0 ta_chain
 
 * pad and sequencer input loads
 cla out_a 0 20f
@@ -29,3 +29,4 @@ cfb1 bf1 0 5f
 cfb2 bf2 0 5f
 cfb3 bf3 0 5f
 cfb4 bf4 0 5f
+cfq inputs_low 0 5f

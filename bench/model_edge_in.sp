@@ -12,7 +12,7 @@ vsb src_b 0 pulse(0 {vdd} {start-reach} {rise} {rise} {width} {period+step} {poi
 rsa src_a in_a 50
 rsb src_b in_b 50
 
-xdut in_a in_b en out_a out_b vdda 0 ta_edge_in
+xdut in_a in_b en out_a out_b quiet vdda 0 ta_edge_in
 xload out_a out_b te1 tw1 tm ae next_a next_b af1 bf1 vdda 0 ta_stage1
 
 * estimated wire loads between the blocks
@@ -24,6 +24,9 @@ cw_next_b next_b 0 2f
 * arbiter outputs to the sequencer's buffers
 cfa1 af1 0 5f
 cfb1 bf1 0 5f
+
+* quiet line, its wire and the buffer to the sequencer
+cq quiet 0 7f
 
 .control
 * ngspice's default trtol of 7, as in the chain's sweep that the model is judged against

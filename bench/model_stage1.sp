@@ -12,7 +12,7 @@ vsb src_b 0 pulse(0 {vdd} {start-reach} {rise} {rise} {width} {period+step} {poi
 rsa src_a drive_a 50
 rsb src_b drive_b 50
 
-xdrive drive_a drive_b en in_a in_b vdda 0 ta_edge_in
+xdrive drive_a drive_b en in_a in_b quiet vdda 0 ta_edge_in
 xdut in_a in_b te1 tw1 tm ae out_a out_b af1 bf1 vdda 0 ta_stage1
 xload out_a out_b te2 tw2 tm ae next_a next_b af2 bf2 vdda 0 ta_stage2
 
@@ -29,6 +29,9 @@ cfa1 af1 0 5f
 cfb1 bf1 0 5f
 cfa2 af2 0 5f
 cfb2 bf2 0 5f
+
+* quiet line, its wire and the buffer to the sequencer
+cq quiet 0 7f
 
 .control
 * ngspice's default trtol of 7, as in the chain's sweep that the model is judged against

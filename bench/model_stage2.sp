@@ -15,7 +15,7 @@ rsb src_b drive_b 50
 * the whole stage before drives the block, because the edges that its latches hand to its
 * output inverters change shape with dT, and inverter copies driven from the sources gave a
 * stage-2 gain 4 % below the chain's
-xbuffer drive_a drive_b en pre_a pre_b vdda 0 ta_edge_in
+xbuffer drive_a drive_b en pre_a pre_b quiet vdda 0 ta_edge_in
 xdrive pre_a pre_b te1 tw1 tm ae in_a in_b af1 bf1 vdda 0 ta_stage1
 
 xdut in_a in_b te2 tw2 tm ae out_a out_b af2 bf2 vdda 0 ta_stage2
@@ -38,6 +38,9 @@ cfa2 af2 0 5f
 cfb2 bf2 0 5f
 cfa3 af3 0 5f
 cfb3 bf3 0 5f
+
+* quiet line, its wire and the buffer to the sequencer
+cq quiet 0 7f
 
 .control
 * ngspice's default trtol of 7, as in the chain's sweep that the model is judged against

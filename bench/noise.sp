@@ -39,7 +39,7 @@ lmeta4b meta4 xcopy4.win_b 1k
 * The input copy's enable latch is opaque once its inputs are high, so its stored level is held
 * at the enabled rail the same way
 vbias_in bias_in 0 dc {vdd/2} ac 1
-xcopy_in bias_in bias_in copies e0a e0b copies 0 ta_edge_in
+xcopy_in bias_in bias_in copies e0a e0b quiet_in copies 0 ta_edge_in
 vheld held 0 dc {vdd}
 lheld held xcopy_in.held 1k
 xload_in e0a e0b 0 0 0 0 l1a l1b l1f l1g copies 0 ta_stage1

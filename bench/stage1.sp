@@ -14,7 +14,7 @@ vsb src_b 0 pulse(0 {vdd} {start+first} {rise} {rise} {width} {period+step} 5)
 rsa src_a in_a 50
 rsb src_b in_b 50
 
-xin in_a in_b en n0a n0b vdd 0 ta_edge_in
+xin in_a in_b en n0a n0b quiet vdd 0 ta_edge_in
 xdut n0a n0b edge1 twist1 test1 arb_en1 n1a n1b af1 bf1 vdd 0 ta_stage1
 xload n1a n1b edge2 twist2 test2 arb_en2 n2a n2b af2 bf2 vdd 0 ta_stage2
 
@@ -38,6 +38,7 @@ cw2a n2a 0 2f
 cw2b n2b 0 2f
 cfa1 af1 0 5f
 cfb1 bf1 0 5f
+cq quiet 0 7f
 cfa2 af2 0 5f
 cfb2 bf2 0 5f
 

@@ -52,15 +52,17 @@ Pins
    * - a_first1 to a_first4, b_first1 to b_first4
      - output (vddd)
      - sign of each stage's offset in test mode (a_first when output a led)
+   * - inputs_low
+     - output (vddd)
+     - high while in_a and in_b are both low, for the periodic re-twist
    * - vdda, vssa, vddd, vssd
      - supply
      - analog and digital supplies
 
 
 The sequencer (rtl/ta_sequencer.sv, sky130_fd_sc_hd cells on vddd) drives the control pins of
-the analog macro and reads its arbiter outputs. inputs_low needs a buffered output of the input
-buffer's NOR, which is on the macro's side and not yet built. All other inputs are synchronous
-to clk.
+the analog macro and reads its arbiter outputs and inputs_low, which the macro drives from the
+input buffer's NOR through a buffer on vddd. All other inputs are synchronous to clk.
 
 .. list-table::
    :header-rows: 1
@@ -717,7 +719,32 @@ In that run it completed 115 re-twists, 48 of which moved a twist, through 105 s
 the stage offsets. It passed 16562 of 16648 pulses, each through a positive gain, and lost 86,
 all from a source that ignored busy and each started with busy high.
 
-Stage 1 layout
+The macro drives inputs_low from the input buffer's NOR through one minimum inverter and a
+sky130_fd_sc_hd__buf_2. The quiet bench drives the chain inputs through 50 Ω with pulses on both
+lines, on each line alone, overlapping, and 0.5 ns wide, and counts every stretch of input
+activity in which inputs_low does not fall once and rise once (row quiet_output).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Misses
+     - First input rising to inputs_low falling, ns
+     - Last input falling to inputs_low rising, ns
+   * - tt
+     - 0
+     - 0.30
+     - 0.45
+   * - ss_hot
+     - 0
+     - 0.43
+     - 0.63
+   * - ff_cold
+     - 0
+     - 0.22
+     - 0.33
+
+These come from ``signoff sim`` of the quiet bench on this design, stage 1 extracted.
 
 Trim and test mode on transistors
 ---------------------------------

@@ -313,6 +313,8 @@ is built and which check covers it. "Re-twist bench" is ``make -s retwist-bench`
      - minor
      - Partly built: inputs_low is timed like the arbiter lines (2 ns into the first
        synchroniser flop, no hold check), and edge_flag, clocked by inputs_low, is left untimed.
-       The flow gives 0.982 ns setup and 0.156 ns hold slack and 0 violations. No placement rule
-       and no MTBF figure are set, and the buffered inputs_low output, its load and its power are
-       on the macro's side and not built.
+       The flow gives 0.982 ns setup and 0.156 ns hold slack and 0 violations. The buffered
+       inputs_low output is built in ta_edge_in and ta_chain, one minimum inverter on the
+       latch's open_b node, and the quiet bench checks it at every corner (row quiet_output).
+       Its load and power are in every chain bench, the power bench among them. No placement
+       rule and no MTBF figure are set.

@@ -32,8 +32,8 @@ Pins
      - no entry starts while high, and an entry not yet in test mode is abandoned
    * - inputs_low
      - input, asynchronous
-     - high while in_a and in_b are both low, buffered from the NOR of the input buffer's
-       enable latch on the macro's side
+     - high while in_a and in_b are both low, from the NOR of the input buffer's enable latch
+       through ta_chain's buffer
    * - changed_clear
      - input, synchronous
      - clears twist_changed
@@ -202,8 +202,17 @@ off and the model's input enable open.
 The planted fault retwist_apply_early writes the new twists at the end of the vote, as the
 ninth test edge falls, and the bench must fail with it.
 
-The macro's side of the mode is not built. This covers the buffered inputs_low output of the
-input buffer and its load and power, the polarity test on transistors with both crossbar states
-and running inputs, and the runt bench with a request input and a fine phase sweep at the slow
-and fast crossings. The flow's constraints time inputs_low like the arbiter lines, but no MTBF
-figure and no placement rule for the synchronisers are set.
+On the macro's side, ta_edge_in drives its own output quiet from the NOR of its enable latch
+through one minimum inverter, which adds under 1 fF to the latch's open_b node. ta_chain passes
+it through a sky130_fd_sc_hd__buf_2 on vddd to the pin inputs_low, as it does the arbiter
+outputs. The quiet bench drives the chain inputs through 50 Ω with pulses on both lines, on
+each line alone, overlapping, and 0.5 ns wide. At every corner inputs_low falls once after the
+first input rises and rises once after the last input falls, within 0.43 ns and 0.63 ns at
+ss_hot (``signoff sim`` of the quiet bench, stage 1 extracted), and the project row
+quiet_output holds its misses at 0 in CI. Its load and power are part of the chain's, so the
+power bench counts them.
+
+Not built: the polarity test on transistors with both crossbar states and running inputs, the
+runt bench with a request input and a fine phase sweep at the slow and fast crossings, and an
+MTBF figure and a placement rule for the synchronisers. The flow's constraints time inputs_low
+like the arbiter lines.

@@ -9,7 +9,8 @@
 .include ta_inv.spice
 
 .subckt ta_chain in_a in_b out_a out_b test_mode test_edge twist1 twist2 twist3 twist4 arb_en
-+ a_first1 a_first2 a_first3 a_first4 b_first1 b_first2 b_first3 b_first4 vdda vssa vddd vssd
++ a_first1 a_first2 a_first3 a_first4 b_first1 b_first2 b_first3 b_first4 inputs_low
++ vdda vssa vddd vssd
 
 * control line drivers on the digital supply
 xdtm test_mode vssd vssd vddd vddd tm sky130_fd_sc_hd__buf_2
@@ -35,7 +36,7 @@ xtp4 te tp4 vdda vssa ta_inv wn=0.84 wp=1.68 nlen=0.35 plen=0.35
 xtd4 tp4 te4 vdda vssa ta_inv wn=1.2 wp=6 nlen=0.45 plen=0.45
 
 * signal path
-xin in_a in_b en n0a n0b vdda vssa ta_edge_in
+xin in_a in_b en n0a n0b quiet vdda vssa ta_edge_in
 xs1 n0a n0b te1 tw1 tm ae n1a n1b af1 bf1 vdda vssa ta_stage1
 xs2 n1a n1b te2 tw2 tm ae n2a n2b af2 bf2 vdda vssa ta_stage2
 xs3 n2a n2b te3 tw3 tm ae n3a n3b af3 bf3 vdda vssa ta_stage3
@@ -51,6 +52,7 @@ xdb1 bf1 vssd vssd vddd vddd b_first1 sky130_fd_sc_hd__buf_2
 xdb2 bf2 vssd vssd vddd vddd b_first2 sky130_fd_sc_hd__buf_2
 xdb3 bf3 vssd vssd vddd vddd b_first3 sky130_fd_sc_hd__buf_2
 xdb4 bf4 vssd vssd vddd vddd b_first4 sky130_fd_sc_hd__buf_2
+xdq quiet vssd vssd vddd vddd inputs_low sky130_fd_sc_hd__buf_2
 
 * estimated wire loads: 20 um between stages, 150 um for each control line across the macro
 cw0a n0a vssa 2f
@@ -87,4 +89,5 @@ cwb1 bf1 vssa 5f
 cwb2 bf2 vssa 5f
 cwb3 bf3 vssa 5f
 cwb4 bf4 vssa 5f
+cwq quiet vssa 5f
 .ends ta_chain

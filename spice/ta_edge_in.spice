@@ -1,6 +1,6 @@
 * input edge buffer with an enable that is latched only while both inputs are low
 
-.subckt ta_edge_in a b en ya yb vdd vss
+.subckt ta_edge_in a b en ya yb quiet vdd vss
 
 * gate a: na = not(a and (en_l or ya)), then a driver
 * wide devices hold the a to b skew near 0.1 ps rms, at about 90 fF on the 50 ohm source
@@ -56,6 +56,11 @@ xl7 fb held_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.
 xl8 fb held_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xl9 fb open held vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xl10 fb open_b held vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* quiet: high while both inputs are low, for the sequencer's re-twist. One minimum inverter on
+* open_b, so that the enable latch sees under 1 fF more
+xq1 quiet open_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xq2 quiet open_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * estimated wire loads
 cw1 na vss 4f
