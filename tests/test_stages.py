@@ -189,7 +189,7 @@ def mode_waves(tmp_path, differences, lost=None):
     return Edges(read_waves(path), VDD)
 
 
-def differences_in_test_mode_come_from_the_test_edge(tmp_path):
+def test_differences_in_test_mode_come_from_the_test_edge(tmp_path):
     wanted = [0.8 * PS, -6 * PS, 21 * PS, -4.5 * PS]
     found = differences_in_test_mode(mode_waves(tmp_path, wanted))
     assert found == pytest.approx(wanted, abs=1e-16)
