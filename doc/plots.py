@@ -17,7 +17,7 @@ if str(ROOT) not in sys.path:
 
 from tameas import MeasureError  # noqa: E402
 from tameas.fit import fit_error_pct, residuals  # noqa: E402
-from tameas.post import PS, expect_inputs, load, require_all  # noqa: E402
+from tameas.posts.common import PS, expect_inputs, load, require_all  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 SWEEP_INPUTS = [step * PS for step in range(-5, 6)]

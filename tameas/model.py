@@ -8,7 +8,8 @@ from pathlib import Path
 from . import MeasureError
 from .edges import Edges
 from .fit import line_fit
-from .post import GUARD, PS, show, supply, sweep
+from .posts.common import GUARD, PS, show, supply
+from .posts.sweep import sweep
 from .waves import read_waves
 
 ROOT = Path(__file__).resolve().parent.parent

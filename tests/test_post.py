@@ -10,7 +10,7 @@ import pytest
 from conftest import (LATENCY, NS, PS, VDD, arbiter_columns, chain_edges, drop, high_times, line,
                       linear_stage, ln_stage, write_columns, write_waves)
 from tameas.edges import read_edge_list
-from tameas.post import main
+from tameas.posts.__main__ import main
 from tameas.stages import cascade, chain_fit, twist_rule
 
 CASES = Path(__file__).parent / "cases"
@@ -622,13 +622,13 @@ def test_check_prints_every_edge(run_dir, capsys):
 def test_module_entry_point(run_dir):
     write_waves(run_dir / "sweep.txt", chain_edges(SWEEP, linear_stage(ALPHAS, BETAS)))
     env = dict(os.environ, PYTHONPATH=str(ROOT))
-    done = subprocess.run([sys.executable, "-m", "tameas.post", "sweep"], cwd=ROOT, env=env,
+    done = subprocess.run([sys.executable, "-m", "tameas.posts.sweep"], cwd=ROOT, env=env,
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert done.stdout.splitlines()[0] == "gain = 98.208"
 
     (run_dir / "sweep.txt").write_text("time in_a\n")
-    done = subprocess.run([sys.executable, "-m", "tameas.post", "sweep"], cwd=ROOT, env=env,
+    done = subprocess.run([sys.executable, "-m", "tameas.posts.sweep"], cwd=ROOT, env=env,
                           capture_output=True, text=True)
     assert done.returncode == 1 and "sweep.txt: 0 data rows" in done.stderr
 

@@ -3,7 +3,7 @@ import pytest
 
 from conftest import NS, VDD, line
 from tameas import MeasureError
-from tameas.quiet import quiet
+from tameas.posts.quiet import quiet
 
 TIME = np.arange(0.0, 40 * NS, 10e-12)
 A_RISES, A_FALLS = [5 * NS, 15 * NS], [10 * NS, 16 * NS]

@@ -1,13 +1,11 @@
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError
-from .edges import crossings
-from .post import show, supply
-from .waves import read_waves
+from .. import MeasureError
+from ..edges import crossings
+from ..waves import read_waves
+from .common import main
 
 # an inputs_low edge belongs to the input activity that starts up to this much before it
 REACH = 3e-9
@@ -60,19 +58,5 @@ def quiet(run_dir, vdd):
     ]
 
 
-def main():
-    try:
-        run_dir = os.environ.get("SIGNOFF_DIR")
-        if not run_dir:
-            raise MeasureError("SIGNOFF_DIR is not set")
-        figures = quiet(Path(run_dir), supply())
-    except MeasureError as error:
-        print(f"post quiet: {error}", file=sys.stderr)
-        return 1
-    for figure, value in figures:
-        print(f"{figure} = {show(value)}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main("quiet", quiet))
