@@ -117,6 +117,13 @@ on its own (DRC, LVS, extraction and its stage gain). `make test` runs both. The
 each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is listed in signoff/pending, which `make test` prints before the run.
 
+After a deck has run, its bench's post reads the waveforms in the run folder (SIGNOFF_DIR) at
+the corner's supply (SIGNOFF_VDD) and prints the figures as `name = value` lines. Every bench
+has its own post module, run as `python3 -m tameas.posts.sweep` and so on, and
+`python3 -m tameas.posts NAME` runs the same post by bench name. To look into a run that a
+post rejects, `python3 -m tameas.posts check FILE [VDD]` lists the rising-edge times of every
+pulse in a waveform file and the dT at each boundary of the chain.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -125,7 +132,7 @@ is listed in signoff/pending, which `make test` prints before the run.
 | layout/ | the Magic script that draws stage 1, its picture script and the extracted-capacitance report |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | bench/ | ngspice testbenches, one deck a bench |
-| tameas/ | measurement code that turns the benches' waveforms into figures |
+| tameas/ | measurement code that turns the benches' waveforms into figures, with the post of each bench in tameas/posts/ |
 | tb/ | Icarus testbenches of the sequencer |
 | tests/ | unit tests of the measurement code, cases, the co-simulation deck and planted faults |
 | signoff/ | the sign-off configurations, the specification's limits and the pending list |
