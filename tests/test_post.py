@@ -289,7 +289,14 @@ def write_mismatch(run_dir, twists=None, untwisted_dts=(-2 * PS, 0.0, 2 * PS), s
                          crossed=True)
     write_waves(run_dir / "mm_crossed.txt",
                 [{k: v for k, v in edges.items() if not k.startswith("out")} for edges in crossed])
+    write_applied(run_dir, dict(enumerate(twists, 1)))
     return twists
+
+
+def write_applied(run_dir, twists):
+    """The deck's echo of the twists it applied, as ngspice writes it into run.log."""
+    lines = [f"twist_applied_{k} = {twist}\n" for k, twist in twists.items()]
+    (run_dir / "run.log").write_text("Circuit: mismatch bench\n" + "".join(lines))
 
 
 def test_mismatch(run_dir, capsys):
@@ -335,13 +342,40 @@ def test_mismatch_buffer_skews(run_dir, capsys):
 
 def test_mismatch_checks_the_deck_twists(run_dir, capsys):
     write_mismatch(run_dir)
-    (run_dir / "run.log").write_text("".join(f"twist_applied_{k} = {t}\n"
-                                             for k, t in enumerate([0, 1, 0, 1], 1)))
+    write_applied(run_dir, {1: 0, 2: 1, 3: 0, 4: 1})
     assert run(capsys, "mismatch")[0] == 0
-    (run_dir / "run.log").write_text("".join(f"twist_applied_{k} = {t}\n"
-                                             for k, t in enumerate([0, 1, 1, 0], 1)))
+    write_applied(run_dir, {1: 0, 2: 1, 3: 1, 4: 0})
     status, _, error = run(capsys, "mismatch")
     assert status == 1 and "applied twist_3 = 1, the rule gives 0" in error
+
+
+def test_mismatch_without_the_applied_twists_fails(run_dir, capsys):
+    write_mismatch(run_dir)
+    write_applied(run_dir, {})
+    status, figures, error = run(capsys, "mismatch")
+    assert status == 1 and not figures
+    assert ("run.log: no line for twist_applied_1, twist_applied_2, twist_applied_3, "
+            "twist_applied_4, so the twists that the deck applied are unknown") in error
+
+    (run_dir / "run.log").unlink()
+    status, figures, error = run(capsys, "mismatch")
+    assert status == 1 and not figures
+    assert "run.log: no log, so the twists that the deck applied are unknown" in error
+
+
+def test_mismatch_with_three_of_the_four_applied_twists_fails(run_dir, capsys):
+    write_mismatch(run_dir)
+    write_applied(run_dir, {1: 0, 2: 1, 4: 1})
+    status, figures, error = run(capsys, "mismatch")
+    assert status == 1 and not figures
+    assert "run.log: no line for twist_applied_3, so the twists" in error
+
+
+def test_mismatch_applied_twist_must_be_a_number(run_dir, capsys):
+    write_mismatch(run_dir)
+    write_applied(run_dir, {1: 0, 2: 1, 3: "none", 4: 1})
+    status, _, error = run(capsys, "mismatch")
+    assert status == 1 and "twist_applied_3 = 'none' is not a finite number" in error
 
 
 def test_mismatch_needs_the_three_pulses(run_dir, capsys):

@@ -12,11 +12,22 @@ from .common import PS, expect_inputs, load, main, require_all
 
 
 def applied_twists(run_dir):
+    """Twists that the deck applied, from its twist_applied_k lines in run.log."""
     log = run_dir / "run.log"
     if not log.is_file():
-        return {}
+        raise MeasureError(f"{log}: no log, so the twists that the deck applied are unknown")
     found = re.findall(r"^\s*twist_applied_(\d+)\s*=\s*(\S+)", log.read_text(errors="replace"), re.M)
-    return {int(k): round(float(value)) for k, value in found}
+    applied = {}
+    for k, value in found:
+        try:
+            applied[int(k)] = round(float(value))
+        except (ValueError, OverflowError):
+            raise MeasureError(f"{log}: twist_applied_{k} = {value!r} is not a finite number") from None
+    missing = [f"twist_applied_{k}" for k in range(1, STAGES + 1) if k not in applied]
+    if missing:
+        raise MeasureError(f"{log}: no line for {', '.join(missing)}, so the twists that the "
+                           "deck applied are unknown")
+    return applied
 
 
 def mismatch(run_dir, vdd):
@@ -44,12 +55,10 @@ def mismatch(run_dir, vdd):
 
     # the deck sets the twists itself, so a rule that differs would judge another circuit
     applied = applied_twists(run_dir)
-    if applied:
-        for k, twist in enumerate(twists, 1):
-            if applied.get(k) != twist:
-                raise MeasureError(
-                    f"{run_dir / 'run.log'}: the deck applied twist_{k} = {applied.get(k)}, "
-                    f"the rule gives {twist}")
+    for k, twist in enumerate(twists, 1):
+        if applied[k] != twist:
+            raise MeasureError(f"{run_dir / 'run.log'}: the deck applied twist_{k} = {applied[k]}, "
+                               f"the rule gives {twist}")
 
     path = run_dir / "mm_crossed.txt"
     crossed_columns = boundary_columns()[:-2] + cores
