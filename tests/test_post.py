@@ -637,7 +637,8 @@ def test_environment_must_be_set(run_dir, capsys, monkeypatch):
 
 
 def test_unknown_bench_fails(run_dir, capsys):
-    assert run(capsys, "noise")[0] == 1
+    status, _, error = run(capsys, "nosuchbench")
+    assert status == 1 and "usage: python3 -m tameas.posts" in error
     assert run(capsys)[0] == 1
 
 
