@@ -23,9 +23,10 @@ vtw3 ctl_tw3 0 0
 vtw4 ctl_tw4 0 0
 
 .control
-* reltol 1e-4 rather than the project's 1e-5 halves the run time. On one sample at tt it moved
-* the input-referred offsets by at most 0.006 ps, the gain by 0.6 %, a stage-output beta by at
-* most 0.55 ps and a crossbar skew by at most 0.1 ps, and left every arbiter read unchanged.
+* reltol 1e-4 rather than the project's 1e-5 halves the run time. Against 1e-5 on this deck at
+* tt, samples 1 to 3, it moved the input-referred offsets by at most 0.008 ps, the gain by 0.7 %,
+* a stage-output beta by at most 0.17 ps, a crossbar skew by at most 0.15 ps and a sample's
+* 0.81 x before^2 - after^2 by at most 196 ps2, and left every arbiter read and pattern unchanged.
 option reltol=1e-4
 save in_a in_b xchain.n0a xchain.n0b xchain.n1a xchain.n1b xchain.n2a xchain.n2b
 + xchain.n3a xchain.n3b xchain.n4a xchain.n4b out_a out_b test_edge af1 af2 af3 af4 bf1 bf2 bf3 bf4
@@ -68,13 +69,21 @@ alter vtw2 dc = $&level2
 alter vtw3 dc = $&level3
 alter vtw4 dc = $&level4
 
-* the 0 ps pulse alone opens each later run. Only rising edges are measured, so the run ends
-* 0.1 ns before the inputs fall, 2.3 ns after the latest output edge of the 30 samples at tt
+* the 0 ps pulse alone opens each later run, which ends 2 ns after the later output edge of the
+* untwisted 0 ps pulse, so that the window follows the corner's latency
+meas tran zero_out_a when v(out_a)=$&vdd_half rise=2
+meas tran zero_out_b when v(out_b)=$&vdd_half rise=2
+let latest = (zero_out_a + zero_out_b + abs(zero_out_a - zero_out_b)) / 2
+let stop_at = latest - 30e-9 + 5e-9 + 2e-9
+let window_ns = stop_at * 1e9
+echo window_ns = $&window_ns
+* a variable rather than a vector, because each run opens a plot of its own
+set stop_time = "$&stop_at"
 alter @vsa[pulse] = [ 0 $&vdd_level 5n $&rise_time $&rise_time 12.5n 25n 1 ]
 alter @vsb[pulse] = [ 0 $&vdd_level 5n $&rise_time $&rise_time 12.5n 25n 1 ]
 
 * twisted by the rule
-tran 1p 17.4n 0 20p
+tran 1p $stop_time 0 20p
 wrdata mm_twisted.txt in_a in_b xchain.n0a xchain.n0b xchain.n1a xchain.n1b xchain.n2a xchain.n2b
 + xchain.n3a xchain.n3b xchain.n4a xchain.n4b out_a out_b
 
@@ -83,7 +92,7 @@ alter vtw1 dc = $&vdd_level
 alter vtw2 dc = $&vdd_level
 alter vtw3 dc = $&vdd_level
 alter vtw4 dc = $&vdd_level
-tran 1p 17.4n 0 20p
+tran 1p $stop_time 0 20p
 wrdata mm_crossed.txt in_a in_b xchain.n0a xchain.n0b xchain.n1a xchain.n1b xchain.n2a xchain.n2b
 + xchain.n3a xchain.n3b xchain.n4a xchain.n4b
 + xchain.xs1.core_a xchain.xs1.core_b xchain.xs2.core_a xchain.xs2.core_b

@@ -28,7 +28,8 @@ vtw4 ctl_tw4 0 0
 
 .control
 * run at reltol 1e-4 with 50 ps steps where nothing moves, because a runt is a fraction of
-* a nanosecond or of the supply
+* a nanosecond or of the supply. Against reltol 1e-5 on this deck at tt it left every count
+* unchanged and moved the stage-1 input edges by at most 0.01 ps
 option reltol=1e-4
 save in_a in_b xchain.n0a xchain.n0b test_mode
 tran 1p 183n 0 50p

@@ -1,14 +1,25 @@
-* chain transfer over dTin = -10 to +10 ps in 2 ps steps at 40 MHz
+* chain transfer over dTin = -10 to +10 ps in 2 ps steps at 40 MHz, in an order that alternates sign
 
 .include chain_fixture.spice
 .include controls_idle.spice
 
 .param period=25n width=12.5n rise=30p start=5n
-.param step=2p first=-10p
 
-* edge b runs one step later each period, so pulse j has dT = first + j*step
+* dT changes sign and size from each pulse to the next: 0, +10, -10, +8, -8, +6, -6, +4, -4,
+* +2, -2 ps
 vsa src_a 0 pulse(0 {vdd} {start} {rise} {rise} {width} {period})
-vsb src_b 0 pulse(0 {vdd} {start+first} {rise} {rise} {width} {period+step})
+vsb src_b 0 pwl(0 0
++ {start+0*period+0p} 0 {start+0*period+0p+rise} {vdd} {start+0*period+0p+width} {vdd} {start+0*period+0p+width+rise} 0
++ {start+1*period+10p} 0 {start+1*period+10p+rise} {vdd} {start+1*period+10p+width} {vdd} {start+1*period+10p+width+rise} 0
++ {start+2*period-10p} 0 {start+2*period-10p+rise} {vdd} {start+2*period-10p+width} {vdd} {start+2*period-10p+width+rise} 0
++ {start+3*period+8p} 0 {start+3*period+8p+rise} {vdd} {start+3*period+8p+width} {vdd} {start+3*period+8p+width+rise} 0
++ {start+4*period-8p} 0 {start+4*period-8p+rise} {vdd} {start+4*period-8p+width} {vdd} {start+4*period-8p+width+rise} 0
++ {start+5*period+6p} 0 {start+5*period+6p+rise} {vdd} {start+5*period+6p+width} {vdd} {start+5*period+6p+width+rise} 0
++ {start+6*period-6p} 0 {start+6*period-6p+rise} {vdd} {start+6*period-6p+width} {vdd} {start+6*period-6p+width+rise} 0
++ {start+7*period+4p} 0 {start+7*period+4p+rise} {vdd} {start+7*period+4p+width} {vdd} {start+7*period+4p+width+rise} 0
++ {start+8*period-4p} 0 {start+8*period-4p+rise} {vdd} {start+8*period-4p+width} {vdd} {start+8*period-4p+width+rise} 0
++ {start+9*period+2p} 0 {start+9*period+2p+rise} {vdd} {start+9*period+2p+width} {vdd} {start+9*period+2p+width+rise} 0
++ {start+10*period-2p} 0 {start+10*period-2p+rise} {vdd} {start+10*period-2p+width} {vdd} {start+10*period-2p+width+rise} 0)
 
 .control
 * ngspice's default trtol of 7 in place of the project's 1, as in the sweep bench, where it took

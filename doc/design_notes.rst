@@ -575,3 +575,36 @@ output buffer then loses stage 4's first output edge at −290 ps, where stage 4
 copies of the stage-3 output inverters, so the model bench ends in an error there rather than
 with a gain. The fault is therefore judged by the gain row, which keeps every edge at every
 corner.
+
+The slip is now judged by the gain row at the fast, hot, low-supply crossing (ff, 1.7 V, 100 °C),
+where it takes the gain from about 159 to 260.1 with every edge present (clean-clone CI run of
+the tree that made the change). That row is one sweep run, where the binding gain row reran the
+sweep at three corners one after the other.
+
+CI time over its aim
+--------------------
+
+The clean-clone CI runs of the model bench and the stage-3 slip took 49.1 min on 8 cores (261
+and 270 CPU-min by the file times of their runs), against an aim of 30 min and a limit of 200
+CPU-min for a 2-core machine. Three causes were found. Every transient ran on ngspice's sparse
+solver, which took about a fifth longer than KLU on the same equations (31.4 s against 26.3 s
+for 55 ns of the sweep deck at tt, with the gain equal within 0.02 %). The arbiter fault reran
+the trim row at every corner, nine trim runs one corner after another, and the stage-3 slip
+reran the sweep at three corners. Every transient now runs on KLU except the noise bench's,
+because ngspice runs no noise analysis under KLU. The arbiter fault is judged by the trim row at
+tt alone (trim_polarity_typical, the same three samples), and the stage-3 slip by the crossing
+row. The next clean-clone run took 21.2 min on 8 cores and 133.6 CPU-min (user and system time
+of the whole ``.ci/run``), with the rows in 15.7 min and the faults in 4.4 min.
+
+Gain after the trim at a relaxed tolerance
+------------------------------------------
+
+The trim bench ran as one transient at reltol 1e-4, whose comment said it moved the gain by
+0.7 %. A copy of the sweep deck at reltol 1e-4 gave 123.4 at tt against 118.8 at the project's
+tolerance (Design review of the architecture, review after the third landing, R23), so the gain rows after the trim (function_typical and function_corners) were judged on a
+figure whose error was larger than a tenth of its margin at ss_hot (168.7 against 200). The
+bench now runs the trim alone at reltol 1e-4, reads the twists at the chain's pins, and then
+holds the sequencer in reset while series sources hold those twists for two pulses at −3 and
++3 ps at the project's tolerance. At tt the gain reads 128.59 against 130.21 from the old deck,
+and at ss_hot 168.71 against 168.7. A third short run applies one 0 ps pulse untwisted for the
+output offset before the trim.

@@ -6,6 +6,8 @@ ratios, kit mismatch and MIM corner parameters, the Lee-Abidi characteristic). A
 of the plan added case S1. After the first circuit was measured (a clean-clone CI run and runs
 outside CI, schematic), the plan and the next work were read again against that run's data and
 the sign-off command's behaviour, which added R11 to R17 and three measured cases (M1 to M3).
+A review of the landed tree by two reviewers who had no part in it added R18 to R28, of which
+R19 to R23 and R28 are in the table so far.
 No limit of the specification was eased by any fix. The last column
 names the run or test that covers each case in this build, and says so plainly where that part
 is not built yet.
@@ -197,6 +199,57 @@ is not built yet.
        extracted, by flattening the temperature and supply slope of the stage gains (the latch
        and delay feedback pmos of every stage).
      - project rows gain_slow_cold and gain_fast_hot_low_supply, and make crossings
+   * - R19
+     - The power bench printed power_mw whatever its edge count, so a stalled chain, which draws
+       less, met the power row, and a unit test asserted that case as a pass.
+     - major
+     - A run that loses an output edge or pairs one out of order prints power_mw as nan, which
+       fails the row. The project row power_edges holds the power bench's edges_missing at 0
+       at tt, where the power row is judged.
+     - unit test test_power_gives_no_figure_with_a_missing_output_edge; rows power and
+       power_edges in CI
+   * - R20
+     - Every chain bench stepped ΔT monotonically, so memory from one race to the next would read
+       as a smooth transfer.
+     - major
+     - The sweep, sweep_wide and power benches apply ΔT in an order that changes sign and size
+       from each pulse to the next, and every pulse is checked against its nominal ΔT. The
+       power bench's order puts 0 ps after races of both signs and prints memory_pct and
+       first_pulse_error_pct. Rows on those figures at every corner belong to R24 and are not
+       built.
+     - unit tests of the order check and of memory_pct; sweep, sweep_wide and power in CI
+   * - R21
+     - The runt bench moves test mode in 1.25 ns steps, counts a swallowed pulse as blocked and
+       prints 0 runts for a buffer that never enables.
+     - major
+     - Not built. The bench is unchanged and the item is listed in signoff/pending.
+     - none yet
+   * - R22
+     - The trim row read the twist pins, not the crossbars, so swapped twist lines inside the
+       chain or a crossbar that does not switch read 0 misses.
+     - major
+     - The trim bench's gain pulses give each stage's sign (its ΔT change over its input's), and
+       a stage whose sign is not (−1)^twist counts as a miss of the trim rows.
+     - unit tests with twist lines 2 and 3 swapped inside the chain and with a crossbar that
+       does not switch; trim rows in CI
+   * - R23
+     - CI took 313 CPU-min, more than a 2-core machine runs in 120 min. A test was never
+       collected, a missing twist_applied line skipped a check, the unknown-bench test used a
+       known bench, and the trim deck's reltol of 1e-4 reached the gain rows after the trim.
+     - major
+     - Every transient but the noise bench's runs on KLU, the two circuit faults rerun
+       single-corner rows, and the model's block benches run at the project's reltol. The test is
+       collected, a missing twist_applied line fails the mismatch post, and the unknown-bench
+       test uses an unknown name. The trim bench's gain runs at the project's tolerance, and the
+       trim, mismatch and runt decks state what their relaxed tolerance moves, measured on each.
+       Each bench's post is a module of its own, with no import circle.
+     - CI time of the clean-clone run in the README; tests/test_imports.py
+   * - R28
+     - Leaving test mode shortly before a rising input edge releases that pulse late on both
+       lines, so the first output after a trim can carry a false ΔT that the runt count passes.
+     - critical
+     - Not built. ta_edge_in is unchanged and the item is listed in signoff/pending as missed.
+     - none yet
 
 Review of the re-twist plan
 ---------------------------

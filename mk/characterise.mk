@@ -4,7 +4,7 @@ CROSSING_BENCHES ?= sweep power trim model
 PERIOD_DIR      := build/period
 PERIODS         ?= 10n,8n,6n,5n,4n
 
-.PHONY: crossings period schematic
+.PHONY: crossings period schematic mismatch-corners
 
 # the crossings of the specification's ranges, outside CI. The passive corners opposite to the
 # transistors need corners of their own, so a configuration that adds them to the project's is
@@ -43,3 +43,11 @@ schematic: cosim
 	mkdir -p $(SCHEMATIC_DIR)
 	$(SIGNOFF) sim $(CONFIG) sweep power noise --corner tt,ss_hot,ff_cold --schematic \
 	  --out $(SCHEMATIC_DIR)/runs | tee $(SCHEMATIC_DIR)/schematic.log
+
+# the mismatch bench at the slow and fast corners, four samples each, outside CI
+MISMATCH_CORNERS_DIR := build/mismatch_corners
+
+mismatch-corners: cosim layout
+	mkdir -p $(MISMATCH_CORNERS_DIR)
+	$(SIGNOFF) sim $(CONFIG) mismatch --corner ss_hot,ff_cold --samples 4 \
+	  --out $(MISMATCH_CORNERS_DIR)/runs | tee $(MISMATCH_CORNERS_DIR)/mismatch_corners.log

@@ -18,7 +18,8 @@ ROOT = Path(__file__).parent.parent
 
 ALPHAS = [3.2, 3.1, 3.0, 3.3]
 BETAS = [0.8 * PS, -6 * PS, 20 * PS, -70 * PS]
-SWEEP = [j * PS for j in range(-5, 6)]
+SWEEP = [value * PS for value in (0, 5, -5, 4, -4, 3, -3, 2, -2, 1, -1)]
+POWER = [value * PS for value in (0, 5, -5, 0, 4, -4, 0, 3, -3, 2, 0, -2, 1, -1)]
 OFFSETS = [30 * PS, 96 * PS, 300 * PS, 800 * PS]
 TAUS = [3.16 * toff / 2 for toff in OFFSETS]
 
@@ -142,15 +143,15 @@ def test_wide_sweep_with_a_lost_edge(run_dir, capsys):
     assert math.isnan(figures["fit_error_pct"])
     assert figures["saturated_points"] == 1
     assert figures["gain_inner"] == pytest.approx(reference, rel=1e-3)
-    assert "pulse 11 at 255.000 ns, dTin +10.00 ps, no edge on out_b" in error
+    assert "pulse 2 at 30.000 ns, dTin +10.00 ps, no edge on out_b" in error
 
 
 def test_wide_sweep_cut_case_pairs_by_pulse():
     cut = read_edge_list(CASES / "wide_sweep_cut_edges.txt")
     full = read_edge_list(CASES / "wide_sweep_edges.txt")
     assert [p.has("out_b") for p in cut].count(False) == 1
-    assert not cut[-1].has("out_b") and cut[-1].dt("in") == pytest.approx(10 * PS, abs=1e-18)
-    for a, b in zip(cut[:-1], full[:-1]):
+    assert not cut[1].has("out_b") and cut[1].dt("in") == pytest.approx(10 * PS, abs=1e-18)
+    for a, b in zip(cut[:1] + cut[2:], full[:1] + full[2:]):
         assert a.dt("out") == b.dt("out")
 
 
@@ -169,8 +170,8 @@ def supply_currents(period=10 * NS):
             "i_vddd": lambda t: 0.1e-3 + 0.5e-3 * np.sin(np.pi * t / period) ** 2}
 
 
-def power_edges():
-    return chain_edges(SWEEP, linear_stage(ALPHAS, BETAS), period=10 * NS)
+def power_edges(stage=None):
+    return chain_edges(POWER, stage or linear_stage(ALPHAS, BETAS), period=10 * NS)
 
 
 def test_power(run_dir, capsys):
@@ -180,22 +181,51 @@ def test_power(run_dir, capsys):
     status, figures, _ = run(capsys, "power")
     assert status == 0
     assert figures["power_mw"] == pytest.approx(VDD * 0.55, rel=1e-3)
-    assert figures["edges_out"] == 11 and figures["edges_missing"] == 0
+    assert figures["edges_out"] == 14 and figures["edges_missing"] == 0
+    assert figures["memory_pct"] < 1e-6
     assert figures["width_ratio_min"] == pytest.approx(4.2 * NS / LATENCY["n4"], rel=1e-5)
 
 
-def test_power_counts_a_missing_output_edge(run_dir, capsys):
+def test_power_gives_no_figure_with_a_missing_output_edge(run_dir, capsys):
     edges = drop(power_edges(), 4, "out_b")
+    write_waves(run_dir / "power.txt", edges, falls=high_times(edges, width=5 * NS),
+                extra=supply_currents())
+    status, figures, error = run(capsys, "power")
+    assert status == 0
+    assert figures["edges_out"] == 13 and figures["edges_missing"] == 1
+    assert math.isnan(figures["power_mw"]) and "so no power figure" in error
+
+
+def test_power_measures_memory_between_races_of_opposite_sign(run_dir, capsys):
+    # a chain whose output carries 1 % of the previous race's output
+    edges = power_edges()
+    previous = [0.0] + [pulse["out_b"] - pulse["out_a"] for pulse in edges[:-1]]
+    for pulse, carried in zip(edges, previous):
+        pulse["out_b"] += 0.01 * carried
     write_waves(run_dir / "power.txt", edges, falls=high_times(edges, width=5 * NS),
                 extra=supply_currents())
     status, figures, _ = run(capsys, "power")
     assert status == 0
-    assert figures["edges_out"] == 10 and figures["edges_missing"] == 1
+
+    # 0 ps follows -5 and -4 ps (negative races) and +2 ps (a positive one)
+    outputs = [pulse["out_b"] - pulse["out_a"] for pulse in edges]
+    gain = np.polyfit(POWER[1:], outputs[1:], 1)[0]
+    spread = max(abs(outputs[10] - outputs[j]) for j in (3, 6))
+    assert figures["memory_pct"] == pytest.approx(spread / (gain * 5 * PS) * 100, rel=1e-3)
+    assert figures["memory_pct"] > 1
+
+
+def test_power_with_inputs_out_of_the_order_fails(run_dir, capsys):
+    edges = chain_edges(SWEEP, linear_stage(ALPHAS, BETAS), period=10 * NS)
+    write_waves(run_dir / "power.txt", edges, falls=high_times(edges, width=5 * NS),
+                extra=supply_currents())
+    status, _, error = run(capsys, "power")
+    assert status == 1 and "expected 14" in error
 
 
 def test_power_pairs_edges_in_order_when_the_latency_exceeds_the_period(run_dir, capsys):
     slow = {stem: 2.4 * latency for stem, latency in LATENCY.items()}
-    edges = chain_edges(SWEEP, linear_stage(ALPHAS, BETAS), period=10 * NS, latency=slow)
+    edges = chain_edges(POWER, linear_stage(ALPHAS, BETAS), period=10 * NS, latency=slow)
     write_waves(run_dir / "power.txt", edges, falls=high_times(edges, width=5 * NS),
                 extra=supply_currents())
     status, figures, _ = run(capsys, "power")
@@ -225,7 +255,8 @@ def test_power_with_a_lost_edge_is_not_complete(run_dir, capsys):
     status, figures, error = run(capsys, "power")
     assert status == 0
     assert figures["edges_complete"] == 0 and math.isnan(figures["gain_steady"])
-    assert "n3a 10 rising edges" in error
+    assert math.isnan(figures["power_mw"])
+    assert "n3a 13 rising edges" in error
 
 
 def test_power_with_the_source_sign_fails(run_dir, capsys):
@@ -484,9 +515,16 @@ TRIM_POLARITIES = (1, 0, 0, 0)
 
 
 def trim_waves(run_dir, twists=None, polarities=TRIM_POLARITIES, undecided=(0, 0, 0, 0), done=1,
-               lost=None, test=TRIM_TEST):
+               lost=None, test=TRIM_TEST, chain_twists=None, held=None):
+    """The three files of the trim bench: the procedure, the gain pulses and the untwisted pulse.
+
+    chain_twists is the pattern that the crossbars really apply in the gain pulses, where it
+    differs from the twist pins, and held the levels of the twist pins in that run.
+    """
     twists = twist_rule(polarities) if twists is None else twists
-    pulses = chain_edges([-3 * PS, 3 * PS], linear_stage(ALPHAS, BETAS, twists), start=705 * NS)
+    chain_twists = twists if chain_twists is None else chain_twists
+    held = twists if held is None else held
+
     edge_at = 25 * NS
     shorted = {}
     for k, dt in enumerate(test, 1):
@@ -494,16 +532,24 @@ def trim_waves(run_dir, twists=None, polarities=TRIM_POLARITIES, undecided=(0, 0
         shorted[f"n{k}b"] = edge_at + k * 0.5 * NS + dt
     if lost:
         shorted[lost] = None
-    pulses.insert(0, shorted)
     extra = sequencer_levels(twists, polarities, undecided, done)
     extra["test_edge"] = line([edge_at], [edge_at + 40 * NS])
-    write_waves(run_dir / "trim.txt", pulses, extra=extra)
+    write_waves(run_dir / "trim.txt", [shorted], extra=extra, stop=690 * NS)
+
+    def pins(levels):
+        return {f"twist{k + 1}": (lambda time, bit=levels[k]: np.full_like(time, VDD * bit))
+                for k in range(4)}
+
+    pulses = chain_edges([-3 * PS, 3 * PS], linear_stage(ALPHAS, BETAS, chain_twists))
+    write_waves(run_dir / "trim_gain.txt", pulses, extra=pins(held))
+    plain = chain_edges([0.0], linear_stage(ALPHAS, BETAS))
+    write_waves(run_dir / "trim_untwisted.txt", plain, extra=pins([0, 0, 0, 0]))
 
 
 def sequencer_levels(twists, polarities=(1, 1, 1, 1), undecided=(0, 0, 0, 0), done=1):
-    """Columns of the sequencer's outputs, settled at their final bits after 690 ns."""
+    """Columns of the sequencer's outputs, settled at their final bits after 680 ns."""
     def level(bit):
-        return lambda time: np.where(time > 690 * NS, VDD * bit, 0.0)
+        return lambda time: np.where(time > 680 * NS, VDD * bit, 0.0)
     columns = {"trim_done": level(done)}
     for k in range(4):
         columns[f"pol{k + 1}"] = level(polarities[k])
@@ -518,12 +564,18 @@ def test_trim(run_dir, capsys):
     assert status == 0
     assert figures["gain"] == pytest.approx(np.prod(ALPHAS), rel=1e-5)
     rule = twist_rule(TRIM_POLARITIES)
+    offset = cascade(ALPHAS, BETAS, rule, 0.0)
+    assert figures["offset_out_after_ps"] == pytest.approx(offset / PS, abs=1e-3)
+    assert figures["offset_out_untwisted_ps"] == pytest.approx(
+        cascade(ALPHAS, BETAS, [0, 0, 0, 0], 0.0) / PS, abs=1e-3)
     for k in range(4):
         assert figures[f"test_dt_{k + 1}_ps"] == pytest.approx(TRIM_TEST[k] / PS, abs=1e-4)
         assert figures[f"rule_twist_{k + 1}"] == rule[k]
         assert figures[f"twist_{k + 1}"] == rule[k]
         assert figures[f"seq_polarity_{k + 1}"] == TRIM_POLARITIES[k]
+        assert figures[f"stage_sign_{k + 1}"] == (-1) ** rule[k]
     assert [figures[f"eligible_{k}"] for k in range(1, 5)] == [1, 1, 0, 1]
+    assert figures["sign_misses"] == 0
     assert figures["misses"] == 0
 
 
@@ -551,6 +603,35 @@ def test_trim_counts_twist_lines_that_differ_from_the_rule(run_dir, capsys):
     assert figures["twist_misses"] == 2 and figures["misses"] == 2
 
 
+def test_trim_counts_stages_whose_crossbar_ignores_its_pin(run_dir, capsys):
+    # twist lines 2 and 3 swapped inside the chain: the pins read the rule, the stages do not
+    rule = twist_rule(TRIM_POLARITIES)
+    inside = [rule[0], rule[2], rule[1], rule[3]]
+    assert inside != rule
+    trim_waves(run_dir, chain_twists=inside)
+    status, figures, _ = run(capsys, "trim")
+    assert status == 0
+    assert figures["twist_misses"] == 0
+    assert figures["sign_misses"] == 2 and figures["misses"] == 2
+
+
+def test_trim_counts_a_crossbar_that_does_not_switch(run_dir, capsys):
+    rule = twist_rule(TRIM_POLARITIES)
+    stuck = list(rule)
+    stuck[rule.index(1)] = 0
+    trim_waves(run_dir, chain_twists=stuck)
+    status, figures, _ = run(capsys, "trim")
+    assert status == 0
+    assert figures["sign_misses"] == 1 and figures["misses"] == 1
+
+
+def test_trim_fails_when_the_twists_did_not_hold(run_dir, capsys):
+    rule = twist_rule(TRIM_POLARITIES)
+    trim_waves(run_dir, held=[1 - rule[0], *rule[1:]])
+    status, _, error = run(capsys, "trim")
+    assert status == 1 and "twist1 strays" in error
+
+
 def test_trim_fails_when_the_sequencer_never_finished(run_dir, capsys):
     trim_waves(run_dir, done=0)
     status, _, error = run(capsys, "trim")
@@ -565,13 +646,20 @@ def test_trim_fails_without_a_test_mode_edge(run_dir, capsys):
 
 def test_trim_fails_without_the_pulses_after(run_dir, capsys):
     trim_waves(run_dir)
-    path = run_dir / "trim.txt"
+    path = run_dir / "trim_gain.txt"
     text = path.read_text().splitlines()
     header = text[0].split()
     keep = [j for j, name in enumerate(header) if name not in ("out_b",)]
     path.write_text("\n".join(" ".join(line.split()[j] for j in keep) for line in text) + "\n")
     status, _, error = run(capsys, "trim")
     assert status == 1 and "no column out_b" in error
+
+
+def test_trim_fails_without_the_untwisted_pulse(run_dir, capsys):
+    trim_waves(run_dir)
+    (run_dir / "trim_untwisted.txt").unlink()
+    status, _, error = run(capsys, "trim")
+    assert status == 1 and "trim_untwisted.txt" in error
 
 
 # runt
@@ -644,7 +732,8 @@ def test_unknown_bench_fails(run_dir, capsys):
 
 def test_check_prints_every_edge(run_dir, capsys):
     path = write_waves(run_dir / "sweep.txt",
-                       drop(chain_edges(SWEEP[:3], linear_stage(ALPHAS, BETAS)), 2, "out_a"))
+                       drop(chain_edges([-5 * PS, -4 * PS, -3 * PS], linear_stage(ALPHAS, BETAS)),
+                            2, "out_a"))
     assert main(["check", str(path), "1.8"]) == 0
     out = capsys.readouterr().out.splitlines()
     assert out[1].split()[:3] == ["pulse", "in_a", "in_b"]

@@ -5,15 +5,35 @@ from .. import MeasureError
 from ..edges import MissingEdge, Pulse
 from ..fit import fit_error_pct
 from ..stages import STAGES, boundary_columns, width_ratio
-from .common import PS, load, main, note
+from .common import PS, expect_inputs, load, main, note
+
+
+# the deck's order of dTin: each pulse changes sign and size, and 0 ps follows races of both signs
+ORDER = [value * PS for value in (0, 5, -5, 0, 4, -4, 0, 3, -3, 2, 0, -2, 1, -1)]
+
+
+def memory_pct(pulses, gain):
+    """Largest spread of the output between pulses of equal dTin after races of opposite sign.
+
+    The first pulse follows the idle time, not a race, so it is left out. In % of full scale.
+    """
+    after = {}
+    for previous, pulse in zip(pulses, pulses[1:]):
+        nominal = round(pulse.dt("in") / PS)
+        sign = 1 if previous.dt("in") > 0 else -1
+        after.setdefault(nominal, {}).setdefault(sign, []).append(pulse.dt("out"))
+    spreads = [abs(high - low) for signs in after.values() if len(signs) == 2
+               for high in signs[1] for low in signs[-1]]
+    if not spreads:
+        raise MeasureError("no dTin follows races of both signs")
+    return max(spreads) / (gain * 5 * PS) * 100
 
 
 def power(run_dir, vdd):
     path = run_dir / "power.txt"
     columns = boundary_columns()
     edges, windowed = load(path, vdd, columns + ["i_vdda", "i_vddd"])
-    if len(windowed) < 2:
-        raise MeasureError(f"{path}: {len(windowed)} pulse, need 2 to average over whole periods")
+    expect_inputs(windowed, ORDER, path)
 
     waves = edges.waves
     first, last = windowed[0].source, windowed[-1].source
@@ -36,25 +56,36 @@ def power(run_dir, vdd):
     if not ratios:
         note(f"{path}: no pulse has the edges for a width ratio")
 
+    # a chain that lost or reordered an edge draws less than one at the rate, so its power
+    # is printed as nan and fails while the bench still reports its edges
+    power_mw = vdd * current * 1e3
+    complete = bool(ordered) and out == len(pulses)
+    if not complete:
+        note(f"{path}: {len(pulses) - out} of {len(pulses)} output edges missing or out of order, "
+             f"so no power figure (the supplies averaged {power_mw:.4g} mW)")
+        power_mw = math.nan
+
     # the first pulse after the idle time starts from fully reset latches, so the steady
     # transfer is fitted without it and its own deviation is printed apart
-    gain = error = first = math.nan
-    if ordered and len(ordered) >= 3:
+    gain = error = first = memory = math.nan
+    if complete:
         steady = ordered[1:]
         line, error = fit_error_pct([p.dt("in") for p in steady], [p.dt("out") for p in steady],
                                     5 * PS)
         gain = line.slope
         head = ordered[0]
         first = (head.dt("out") - line.slope * head.dt("in") - line.intercept) / (gain * 5 * PS) * 100
+        memory = memory_pct(ordered, gain)
     return [
-        ("power_mw", vdd * current * 1e3),
+        ("power_mw", power_mw),
         ("edges_out", out),
         ("edges_missing", len(pulses) - out),
         ("width_ratio_min", min(ratios) if ratios else math.nan),
-        ("edges_complete", int(bool(ordered))),
+        ("edges_complete", int(complete)),
         ("gain_steady", gain),
         ("fit_error_steady_pct", error),
         ("first_pulse_error_pct", first),
+        ("memory_pct", memory),
     ]
 
 

@@ -1,17 +1,18 @@
 import sys
 
-from .. import MeasureError
 from ..fit import fit_error_pct
 from ..stages import boundary_columns, input_range, stage_fits, width_ratio
-from .common import PS, load, main, require_all
+from .common import PS, expect_inputs, load, main, require_all
+
+# the deck's order of dTin, which changes sign and size from each pulse to the next
+ORDER = [value * PS for value in (0, 5, -5, 4, -4, 3, -3, 2, -2, 1, -1)]
 
 
 def sweep(run_dir, vdd):
     path = run_dir / "sweep.txt"
     columns = boundary_columns()
     edges, pulses = load(path, vdd, columns)
-    if len(pulses) < 3:
-        raise MeasureError(f"{path}: {len(pulses)} pulses, need at least 3 for a fit")
+    expect_inputs(pulses, ORDER, path)
     require_all(pulses, columns)
 
     line, error = fit_error_pct([p.dt("in") for p in pulses], [p.dt("out") for p in pulses], 5 * PS)

@@ -4,15 +4,19 @@ import sys
 from .. import MeasureError
 from ..fit import fit_error_pct
 from ..stages import chain_fit
-from .common import PS, load, main
+from .common import PS, expect_inputs, load, main
 
 # a point stepped to exactly +-5 ps can measure a little beyond it at the pins
 INNER_LIMIT = 5.25 * PS
+
+# the deck's order of dTin, which changes sign and size from each pulse to the next
+ORDER = [value * PS for value in (0, 10, -10, 8, -8, 6, -6, 4, -4, 2, -2)]
 
 
 def sweep_wide(run_dir, vdd):
     path = run_dir / "sweep_wide.txt"
     _, pulses = load(path, vdd, ["in_a", "in_b", "out_a", "out_b"])
+    expect_inputs(pulses, ORDER, path)
     complete = [p for p in pulses if p.has("out_a", "out_b")]
     saturated = [p for p in pulses if not p.has("out_a", "out_b")]
 

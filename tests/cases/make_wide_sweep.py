@@ -17,8 +17,8 @@ LATENCIES = [0.1 * NS, 0.1 * NS, 0.3 * NS, 0.9 * NS, 2.4 * NS, 0.1 * NS]
 
 START = 5 * NS
 PERIOD = 25 * NS
-STEP = 2 * PS
-POINTS = 11
+# the bench's order, which changes sign and size from each pulse to the next
+ORDER = [value * PS for value in (0, 10, -10, 8, -8, 6, -6, 4, -4, 2, -2)]
 
 COLUMNS = ["in_a", "in_b", "n0a", "n0b", "n1a", "n1b", "n2a", "n2b", "n3a", "n3b",
            "n4a", "n4b", "out_a", "out_b"]
@@ -32,7 +32,7 @@ def stage(k, dt):
 
 def pulse(j):
     source = START + j * PERIOD
-    dt = -10 * PS + j * STEP
+    dt = ORDER[j]
     times = [source, source + dt]
     for boundary in range(6):
         if 1 <= boundary <= 4:
@@ -53,15 +53,16 @@ def write(path, rows, title):
 
 def main():
     here = Path(__file__).resolve().parent
-    rows = [pulse(j) for j in range(POINTS)]
+    rows = [pulse(j) for j in range(len(ORDER))]
     write(here / "wide_sweep_edges.txt", rows,
-          "synthetic edges, not a simulation, dTin -10 to +10 ps, times in ns")
+          "synthetic edges, not a simulation, dTin over -10 to +10 ps in the bench's order, times in ns")
 
     # the +10 ps point loses its later output edge, as an overflowing stage 4 would
     cut = [list(times) for times in rows]
-    cut[-1][COLUMNS.index("out_b")] = None
+    cut[ORDER.index(10 * PS)][COLUMNS.index("out_b")] = None
     write(here / "wide_sweep_cut_edges.txt", cut,
-          "synthetic edges, not a simulation, dTin -10 to +10 ps with out_b lost at +10 ps, times in ns")
+          "synthetic edges, not a simulation, dTin over -10 to +10 ps in the bench's order with out_b "
+          "lost at +10 ps, times in ns")
 
 
 if __name__ == "__main__":
