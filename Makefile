@@ -7,7 +7,8 @@ SIGNOFF ?= signoff
 
 all: cosim layout
 
-include mk/logic.mk mk/model.mk mk/retwist.mk mk/flow.mk mk/layout.mk mk/characterise.mk mk/plots.mk
+include mk/logic.mk mk/model.mk mk/retwist.mk mk/flow.mk mk/layout.mk mk/characterise.mk mk/plots.mk \
+  mk/mtbf.mk
 
 typical: cosim layout
 	$(SIGNOFF) sim $(CONFIG) sweep power --corner tt
