@@ -746,6 +746,102 @@ activity in which inputs_low does not fall once and rise once (row quiet_output)
 
 These come from ``signoff sim`` of the quiet bench on this design, stage 1 extracted.
 
+Synchroniser MTBF
+-----------------
+
+In the routed netlist, a_first, b_first and inputs_low each pass two sky130_fd_sc_hd__dfrtp_1
+flops, and edge_flag passes two sky130_fd_sc_hd__dfstp_1 flops. A data edge close to the clock
+edge leaves the first flop's master latch near its balance point, and the clock-to-Q delay then
+grows as t_cq = t_0 − τ·ln(Δ), where Δ is how far the data edge arrives ahead of the balance
+point. A synchroniser fails when t_cq exceeds the clock period less the second flop's setup
+time, that is, when the first flop needs more than its resolution time t_r beyond its nominal
+clock-to-Q. This happens in a window of T_0·e^(−t_r/τ) around the balance point, with
+T_0 = e^((t_0 − t_cq,nominal)/τ), so the MTBF of one synchroniser is
+e^(t_r/τ) / (T_0·f_clk·f_data). The setup time is that of the Liberty file of the same corner
+at the simulated slews, and t_r is 9.3 to 9.5 ns at the slow corner and 100 MHz.
+
+The bench (bench/mtbf.sp) drives the flop's clock through a sky130_fd_sc_hd__clkbuf_16 and its
+data through a sky130_fd_sc_hd__clkdlybuf4s15_1, as in the routed netlist, and loads Q with the
+second flop. Every case takes 31 runs: a bisection finds the balance point to 1.2 × 10⁻¹⁶ s,
+and a sweep reads t_cq with the data from 10⁻¹² s down to 10⁻¹⁵ s ahead of it. The fit starts
+at the first point delayed by 2τ or more and ends where half a decade no longer adds the
+fitted step within 15 %, because the solver scatters the balance point by about 10⁻¹⁵ s. Every
+fit holds five points. Data that misses the edge moves Q by 6 mV at most, so the window lies on
+the captured side alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Flop and data edge
+     - τ, ps
+     - T_0, s
+     - Nominal t_cq, ps
+   * - tt, 1.8 V, 27 °C
+     - dfrtp_1, rising
+     - 43.2
+     - 4.9 × 10⁻¹²
+     - 198
+   * - tt, 1.8 V, 27 °C
+     - dfrtp_1, falling
+     - 40.9
+     - 9.7 × 10⁻¹²
+     - 212
+   * - tt, 1.8 V, 27 °C
+     - dfstp_1, rising
+     - 39.0
+     - 4.8 × 10⁻¹²
+     - 317
+   * - ss, 1.60 V, 100 °C
+     - dfrtp_1, rising
+     - 104.1
+     - 7.7 × 10⁻¹²
+     - 331
+   * - ss, 1.60 V, 100 °C
+     - dfrtp_1, falling
+     - 100.2
+     - 2.2 × 10⁻¹¹
+     - 354
+   * - ss, 1.60 V, 100 °C
+     - dfstp_1, rising
+     - 127.2
+     - 5.5 × 10⁻¹²
+     - 543
+
+The data rates are the worst the design allows. inputs_low rises and falls once for each input
+pulse, 200 M transitions/s at 100 MHz pulses. A winning arbiter line rises at each of the nine
+test edges of a trim and falls after it, 18 transitions in 67 cycles with trims run back to
+back. edge_flag rises at most once for each pulse, 100 M transitions/s, and falls a fixed time
+after a clk edge. Every rate is taken at a phase uniform against clk.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - inputs_low, 200 M transitions/s
+     - Each arbiter line, trims back to back
+     - Failure probability of one arbiter line per trim
+     - edge_flag
+     - Whole sequencer (ten synchronisers)
+   * - tt, 1.8 V, 27 °C
+     - 5.8 × 10⁸⁵ years
+     - 4.3 × 10⁸⁶ years
+     - 5.0 × 10⁻¹⁰¹
+     - 1.0 × 10⁹⁵ years
+     - 2.8 × 10⁸⁵ years
+   * - ss, 1.60 V, 100 °C
+     - 1.7 × 10²⁷ years
+     - 1.3 × 10²⁸ years
+     - 1.7 × 10⁻⁴²
+     - 4.1 × 10¹⁹ years
+     - 4.1 × 10¹⁹ years
+
+These come from ``make mtbf``, outside CI, on the schematic of the kit cells with no extracted
+wiring (30 fF on the clock leaf, 5 fF on the data line and 2 fF on Q). The slow corner is the
+flow's timing corner, below the 1.7 V of the rated supply. The figures extend the fit from
+10⁻¹⁵ s to windows of 10⁻⁴³ s and less, so they show a wide margin rather than a lifetime. One
+run takes 4.7 CPU-minutes in six ngspice runs of one thread, two at a time.
+
 Trim and test mode on transistors
 ---------------------------------
 
