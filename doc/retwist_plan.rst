@@ -213,6 +213,8 @@ quiet_output holds its misses at 0 in CI. Its load and power are part of the cha
 power bench counts them.
 
 Not built: the polarity test on transistors with both crossbar states and running inputs, the
-runt bench with a request input and a fine phase sweep at the slow and fast crossings, and an
-MTBF figure and a placement rule for the synchronisers. The flow's constraints time inputs_low
-like the arbiter lines.
+runt bench with a request input and a fine phase sweep at the slow and fast crossings, and a
+placement rule for the synchronisers. At the flow's slow corner (ss, 1.60 V, 100 °C) the
+inputs_low synchroniser has an MTBF of 1.7 × 10²⁷ years at 200 M transitions/s, and the whole
+sequencer one of 4.1 × 10¹⁹ years, set by the edge flag's synchroniser (datasheet, Synchroniser
+MTBF). The flow's constraints time inputs_low like the arbiter lines.
