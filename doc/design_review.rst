@@ -370,4 +370,5 @@ is built and which check covers it. "Re-twist bench" is ``make -s retwist-bench`
        inputs_low output is built in ta_edge_in and ta_chain, one minimum inverter on the
        latch's open_b node, and the quiet bench checks it at every corner (row quiet_output).
        Its load and power are in every chain bench, the power bench among them. No placement
-       rule and no MTBF figure are set.
+       rule is set. The synchronisers' MTBF at the slow corner is 4.1 × 10¹⁹ years for the whole
+       sequencer (datasheet, Synchroniser MTBF, make mtbf outside CI).

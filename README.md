@@ -98,7 +98,8 @@ From a fresh clone:
 
 `make corners` repeats the sweep and power benches at every corner, `make mismatch SEED=7`
 runs 30 samples of the mismatch and arbiter benches, `make mismatch-corners` runs four samples
-of the mismatch bench at ss_hot and ff_cold, and `make trim` runs the production trim
+of the mismatch bench at ss_hot and ff_cold, `make mtbf` characterises the synchroniser flops,
+and `make trim` runs the production trim
 by the sequencer on the transistor chain at tt. `make period` runs the power bench over periods
 of 4 to 10 ns at every corner, `make crossings` runs the sweep, power, trim and model benches at
 the crossings of the supply and temperature ranges and at passive corners opposite to the
