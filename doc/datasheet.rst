@@ -173,32 +173,32 @@ Characteristics
      - ff_cold
    * - total gain, least-squares slope over ±5 ps, 40 MHz
      - 50 to 200
-     - 118.8
-     - 150.7
+     - 119.0
+     - 150.9
      - 101.0
    * - deviation from the best-fit line, % of full scale
      - ≤ 5
-     - 0.54
-     - 0.74
-     - 1.20
+     - 0.62
+     - 0.41
+     - 1.16
    * - stage gains α1 to α4
      -
      - 3.10, 3.11, 3.37, 3.65
-     - 3.20, 3.33, 3.58, 3.92
-     - 3.03, 3.11, 3.29, 3.30
+     - 3.21, 3.32, 3.57, 3.92
+     - 3.03, 3.10, 3.29, 3.30
    * - slope of dT(n0) against dT(in), the input side
      - 1 within 1 % (plan)
-     - 1.0033
-     - 1.0100
-     - 0.9920
+     - 1.0009
+     - 1.0079
+     - 0.9903
    * - gain after the trim by the sequencer (d_cosim)
      - 50 to 200
-     - 130.3
+     - 128.6
      - 168.7
-     - 105.4
+     - 104.9
    * - power at 100 MHz, mW
      - ≤ 1
-     - 0.951
+     - 0.959
      -
      -
    * - added jitter, input-referred, ps rms (.noise estimate)
@@ -208,19 +208,20 @@ Characteristics
      - 0.041
    * - deviation over ±10 ps, % (stretch)
      - ≤ 5
-     - 2.45
-     - 1.12
-     - 5.99
+     - 2.47
+     - 0.94
+     - 6.01
    * - model gain against the chain
      - ≤ 5 %
-     - 1.20 %
-     - 1.02 %
-     - 0.99 %
+     - 0.19 %
+     - 0.19 %
+     - 0.20 %
 
 .. image:: transfer.png
    :width: 80%
 
-Every figure in the table comes from CI, with stage 1 extracted. The gain figures come from the
+Every figure in the table comes from the clean-clone CI run of commit 657371b, with stage 1
+extracted. The gain figures come from the
 sweep bench, except the gain after the trim, which comes from the trim bench without mismatch.
 The input-side slope is taken from the sweep's waves over its eleven pulses. The sweep benches
 run at trtol 7, which moved the gain by 0.3 % at tt and the input-side slope at ss_hot from 1.0081
@@ -231,7 +232,7 @@ sequencer set, so its gain differs from the sweep's by the twisted stages (Desig
 ``make plots`` from CI's sweep runs) shows the transfer and its deviation from the fitted line.
 
 At the crossings of the supply and temperature ranges (CI rows of the sweep bench) the gain is
-64.6 at ss, 1.7 V, −20 °C and 164.2 at ff, 1.7 V, 100 °C. The stage gains are 2.85, 2.52, 2.78
+64.6 at ss, 1.7 V, −20 °C and 164.4 at ff, 1.7 V, 100 °C. The stage gains are 2.85, 2.52, 2.78
 and 3.25 at the slow, cold crossing and 3.42, 3.61, 3.65 and 3.64 at the fast, hot one, and the
 input-side slope is 0.9995 and 1.0069. Both crossings lie inside 57.5 to 174, the range that
 leaves 15 % to each limit.
@@ -399,43 +400,43 @@ does (stage 4 at the project's trtol of 1). Stage 1 is extracted throughout.
      - ss_hot
      - ff_cold
    * - ta_edge_in
-     - 1.0037 (−0.002)
-     - 1.0098 (−0.003)
-     - 0.9972 (−0.002)
+     - 1.0010 (−0.002)
+     - 1.0082 (−0.003)
+     - 0.9906 (−0.002)
    * - stage 1
-     - 3.089 (0.082)
-     - 3.196 (0.283)
-     - 2.966 (−0.115)
+     - 3.098 (0.092)
+     - 3.204 (0.364)
+     - 3.025 (−0.091)
    * - stage 2
-     - 3.128 (0.100)
-     - 3.375 (0.198)
-     - 3.121 (0.059)
+     - 3.116 (−0.002)
+     - 3.330 (−0.008)
+     - 3.107 (−0.007)
    * - stage 3
-     - 3.341 (−0.028)
-     - 3.500 (−0.113)
-     - 3.255 (0.042)
+     - 3.363 (0.002)
+     - 3.562 (−0.050)
+     - 3.287 (0.009)
    * - stage 4
-     - 3.675 (−0.120)
-     - 3.945 (0.038)
-     - 3.308 (0.042)
+     - 3.648 (0.008)
+     - 3.924 (−0.003)
+     - 3.292 (−0.005)
    * - ta_edge_out
-     - 1.0096 (0.034)
-     - 1.0120 (0.080)
-     - 1.0056 (−0.032)
+     - 1.0014 (0.012)
+     - 1.0022 (−0.015)
+     - 1.0002 (0.024)
    * - model gain
-     - 120.2
-     - 152.2
-     - 99.95
+     - 118.75
+     - 150.64
+     - 100.77
    * - chain gain, sweep
-     - 118.8
-     - 150.7
-     - 100.96
+     - 118.98
+     - 150.92
+     - 100.98
    * - model against chain (limit 5 %)
-     - 1.20 %
-     - 1.02 %
-     - 0.99 %
+     - 0.19 %
+     - 0.19 %
+     - 0.20 %
 
-All figures in the table come from CI (model bench). The β values are the layout's and the
+All figures in the table come from the clean-clone CI run of commit 657371b (model bench). The β values are the layout's and the
 schematic's own asymmetry, since corner runs have no mismatch.
 
 Behind copies of the preceding stage's output inverters, fed from the sources, stage 2 gained
@@ -531,29 +532,28 @@ Over the 30 samples at tt (CI):
      - Status
    * - input-referred offset after trim, worst sample
      - ≤ 3 ps
-     - 2.58 ps (sample 7)
+     - 2.57 ps (sample 10)
      - met
    * - mean of 0.81·before² − after² (RMS ratio ≤ 0.9)
      - ≥ 0
-     - 25586 ps²
+     - 14369 ps²
      - met
    * - mean of matches − 0.95·eligible
      - ≥ 0
-     - 0.012 (83 of 87 eligible stages read right)
+     - 0.095 (76 of 77 eligible stages read right)
      - met
    * - input-referred offset before trim, worst sample (stretch)
      - ≤ 3 ps
-     - 3.90 ps (sample 15)
+     - 4.09 ps (sample 23)
      - missed
    * - σβ output-referred, stages 1 to 4 (plan budget 1.6, 5, 16, 50 ps)
      -
-     - 2.86, 11.5, 30.0, 62.6 ps
+     - 2.57, 10.3, 24.2, 87.9 ps
      - above budget
 
-The polarity row holds with one stage to spare. Two of the four misreads are stage-2 reads
-(samples 6 and 23) where the test-mode offset is only 2.2 and 2.7 ps against a β of 7.0 and
-−6.5 ps. The other two are stage-4 reads (samples 7 and 25) whose test-mode offset has the wrong
-sign (−9.1 ps against 10.7 ps, and 3.3 ps against −34.1 ps).
+The polarity row holds with 76 of 77 eligible stages read right. These 30 samples are other
+draws than those of earlier runs, because the inverter added to ta_edge_in for inputs_low comes
+before later devices in ngspice's order of mismatch draws.
 
 .. image:: offsets.png
    :width: 80%
@@ -565,7 +565,7 @@ The mismatch bench also runs the real-number model on each sample's own stage α
 untwisted pulses. It prints the pattern that the rule picks from the exact signs of β, the
 pattern with the smallest output offset, and both offsets. The rule makes the stage offsets
 alternate in sign, which lowers the RMS offset over many samples, but it picks the smallest
-offset of the eight patterns in only 5 of the 30 samples (CI). The other 25 are listed below,
+offset of the eight patterns in only 2 of the 30 samples (CI). The other 28 are listed below,
 with the offset after the trim that the transistor chain gave. A pattern is written as the
 twists of stages 2, 3 and 4. The model offsets are input-referred, and they leave out the
 crossbar skews and the buffers, which the transistor figure contains.
@@ -590,19 +590,19 @@ figures below are over the 30 samples of the CI run.
    * - β referred to the input
      - β_k / (α_1 ⋯ α_k)
      - 0.5 ps each
-     - 0.92, 1.20, 0.92, 0.52 ps
+     - 0.83, 1.07, 0.74, 0.76 ps
    * - test-mode β less β in normal use
      - stage-k output difference at the test edge, from n_k in the test-mode run, less β_k
      - 1 ps
-     - 1.18, 2.84, 8.81, 21.3 ps
+     - 1.71, 3.43, 8.19, 23.1 ps
    * - straight pair skew
      - dT(core) − dT(n_k−1), untwisted
      - 0.1, 0.3, 1, 3 ps
-     - 0.057, 0.32, 1.41, 2.72 ps
+     - 0.060, 0.33, 1.66, 2.94 ps
    * - crossed pair skew
      - dT(core) + dT(n_k−1), every twist set
      - 0.1, 0.3, 1, 3 ps
-     - 0.079, 0.31, 1.87, 2.13 ps
+     - 0.060, 0.31, 1.70, 2.04 ps
 
 .. list-table::
    :header-rows: 1
@@ -614,17 +614,17 @@ figures below are over the 30 samples of the CI run.
    * - ta_edge_in skew
      - dT(n0) − dT(in)
      - 0.1 ps
-     - 0.123 ps
+     - 0.124 ps
    * - ta_edge_out skew at its own input
      - dT(out) − dT(n4)
      - 10 ps
-     - 6.0 ps
+     - 6.4 ps
    * - ta_edge_out skew referred to the input
      - the same over α_1 ⋯ α_4
      - 0.1 ps
-     - 0.050 ps
+     - 0.053 ps
 
-Every stage is above its 0.5 ps input-referred budget except stage 4, ta_edge_in is above its
+Every stage is above its 0.5 ps input-referred budget, ta_edge_in is above its
 0.1 ps budget, and the test-mode difference is far above its 1 ps budget at stages 3 and 4. The offset after trim still meets its
 row because the twists alternate the signs of the larger output-referred offsets.
 
@@ -911,21 +911,22 @@ third is a stage whose sign in the two gain pulses (its ΔT change over its inpu
      - Eligible stages, samples 1, 2, 3
      - Misses
    * - tt
-     - 130.3
-     - 2 3 4, 1 2 3 4, 3 4
+     - 128.6
+     - 2 3 4, 1 2 3 4, 2 3 4
      - 0
    * - ss_hot
      - 168.7
-     - 1 2 3 4, 1 2 3 4, 2 3 4
+     - 2 3 4, 1 2 3 4, 2 3 4
      - 0
    * - ff_cold
-     - 105.4
-     - 3 4, 2 3 4, 3 4
+     - 104.9
+     - none, 2 3 4, 2 3 4
      - 0
 
-These come from CI. Stage 4 is eligible in every sample, so the planted fault arbiter4_swapped
-(the stage-4 arbiter wired to the stage outputs in the wrong order) must be read wrong in each
-of them, and CI checks that it fails the row.
+These come from the clean-clone CI run of commit 657371b. Stage 4 is eligible in every sample
+at tt, so the planted fault arbiter4_swapped (the stage-4 arbiter wired to the stage outputs in
+the wrong order) must be read wrong in each of them there, and CI checks that it fails the trim
+row at tt (trim_polarity_typical). At ff_cold no stage of sample 1 passes 4 ps in test mode.
 
 The runt bench runs the chain with 100 MHz inputs of 5 ns and holds test mode for one period
 from each of eight phases 1.25 ns apart, so that every phase sees one entry and one exit. A runt

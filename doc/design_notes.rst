@@ -594,7 +594,9 @@ reran the sweep at three corners. Every transient now runs on KLU except the noi
 because ngspice runs no noise analysis under KLU. The arbiter fault is judged by the trim row at
 tt alone (trim_polarity_typical, the same three samples), and the stage-3 slip by the crossing
 row. The next clean-clone run took 21.2 min on 8 cores and 133.6 CPU-min (user and system time
-of the whole ``.ci/run``), with the rows in 15.7 min and the faults in 4.4 min.
+of the whole ``.ci/run``), with the rows in 15.7 min and the faults in 4.4 min. With the model's
+block benches and the trim's gain runs at the project's reltol and the quiet bench added, the
+run after it took 24.3 min and 147.3 CPU-min.
 
 Gain after the trim at a relaxed tolerance
 ------------------------------------------

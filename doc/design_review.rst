@@ -175,8 +175,9 @@ is not built yet.
        run at reltol 1e-4 and the sweep benches at trtol 7, with the effect on their figures
        measured and written in each deck. The noise bench runs its six bisections in one set of
        operating points.
-     - CI wall time of the clean-clone run, 49.1 min in the last one with the model bench and the
-       second circuit fault, above the 30 min aim and listed in signoff/pending
+     - CI wall time of the clean-clone run: 24.3 min and 147.3 CPU-min on 8 cores in the last
+       one, with every transient but the noise bench's on KLU and each circuit fault on a row of
+       one corner (README)
    * - M1
      - Stage 3's offset was above its budget too (0.90 ps rms at the input against 0.5 ps), and
        the worst sample after trim carried 2.2 ps from stage 3.

@@ -18,9 +18,9 @@ if str(ROOT) not in sys.path:
 from tameas import MeasureError  # noqa: E402
 from tameas.fit import fit_error_pct, residuals  # noqa: E402
 from tameas.posts.common import PS, expect_inputs, load, require_all  # noqa: E402
+from tameas.posts.sweep import ORDER as SWEEP_INPUTS  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
-SWEEP_INPUTS = [step * PS for step in range(-5, 6)]
 FULL_SCALE = 5 * PS
 COLUMNS = ["in_a", "in_b", "out_a", "out_b"]
 
@@ -129,6 +129,8 @@ def read_transfer(signoff, corner):
     expect_inputs(pulses, SWEEP_INPUTS, path)
     require_all(pulses, COLUMNS)
 
+    # the bench applies dTin in an order that alternates sign; the plot runs from -5 to +5 ps
+    pulses = sorted(pulses, key=lambda pulse: pulse.dt("in"))
     dt_in = np.array([pulse.dt("in") for pulse in pulses])
     dt_out = np.array([pulse.dt("out") for pulse in pulses])
     line, error = fit_error_pct(dt_in, dt_out, FULL_SCALE)

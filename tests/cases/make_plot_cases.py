@@ -21,7 +21,8 @@ START = 5 * NS
 PERIOD = 25 * NS
 WIDTH = 10 * NS
 RAMP = 30 * PS
-INPUTS = [step * PS for step in range(-5, 6)]
+# the sweep bench's order, which alternates sign from each pulse to the next
+INPUTS = [step * PS for step in (0, 5, -5, 4, -4, 3, -3, 2, -2, 1, -1)]
 
 # offsets in ps of three mismatch samples, before and after trim
 OFFSETS = [(2.5, 1.25), (0.75, 1.5), (3.5, 0.25)]

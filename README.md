@@ -30,64 +30,70 @@ mismatch rows take 30 fixed-seed samples at tt.
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| total gain over ±5 ps | 50 to 200 | 150.7 (118.8 at tt, 101.0 at ff_cold) | ss_hot | CI, sweep | met |
-| deviation from the best-fit line | ≤ 5 % | 1.20 % | ff_cold | CI, sweep | met |
-| input-referred offset after trim | ≤ 3 ps | 2.58 ps | tt, sample 7 of 30 | CI, mismatch | met |
-| RMS offset after over before trim | ≤ 0.9 (mean margin ≥ 0) | margin 25586 ps² | tt, 30 samples | CI, mismatch | met |
-| polarity test matches β sign | ≥ 95 % (margin ≥ 0) | 0.012 (83 of 87) | tt, 30 samples | CI, mismatch | met |
+| total gain over ±5 ps | 50 to 200 | 150.9 (119.0 at tt, 101.0 at ff_cold) | ss_hot | CI, sweep | met |
+| deviation from the best-fit line | ≤ 5 % | 1.16 % | ff_cold | CI, sweep | met |
+| input-referred offset after trim | ≤ 3 ps | 2.57 ps | tt, sample 10 of 30 | CI, mismatch | met |
+| RMS offset after over before trim | ≤ 0.9 (mean margin ≥ 0) | margin 14369 ps² | tt, 30 samples | CI, mismatch | met |
+| polarity test matches β sign | ≥ 95 % (margin ≥ 0) | 0.095 | tt, 30 samples | CI, mismatch | met |
 | added jitter, .noise estimate | ≤ 1.5 ps | 0.111 ps (0.063 at tt, 0.041 at ff_cold) | ss_hot | CI, noise | met |
-| power at 100 MHz | ≤ 1 mW | 0.951 mW | tt | CI, power | met |
-| gain after the sequencer's trim (d_cosim) | 50 to 200 | 168.7 (130.3 at tt, 105.4 at ff_cold) | ss_hot | CI, trim | met |
-| trim at every corner: eligible stages misread, twist lines off the rule (project row) | 0 | 0 | samples 1 to 3 at each corner | CI, trim | met |
+| power at 100 MHz | ≤ 1 mW | 0.959 mW, every edge of fourteen | tt | CI, power | met |
+| gain after the sequencer's trim (d_cosim) | 50 to 200 | 168.7 (128.6 at tt, 104.9 at ff_cold) | ss_hot | CI, trim | met |
+| model gain against transistors, six blocks from their own benches | ≤ 5 % | 0.20 % (0.19 at tt, 0.19 at ss_hot) | ff_cold | CI, model | met |
+| trim at every corner: eligible stages misread, twist lines off the rule, stages whose sign is not (−1)^twist (project rows, every corner and tt alone) | 0 | 0 | samples 1 to 3 at each corner | CI, trim | met |
+| power bench edges missing or out of order (project row) | 0 | 0 | tt | CI, power | met |
+| inputs_low misses (project row) | 0 | 0 | every corner | CI, quiet | met |
 | runts at the stage-1 input, test mode at eight phases (project row) | 0 | 0 | every corner | CI, runt | met |
 | gain at ss, 1.7 V, −20 °C (project row) | 50 to 200 | 64.6 | | CI, sweep | met |
-| gain at ff, 1.7 V, 100 °C (project row) | 50 to 200 | 164.2 | | CI, sweep | met |
-| stage-1 gain α1, drawn stage (stage-1 configuration) | 2.8 to 3.55 | 3.040 (3.107 at tt, 3.217 at ss_hot) | ff_cold | CI, stage1 | met |
-| model gain against transistors, six blocks from their own benches | ≤ 5 % | 1.20 % (1.02 at ss_hot, 0.99 at ff_cold) | tt | CI, model | met |
+| gain at ff, 1.7 V, 100 °C (project row) | 50 to 200 | 164.4 | | CI, sweep | met |
+| stage-1 gain α1, drawn stage (stage-1 configuration) | 2.8 to 3.55 | 3.039 (3.108 at tt, 3.217 at ss_hot) | ff_cold | CI, stage1 | met |
 | sequencer bench around the model, failures | 0 | 0 | | CI, logic (Icarus) | met |
 | sequencer outputs unknown after reset | 0 | 0 | | CI, logic (Icarus) | met |
-| routed sequencer setup and hold slack | ≥ 0 | 1.374 ns, 0.123 ns | slow and fast, 5 % derate | CI, flow | met |
+| re-twist bench around the model, failures (project row, beyond the specification) | 0 | 0 of 68587 checks | | CI, retwist (Icarus) | met |
+| routed sequencer setup and hold slack | ≥ 0 | 0.982 ns, 0.156 ns | slow and fast, 5 % derate | CI, flow | met |
 | routed sequencer violations | 0 | 0 | | CI, flow | met |
-| offset before trim (stretch) | ≤ 3 ps | 3.90 ps | tt, sample 15 | CI, mismatch | missed |
+| offset before trim (stretch) | ≤ 3 ps | 4.09 ps | tt, sample 23 | CI, mismatch | missed |
 | arbiter offset σ at each stage output (stretch, the plan's budget) | ≤ 0.3 ps | 3.22 ps (1.14, 2.36, 3.22 and 2.93 ps for stages 1 to 4) | stage 3, tt, 30 samples | CI, arbiter | missed |
 | jitter at tt (stretch) | ≤ 0.7 ps | 0.063 ps | tt | CI, noise | met |
-| deviation over ±10 ps (stretch) | ≤ 5 % | 5.99 % | ff_cold | CI, sweep_wide | missed |
+| deviation over ±10 ps (stretch) | ≤ 5 % | 6.01 % | ff_cold | CI, sweep_wide | missed |
 
-Every row of `signoff run signoff/timeamp.toml` is met, its three planted faults (arbiter4_swapped,
-stage3_delay_lengths and vote_early) are caught, and the stage-1 configuration ends with SIGNOFF
-PASS. signoff/pending holds no row of a sign-off run. It lists what is not met outside the rows:
-the 100 MHz rate at the slow corners, the gain at 100 MHz, which is lower than the 40 MHz gain of
-the sweep (73.5 against 118.8 at tt, power bench in CI), the model at the slow, cold crossing, the CI
-time, and the macro's side of the periodic re-twist mode, which goes beyond the specification.
-The sequencer's part of that mode, its bench (make -s retwist-bench), its row retwist_safety and
-its planted fault retwist_apply_early came after the CI run above.
+Every row of `signoff run signoff/timeamp.toml` is met, its four planted faults
+(stage3_delay_lengths, arbiter4_swapped, vote_early and retwist_apply_early) are caught, and
+both configurations end with SIGNOFF PASS. The sweep, sweep_wide and power benches apply ΔT in
+an order that changes sign and size from each pulse to the next. The ta_edge_in inverter that
+drives inputs_low was added before this run, and since ngspice draws mismatch device by device,
+the 30 samples are not the same draws as in earlier runs. signoff/pending holds no row of a
+sign-off run. It lists what is not met outside the rows: the 100 MHz rate at the slow corners,
+the gain at 100 MHz (74.6 against 119.0 at tt, with a memory of 1.10 % of full scale between
+pulses of equal ΔT after races of opposite sign, power bench in CI), the late release of a
+pulse after test mode, the finer runt bench, and the parts of the periodic re-twist that are not
+built.
 
-CPU time of each run, in minutes of one thread, from the file times of the last clean-clone CI
-run, in which every run shared the machine with seven others (identical runs took about half as
-long in earlier CI runs and alone):
+Minutes of each run from the file times of the last clean-clone CI run, in which every run
+shared the 8 cores with up to seven others:
 
 | Bench | Minutes a run | Runs in CI |
 |---|---|---|
-| sweep | 5.8 | 5 (three corners, two crossing rows), and 3 for the fault stage3_delay_lengths |
-| sweep_wide | 5.0 | 3 |
-| power | 5.7 | 1 |
-| mismatch | 2.5 | 30 |
-| arbiter | 0.5 | 30 |
-| trim | 4.1 | 21 (3 for the gain rows, 9 for the trim row, 9 for its fault arbiter4_swapped) |
-| runt | 2.2 | 3 |
-| noise | 4.8 (6.5 at ff_cold) | 3 |
-| model: six block benches and the chain reference | 7.7 | 3 |
-| logic (Icarus) and its fault vote_early | under 0.5 | 1 each |
-| flow (OpenROAD) | 2.0 | 1 |
+| sweep | 2.3 | 5 (three corners, two crossing rows), and 1 for the fault stage3_delay_lengths |
+| sweep_wide | 3.0 | 3 |
+| power | 4.4 | 1 |
+| mismatch | 0.9 | 30 |
+| arbiter | 0.4 | 30 |
+| trim | 2.9 | 12 (3 for the gain rows, 9 for the trim rows), and 3 for the fault arbiter4_swapped |
+| runt | 1.5 | 3 |
+| quiet | 1.1 | 3 |
+| noise | 2.5 | 3 |
+| model: six block benches and the chain reference | 6.8 | 3 |
+| logic and retwist (Icarus) and their faults vote_early and retwist_apply_early | under 0.5 | 1 each |
+| flow (OpenROAD) | 4.3 | 1 |
 | stage1 (stage-1 configuration) with DRC, LVS, extraction and the fault latch_feedback | about 3 | 3 stage runs |
 
-The last clean-clone `.ci/run`, with an empty HOME, exited 0 in 49.1 min of wall time (261
-CPU-min) on 8 cores, and the one before it, whose stage-3 fault lost an edge (see the design
-notes), took 49.1 min (270 CPU-min). That is far above the 30 min that CI aims at, and it is
-listed in signoff/pending. The rows of `signoff run signoff/timeamp.toml` took 29.7 min and its
-faults 17.9 min after them, because signoff runs a fault's samples one corner at a time. Two
-earlier clean-clone runs of a tree without the model bench and the stage-3 fault took 33.9 and
-33.0 min (212 and 209 CPU-min), when identical runs took about half as long as now.
+The last clean-clone `.ci/run` (commit 657371b, with a copy of shared/ beside it and an empty
+HOME) exited 0 in 24.3 min of wall time on 8 cores and 147.3 CPU-min (user and system time of
+the whole run, from /usr/bin/time). The rows of `signoff run signoff/timeamp.toml` took 17.8 min
+and its faults 5.5 min after them. Every transient but the noise bench's runs on ngspice's KLU
+solver, and each circuit fault reruns a row of one corner. The commits after that run merge the
+synchroniser MTBF bench (``make mtbf``, outside CI, with a unit test) and change documents. A
+whole sign-off run pinned to two cores (`taskset -c 0,1`) has not been timed yet.
 
 ## Use
 
