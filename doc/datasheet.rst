@@ -326,16 +326,14 @@ The power bench runs fourteen 5 ns pulses at a 10 ns period, with ΔT in the ord
 loses an output edge or pairs one out of order gives no power figure, because a stalled chain
 draws less, and the project row power_edges holds the tt run to every edge. The bench prints
 memory_pct, the largest difference between pulses of equal ΔT after races of opposite sign, in
-% of full scale. On this design at tt (``signoff sim`` of the power bench, stage 1 extracted) it
-gives 0.959 mW with every edge, a steady gain of 74.6, the first pulse 11.4 % of full scale off
-the steady line and a memory of 1.10 %. The figures below, with eleven pulses in a rising
-order, come from the earlier CI run.
-At tt (CI) it gives 0.951 mW, every output edge, and a shortest stage input high time of 1.33
-resolve latencies. Its steady gain, fitted over the last ten pulses, is 73.5, and the first pulse
-after the idle time lands 62 % of full scale off that line. The latches of stages 2 to 4 are not
-fully reset in the 5 ns low time, so each race starts from the level the previous one left
-behind, and the gain at 100 MHz is lower than the 40 MHz gain of the sweep. This is listed as
-missed in signoff/pending.
+% of full scale. At tt the clean-clone CI run of commit 657371b gives 0.959 mW with every edge of
+fourteen, a steady gain of 74.6, the first pulse after the idle time 11.4 % of full scale off the
+steady line, and a memory of 1.10 %. The latches of stages 2 to 4 are not fully reset in the
+5 ns low time, so each race starts from the level the previous one left behind, and the gain at
+100 MHz is lower than the 40 MHz gain of the sweep. This is listed as missed in signoff/pending.
+An earlier run with eleven pulses in a rising order gave 0.951 mW, a steady gain of 73.5 and the
+first pulse 62 % of full scale off the line; the figures of ``make period`` below come from
+eleven such pulses.
 
 ``make period`` runs the power bench over periods at every corner (run work/period, this design,
 stage 1 extracted). It gave the output edges below, out of eleven, and the power.
