@@ -244,7 +244,8 @@ is not built yet.
        test uses an unknown name. The trim bench's gain runs at the project's tolerance, and the
        trim, mismatch and runt decks state what their relaxed tolerance moves, measured on each.
        Each bench's post is a module of its own, with no import circle.
-     - CI time of the clean-clone run in the README; tests/test_imports.py
+     - CI time of the clean-clone run in the README (24.3 min on 8 cores, 147.3 CPU-min), a whole
+       sign-off run pinned to two cores (78.0 min); tests/test_imports.py
    * - R28
      - Leaving test mode shortly before a rising input edge releases that pulse late on both
        lines, so the first output after a trim can carry a false ΔT that the runt count passes.

@@ -93,7 +93,9 @@ the whole run, from /usr/bin/time). The rows of `signoff run signoff/timeamp.tom
 and its faults 5.5 min after them. Every transient but the noise bench's runs on ngspice's KLU
 solver, and each circuit fault reruns a row of one corner. The commits after that run merge the
 synchroniser MTBF bench (``make mtbf``, outside CI, with a unit test) and change documents. A
-whole sign-off run pinned to two cores (`taskset -c 0,1`) has not been timed yet.
+whole `signoff run signoff/timeamp.toml` of the same commit pinned to two cores
+(`taskset -c 0,1`), with nothing else running on those cores, ended SIGNOFF PASS in 78.0 min of
+wall time and 148.8 CPU-min, the faults 9.2 min of it.
 
 ## Use
 
