@@ -15,10 +15,13 @@ ORDER = [value * PS for value in (0, 5, -5, 0, 4, -4, 0, 3, -3, 2, 0, -2, 1, -1)
 def memory_pct(pulses, gain):
     """Largest spread of the output between pulses of equal dTin after races of opposite sign.
 
-    The first pulse follows the idle time, not a race, so it is left out. In % of full scale.
+    The first pulse follows the idle time, not a race, and a 0 ps race has no sign, so the
+    pulses after them are left out. In % of full scale.
     """
     after = {}
     for previous, pulse in zip(pulses, pulses[1:]):
+        if abs(previous.dt("in")) < PS / 2:
+            continue
         nominal = round(pulse.dt("in") / PS)
         sign = 1 if previous.dt("in") > 0 else -1
         after.setdefault(nominal, {}).setdefault(sign, []).append(pulse.dt("out"))
