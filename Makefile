@@ -1,5 +1,6 @@
 CONFIG := signoff/timeamp.toml
 SEED ?= 7
+SAMPLES ?= 30
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
@@ -17,7 +18,7 @@ corners: cosim layout
 	$(SIGNOFF) sim $(CONFIG) sweep power --corner tt,ss_hot,ff_cold
 
 mismatch: cosim layout
-	$(SIGNOFF) sim $(CONFIG) mismatch arbiter --samples 30 --seed $(SEED)
+	$(SIGNOFF) sim $(CONFIG) mismatch arbiter --samples $(SAMPLES) --seed $(SEED)
 
 trim: cosim layout
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt

@@ -54,30 +54,31 @@ rcb3 src_cb3 cb3 50
 rca4 src_ca4 ca4 50
 rcb4 src_cb4 cb4 50
 
-* output inverter of stage 1 four times, of stage 2 three times and of stages 3 and 4 six
-* times, at the channel lengths of each stage, so that each copy sees an edge near the slew
-* of its own stage output. Stage 1 keeps the rise of its schematic, which is faster than
-* that of the drawn stage.
+* output inverter of stage 1 four times and the last inverter of the output buffer of stages 2
+* to 4 three times, at the channel lengths of each stage, so that each copy sees an edge near
+* the slew of its own stage output (55, 58 and 46 ps from 20 to 80 % at the outputs of stages
+* 2, 3 and 4 at tt). Stage 1 keeps the rise of its schematic, which is faster than that of the
+* drawn stage.
 xea1 ca1 copy1a vdda 0 stage_edge wn=8 wp=64 nlen=0.15 plen=0.3 load=13.6
 xeb1 cb1 copy1b vdda 0 stage_edge wn=8 wp=64 nlen=0.15 plen=0.3 load=13.6
-xea2 ca2 copy2a vdda 0 stage_edge wn=4.5 wp=18 nlen=0.3 plen=0.3 load=16.5
-xeb2 cb2 copy2b vdda 0 stage_edge wn=4.5 wp=18 nlen=0.3 plen=0.3 load=16.5
-xea3 ca3 copy3a vdda 0 stage_edge wn=3.6 wp=18 nlen=0.45 plen=0.45 load=13.6
-xeb3 cb3 copy3b vdda 0 stage_edge wn=3.6 wp=18 nlen=0.45 plen=0.45 load=13.6
-xea4 ca4 copy4a vdda 0 stage_edge wn=3.6 wp=18 nlen=0.6 plen=0.6 load=11.9
-xeb4 cb4 copy4b vdda 0 stage_edge wn=3.6 wp=18 nlen=0.6 plen=0.6 load=11.9
+xea2 ca2 copy2a vdda 0 stage_edge wn=6 wp=18 nlen=0.15 plen=0.15 load=7
+xeb2 cb2 copy2b vdda 0 stage_edge wn=6 wp=18 nlen=0.15 plen=0.15 load=7
+xea3 ca3 copy3a vdda 0 stage_edge wn=6 wp=18 nlen=0.15 plen=0.15 load=7.2
+xeb3 cb3 copy3b vdda 0 stage_edge wn=6 wp=18 nlen=0.15 plen=0.15 load=7.2
+xea4 ca4 copy4a vdda 0 stage_edge wn=6 wp=18 nlen=0.15 plen=0.15 load=6.2
+xeb4 cb4 copy4b vdda 0 stage_edge wn=6 wp=18 nlen=0.15 plen=0.15 load=6.2
 
 * input load of the arbiters that the scaled load stands for, less the copy itself: one
 * inverter at the first buffer's lengths with the summed widths. It must follow the first
 * buffer sizes of each xcopy line, because a wide first nmos slows the stage edge that it reads.
 xia1 copy1a load1a vdda 0 ta_inv wn=12 wp=2.52 nlen=0.4 plen=0.15
 xib1 copy1b load1b vdda 0 ta_inv wn=12 wp=2.52 nlen=0.4 plen=0.15
-xia2 copy2a load2a vdda 0 ta_inv wn=8 wp=1.68 nlen=0.4 plen=0.15
-xib2 copy2b load2b vdda 0 ta_inv wn=8 wp=1.68 nlen=0.4 plen=0.15
-xia3 copy3a load3a vdda 0 ta_inv wn=10 wp=2.1 nlen=1 plen=0.5
-xib3 copy3b load3b vdda 0 ta_inv wn=10 wp=2.1 nlen=1 plen=0.5
-xia4 copy4a load4a vdda 0 ta_inv wn=10 wp=2.1 nlen=1 plen=0.5
-xib4 copy4b load4b vdda 0 ta_inv wn=10 wp=2.1 nlen=1 plen=0.5
+xia2 copy2a load2a vdda 0 ta_inv wn=2 wp=0.84 nlen=0.3 plen=0.15
+xib2 copy2b load2b vdda 0 ta_inv wn=2 wp=0.84 nlen=0.3 plen=0.15
+xia3 copy3a load3a vdda 0 ta_inv wn=2 wp=0.84 nlen=0.3 plen=0.15
+xib3 copy3b load3b vdda 0 ta_inv wn=2 wp=0.84 nlen=0.3 plen=0.15
+xia4 copy4a load4a vdda 0 ta_inv wn=2 wp=0.84 nlen=0.3 plen=0.15
+xib4 copy4b load4b vdda 0 ta_inv wn=2 wp=0.84 nlen=0.3 plen=0.15
 
 * as xarbiter in spice/ta_stage1.spice
 xcopy1 copy1a copy1b copy_en copy1_af copy1_bf c1n1 c1n2 c1n3 c1n4 c1n5 c1n6 c1n7 c1n8 c1n9 c1n10
@@ -86,16 +87,17 @@ xcopy1 copy1a copy1b copy_en copy1_af copy1_bf c1n1 c1n2 c1n3 c1n4 c1n5 c1n6 c1n
 * as xarbiter in spice/ta_stage2.spice
 xcopy2 copy2a copy2b copy_en copy2_af copy2_bf c2n1 c2n2 c2n3 c2n4 c2n5 c2n6 c2n7 c2n8 c2n9 c2n10
 + vdda 0 ta_arbiter
++ fwn=1 fln=0.3 fwp=0.42 flp=0.15 swn=0.42 swp=2 slp=0.15
 
 * as xarbiter in spice/ta_stage3.spice
 xcopy3 copy3a copy3b copy_en copy3_af copy3_bf c3n1 c3n2 c3n3 c3n4 c3n5 c3n6 c3n7 c3n8 c3n9 c3n10
 + vdda 0 ta_arbiter
-+ fwn=2 fln=1 fwp=0.42 flp=0.5 swn=0.42 swp=2 slp=0.15 lwn=2
++ fwn=1 fln=0.3 fwp=0.42 flp=0.15 swn=0.42 swp=2 slp=0.15
 
 * as xarbiter in spice/ta_stage4.spice
 xcopy4 copy4a copy4b copy_en copy4_af copy4_bf c4n1 c4n2 c4n3 c4n4 c4n5 c4n6 c4n7 c4n8 c4n9 c4n10
 + vdda 0 ta_arbiter
-+ fwn=2 fln=1 fwp=0.42 flp=0.5 swn=0.42 swp=2 slp=0.15 lwn=2
++ fwn=1 fln=0.3 fwp=0.42 flp=0.15 swn=0.42 swp=2 slp=0.15
 
 * estimated wire loads and the sequencer inputs
 xw1 c1n1 c1n2 c1n3 c1n4 c1n5 c1n6 c1n7 c1n8 c1n9 c1n10 0 arbiter_wires

@@ -24,20 +24,24 @@ xdtw4 twist4 0 0 vddd vddd tw4 sky130_fd_sc_hd__buf_2
 xdae arb_en 0 0 vddd vddd ae sky130_fd_sc_hd__buf_2
 
 * test edge drivers, as in ta_chain
-xtp1 te tp1 vdda 0 ta_inv wn=4 wp=8
+xtq1 te tq1 vdda 0 ta_inv wn=2 wp=4
+xtr1 tq1 tr1 vdda 0 ta_inv wn=8 wp=16
+xtp1 tr1 tp1 vdda 0 ta_inv wn=32 wp=64
 xtd1 tp1 te1 vdda 0 ta_inv wn=48 wp=96
 xtp2 te tp2 vdda 0 ta_inv wn=0.42 wp=0.84
-xtd2 tp2 te2 vdda 0 ta_inv wn=3 wp=24 plen=0.3
-xtp3 te tp3 vdda 0 ta_inv wn=0.84 wp=1.68 nlen=0.2 plen=0.2
-xtd3 tp3 te3 vdda 0 ta_inv wn=3 wp=12 nlen=0.3 plen=0.3
-xtp4 te tp4 vdda 0 ta_inv wn=0.84 wp=1.68 nlen=0.35 plen=0.35
-xtd4 tp4 te4 vdda 0 ta_inv wn=1.2 wp=6 nlen=0.45 plen=0.45
+xtd2 tp2 te2 vdda 0 ta_inv wn=2 wp=16 plen=0.3
+xtp3 te tp3 vdda 0 ta_inv wn=2 wp=4
+xtd3 tp3 te3 vdda 0 ta_inv wn=3.4 wp=10
+xtp4 te tp4 vdda 0 ta_inv wn=2 wp=4
+xtd4 tp4 te4 vdda 0 ta_inv wn=3.4 wp=10
 
 * estimated wire loads of the control lines, as in ta_chain
 cwtm tm 0 15f
 cwen en 0 2f
 cwte te 0 15f
 cwtp1 tp1 0 2f
+cwtq1 tq1 0 1f
+cwtr1 tr1 0 1f
 cwtp2 tp2 0 1f
 cwtp3 tp3 0 1f
 cwtp4 tp4 0 1f

@@ -13,11 +13,12 @@ rsa src_a drive_a 50
 rsb src_b drive_b 50
 
 * the whole of stage 4 drives the buffer, as the stages are driven by the stage before
-* stage 4 itself is fed by copies of the stage-3 output inverters and arbiter
-xinv_a drive_a pre_a vdda 0 ta_inv wn=0.6 wp=3 nlen=0.45 plen=0.45
-xinv_b drive_b pre_b vdda 0 ta_inv wn=0.6 wp=3 nlen=0.45 plen=0.45
+* stage 4 itself is fed by copies of the last inverters of the stage-3 output buffer and its
+* arbiter
+xinv_a drive_a pre_a vdda 0 ta_inv wn=2 wp=6 nlen=0.15 plen=0.15
+xinv_b drive_b pre_b vdda 0 ta_inv wn=2 wp=6 nlen=0.15 plen=0.15
 xarbiter pre_a pre_b ae copy_af copy_bf c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 vdda 0 ta_arbiter
-+ fwn=2 fln=1 fwp=0.42 flp=0.5 swn=0.42 swp=2 slp=0.15 lwn=2
++ fwn=1 fln=0.3 fwp=0.42 flp=0.15 swn=0.42 swp=2 slp=0.15
 xdrive pre_a pre_b te4 tw4 tm ae in_a in_b af4 bf4 vdda 0 ta_stage4
 
 xdut in_a in_b out_a out_b vdda 0 ta_edge_out

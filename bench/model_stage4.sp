@@ -15,10 +15,12 @@ rsb src_b drive_b 50
 * the whole stage before drives the block, because the edges that its latches hand to its
 * output inverters change shape with dT, and inverter copies driven from the sources gave a
 * stage-2 gain 4 % below the chain's
-* stage 3 itself is fed by copies of the stage-2 output inverters and arbiter
-xinv_a drive_a pre_a vdda 0 ta_inv wn=1.5 wp=6 nlen=0.3 plen=0.3
-xinv_b drive_b pre_b vdda 0 ta_inv wn=1.5 wp=6 nlen=0.3 plen=0.3
+* stage 3 itself is fed by copies of the last inverters of the stage-2 output buffer and its
+* arbiter
+xinv_a drive_a pre_a vdda 0 ta_inv wn=2 wp=6 nlen=0.15 plen=0.15
+xinv_b drive_b pre_b vdda 0 ta_inv wn=2 wp=6 nlen=0.15 plen=0.15
 xarbiter pre_a pre_b ae copy_af copy_bf c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 vdda 0 ta_arbiter
++ fwn=1 fln=0.3 fwp=0.42 flp=0.15 swn=0.42 swp=2 slp=0.15
 xdrive pre_a pre_b te3 tw3 tm ae in_a in_b af3 bf3 vdda 0 ta_stage3
 
 xdut in_a in_b te4 tw4 tm ae out_a out_b af4 bf4 vdda 0 ta_stage4

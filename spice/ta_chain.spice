@@ -22,18 +22,20 @@ xdtw3 twist3 vssd vssd vddd vddd tw3 sky130_fd_sc_hd__buf_2
 xdtw4 twist4 vssd vssd vddd vddd tw4 sky130_fd_sc_hd__buf_2
 xdae arb_en vssd vssd vddd vddd ae sky130_fd_sc_hd__buf_2
 
-* test edge drivers, one a stage, each about twice the output inverter of the stage before
-* because it drives both lines, so that the core sees the slew of normal use in test mode.
-* xtd2 is 3/24 um rather than 4/32 um because stage 2 read smaller offsets in test mode than
-* in normal use, and xtp3 and xtp4 are doubled because stages 3 and 4 read larger ones
-xtp1 te tp1 vdda vssa ta_inv wn=4 wp=8
+* test edge drivers, one a stage, sized so that each core input rises in test mode as it does
+* in normal use, because a core's offset depends on the shape of its input edge. At tt the 20
+* to 80 % rise at the core inputs of stages 2 to 4 is within 7 % of normal use. xtp3 and xtd3
+* copy the stage-2 output buffer, wider because they drive both lines but narrower than twice
+* because the arbiter loads the buffer in normal use. Stage 1's driver is reached through a
+* taper (xtq1, xtr1), which brings its rise from 3.7 to 2.4 times that of normal use
+xtp1 tr1 tp1 vdda vssa ta_inv wn=32 wp=64
 xtd1 tp1 te1 vdda vssa ta_inv wn=48 wp=96
 xtp2 te tp2 vdda vssa ta_inv wn=0.42 wp=0.84
-xtd2 tp2 te2 vdda vssa ta_inv wn=3 wp=24 plen=0.3
-xtp3 te tp3 vdda vssa ta_inv wn=0.84 wp=1.68 nlen=0.2 plen=0.2
-xtd3 tp3 te3 vdda vssa ta_inv wn=3 wp=12 nlen=0.3 plen=0.3
-xtp4 te tp4 vdda vssa ta_inv wn=0.84 wp=1.68 nlen=0.35 plen=0.35
-xtd4 tp4 te4 vdda vssa ta_inv wn=1.2 wp=6 nlen=0.45 plen=0.45
+xtd2 tp2 te2 vdda vssa ta_inv wn=2 wp=16 plen=0.3
+xtp3 te tp3 vdda vssa ta_inv wn=2 wp=4
+xtd3 tp3 te3 vdda vssa ta_inv wn=3.4 wp=10
+xtp4 te tp4 vdda vssa ta_inv wn=2 wp=4
+xtd4 tp4 te4 vdda vssa ta_inv wn=3.4 wp=10
 
 * signal path
 xin in_a in_b en n0a n0b quiet vdda vssa ta_edge_in
@@ -54,6 +56,11 @@ xdb3 bf3 vssd vssd vddd vddd b_first3 sky130_fd_sc_hd__buf_2
 xdb4 bf4 vssd vssd vddd vddd b_first4 sky130_fd_sc_hd__buf_2
 xdq quiet vssd vssd vddd vddd inputs_low sky130_fd_sc_hd__buf_2
 
+* taper ahead of the stage-1 test edge driver. It is placed after the signal path, so that
+* adding it left the mismatch draws of the stages as they were
+xtq1 te tq1 vdda vssa ta_inv wn=2 wp=4
+xtr1 tq1 tr1 vdda vssa ta_inv wn=8 wp=16
+
 * estimated wire loads: 20 um between stages, 150 um for each control line across the macro
 cw0a n0a vssa 2f
 cw0b n0b vssa 2f
@@ -69,6 +76,8 @@ cwtm tm vssa 15f
 cwen en vssa 2f
 cwte te vssa 15f
 cwtp1 tp1 vssa 2f
+cwtq1 tq1 vssa 1f
+cwtr1 tr1 vssa 1f
 cwtp2 tp2 vssa 1f
 cwtp3 tp3 vssa 1f
 cwtp4 tp4 vssa 1f

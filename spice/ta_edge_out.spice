@@ -3,7 +3,7 @@
 .subckt ta_edge_out a b ya yb vdd vss
 
 * side a
-* first inverter 2/0.5 um nmos for matching on the slow stage-4 edge
+* first inverter 2/0.5 um nmos for matching
 xa1 na a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xa2 na a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 4x driver for 20 fF and the pad route

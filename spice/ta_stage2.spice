@@ -4,14 +4,17 @@
 
 .subckt ta_stage2 in_a in_b edge twist test arb_en out_a out_b a_first b_first vdd vss
 
-* crossbar and short 6 um: a 4 um crossbar gave 0.27 ps skew against 0.3 ps
+* crossbar and short 16 um nmos with a minimum pmos: the slow stage-1 edge rises mostly
+* through the nmos, and with 6 um gates the top of the edge differed between the two lines
+* enough to move the test-mode reading by about 3 ps rms at the stage output
 xswitch in_a in_b edge twist test core_a core_b twist_b test_b straight straight_b cross cross_b vdd vss ta_switch
-+ wn=6 wp=6 l=0.15 sn=6 sp=6 sl=0.15
++ wn=16 wp=0.42 l=0.15 sn=16 sp=0.42 sl=0.15
 
-xcore core_a core_b out_a out_b a_mid b_mid a_early b_early a_slow b_slow a_late b_late win_a win_b lose_a lose_b
+xcore core_a core_b core_out_a core_out_b a_mid b_mid a_early b_early a_slow b_slow a_late b_late win_a win_b lose_a lose_b
 + vdd vss ta_core
-* first buffer: 2/0.3 um nmos times the rising input, sized for matching
-+ fwn=2 fwp=2 fln=0.3 flp=0.15
+* first buffer: 4/0.3 um nmos times the rising input low on its edge, where the crossbar and
+* the short shape it alike
++ fwn=4 fwp=2 fln=0.3 flp=0.15
 * second buffer: 8/0.2 um pmos times the edge into the latch and delay gates
 + swn=1.5 swp=8 sln=0.15 slp=0.2
 * latch input nmos: switch above the feedback device
@@ -25,8 +28,9 @@ xcore core_a core_b out_a out_b a_mid b_mid a_early b_early a_slow b_slow a_late
 + wpf=20 lpf=0.3
 * latch mim: minimum, so that latch and delay hold the same share of mim
 + cw=1 cl=1
-* delay gate: twice the latch gate, same lengths, for Toff of 113 ps
-+ dni=8 dnf=3.96
+* delay gate: twice the latch gate, same lengths, for Toff of 113 ps. The wider dnf makes up
+* most of the gain that the latch loses now that its output inverter is lightly loaded
++ dni=8 dnf=4.3
 * delay mim: minimum, same share as the latch
 + dcw=1 dcl=1
 * delay inverter: output inverter lengths, 5/0.3 um pmos for the gain
@@ -36,8 +40,22 @@ xcore core_a core_b out_a out_b a_mid b_mid a_early b_early a_slow b_slow a_late
 
 xarbiter out_a out_b arb_en a_first b_first arb_in_a_b arb_in_b_b arb_race_a arb_race_b arb_q arb_q_b arb_won_a arb_won_b arb_won_a_b arb_won_b_b
 + vdd vss ta_arbiter
+* first buffer 1/0.3 um: the buffered edge is fast, so a small input reads it with about
+* 1 ps of offset and draws little current
++ fwn=1 fln=0.3 fwp=0.42 flp=0.15 swn=0.42 swp=2 slp=0.15
+
+* output buffer, so that stage 3 and the arbiter read a fast edge whose shape depends little on
+* the load, which differs between normal use and test mode
+xbuf1_a core_out_a buf_a vdd vss ta_inv wn=1 wp=2
+xbuf1_b core_out_b buf_b vdd vss ta_inv wn=1 wp=2
+xbuf2_a buf_a out_a vdd vss ta_inv wn=2 wp=6
+xbuf2_b buf_b out_b vdd vss ta_inv wn=2 wp=6
 
 * estimated wire loads
+cw_core_out_a core_out_a vss 1f
+cw_core_out_b core_out_b vss 1f
+cw_buf_a buf_a vss 1f
+cw_buf_b buf_b vss 1f
 cw_core_a core_a vss 2f
 cw_core_b core_b vss 2f
 cw_twist_b twist_b vss 1f

@@ -4,11 +4,11 @@
 
 .subckt ta_stage4 in_a in_b edge twist test arb_en out_a out_b a_first b_first vdd vss
 
-* crossbar and short 4 um: a 1 um crossbar gave 8 ps skew on the slow stage-3 edge
+* crossbar and short 4 um, on the buffered stage-3 edge
 xswitch in_a in_b edge twist test core_a core_b twist_b test_b straight straight_b cross cross_b vdd vss ta_switch
 + wn=4 wp=4 l=0.15 sn=4 sp=4 sl=0.15
 
-xcore core_a core_b out_a out_b a_mid b_mid a_early b_early a_slow b_slow a_late b_late win_a win_b lose_a lose_b
+xcore core_a core_b core_out_a core_out_b a_mid b_mid a_early b_early a_slow b_slow a_late b_late win_a win_b lose_a lose_b
 + vdd vss ta_core
 * first buffer: 1.5/0.3 um nmos times the rising input, sized for matching
 + fwn=1.5 fwp=1.68 fln=0.3 flp=0.15
@@ -33,13 +33,23 @@ xcore core_a core_b out_a out_b a_mid b_mid a_early b_early a_slow b_slow a_late
 * output inverter: 0.6 um lengths for matching on the slow latch edge, narrow for crowbar current
 + own=0.6 owp=3 oln=0.6 olp=0.6
 
-* first buffer 2/1 um nmos for matching on the slow stage edge, and a weak 0.42/0.5 um pmos
-* that only resets it, so that the edge draws little crowbar current
 xarbiter out_a out_b arb_en a_first b_first arb_in_a_b arb_in_b_b arb_race_a arb_race_b arb_q arb_q_b arb_won_a arb_won_b arb_won_a_b arb_won_b_b
 + vdd vss ta_arbiter
-+ fwn=2 fln=1 fwp=0.42 flp=0.5 swn=0.42 swp=2 slp=0.15 lwn=2
+* first buffer 1/0.3 um, as in stage 2, on the buffered edge
++ fwn=1 fln=0.3 fwp=0.42 flp=0.15 swn=0.42 swp=2 slp=0.15
+
+* output buffer, as in stage 2. The arbiter misread a 9.6 ps offset at ss_hot on the unbuffered
+* stage-4 edge, which rises in 1.3 ns from 20 to 80 % at tt
+xbuf1_a core_out_a buf_a vdd vss ta_inv wn=1 wp=2
+xbuf1_b core_out_b buf_b vdd vss ta_inv wn=1 wp=2
+xbuf2_a buf_a out_a vdd vss ta_inv wn=2 wp=6
+xbuf2_b buf_b out_b vdd vss ta_inv wn=2 wp=6
 
 * estimated wire loads
+cw_core_out_a core_out_a vss 1f
+cw_core_out_b core_out_b vss 1f
+cw_buf_a buf_a vss 1f
+cw_buf_b buf_b vss 1f
 cw_core_a core_a vss 2f
 cw_core_b core_b vss 2f
 cw_twist_b twist_b vss 1f

@@ -44,6 +44,22 @@ def stage_lines(k):
     return instances((ROOT / "spice" / f"ta_stage{k}.spice").read_text())
 
 
+def output_driver(k):
+    """Width and length of the inverter that drives stage k's outputs.
+
+    A stage with an output buffer is driven by its last inverter, the others by the core's
+    output inverter.
+    """
+    lines = stage_lines(k)
+    if "xbuf2_a" in lines:
+        _, _, buffer = split(lines["xbuf2_a"])
+        assert split(lines["xbuf2_b"])[2] == buffer
+        return {"wn": buffer["wn"], "wp": buffer["wp"], "nlen": buffer.get("nlen", 0.15),
+                "plen": buffer.get("plen", 0.15)}
+    _, _, core = split(lines["xcore"])
+    return {"wn": core["own"], "wp": core["owp"], "nlen": core["oln"], "plen": core["olp"]}
+
+
 def differences(copy_line, stage_line):
     copy_nodes, copy_cell, copy_parameters = split(copy_line)
     stage_nodes, stage_cell, stage_parameters = split(stage_line)
@@ -66,14 +82,19 @@ def test_copy_has_the_stage_arbiter(k):
 @pytest.mark.parametrize("k", STAGES)
 def test_driver_scales_the_stage_output_inverter(k):
     bench = instances(BENCH.read_text())
-    _, _, core = split(stage_lines(k)["xcore"])
+    output = output_driver(k)
     _, cell, driver_a = split(bench[f"xea{k}"])
     _, _, driver_b = split(bench[f"xeb{k}"])
     assert cell == "stage_edge" and driver_a == driver_b
-    scale = driver_a["wn"] / core["own"]
+    scale = driver_a["wn"] / output["wn"]
     assert scale >= 1 and scale == pytest.approx(round(scale))
-    assert driver_a["wp"] / core["owp"] == pytest.approx(scale)
-    assert (driver_a["nlen"], driver_a["plen"]) == (core["oln"], core["olp"])
+    assert driver_a["wp"] / output["wp"] == pytest.approx(scale)
+    assert (driver_a["nlen"], driver_a["plen"]) == (output["nlen"], output["plen"])
+
+
+def test_buffered_stages_are_driven_by_their_buffer():
+    assert output_driver(2)["wp"] == 6 and output_driver(2)["nlen"] == 0.15
+    assert output_driver(1) == {"wn": 2, "wp": 16, "nlen": 0.15, "plen": 0.3}
 
 
 def test_a_drifted_copy_is_seen():
@@ -83,17 +104,16 @@ def test_a_drifted_copy_is_seen():
     name, value = parameters[-1].split("=")
     assert differences(copy.replace(parameters[-1], f"{name}={float(value) * 2:g}"), stage)
     assert differences(copy.replace(" " + parameters[0], ""), stage)
-    assert not differences(copy, stage_lines(4)["xarbiter"])
+    assert not differences(copy, stage_lines(2)["xarbiter"])
     assert differences(copy, stage_lines(1)["xarbiter"])
 
 
 @pytest.mark.parametrize("k", STAGES)
 def test_added_load_stands_for_the_other_arbiters(k):
     bench = instances(BENCH.read_text())
-    _, _, core = split(stage_lines(k)["xcore"])
     _, _, driver = split(bench[f"xea{k}"])
     _, _, copy = split(bench[f"xcopy{k}"])
-    others = round(driver["wn"] / core["own"]) - 1
+    others = round(driver["wn"] / output_driver(k)["wn"]) - 1
     first = {name: copy.get(name, value) for name, value in arbiter_defaults().items()}
     for side in "ab":
         _, cell, load = split(bench[f"xi{side}{k}"])

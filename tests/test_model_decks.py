@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from test_arbiter_copies import differences, instances, split, stage_lines
+from test_arbiter_copies import differences, instances, output_driver, split, stage_lines
 
 ROOT = Path(__file__).parent.parent
 
@@ -14,7 +14,8 @@ def deck(name):
 # the block that each deck measures, and the stage that drives it
 DRIVEN = [("stage2", 1), ("stage3", 2), ("stage4", 3), ("edge_out", 4)]
 
-# the decks whose driving stage is fed by copies of the output inverters of the stage before it
+# the decks whose driving stage is fed by copies of the inverters that drive the outputs of the
+# stage before it
 FED = [("stage3", 1), ("stage4", 2), ("edge_out", 3)]
 
 
@@ -25,12 +26,10 @@ def test_driver_is_the_whole_stage_before(name, k):
 
 @pytest.mark.parametrize("name, k", FED)
 def test_driving_stage_is_fed_by_the_output_inverters_before_it(name, k):
-    _, _, core = split(stage_lines(k)["xcore"])
     for side in "ab":
         _, cell, inverter = split(deck(name)[f"xinv_{side}"])
         assert cell == "ta_inv"
-        assert inverter == {"wn": core["own"], "wp": core["owp"],
-                            "nlen": core["oln"], "plen": core["olp"]}
+        assert inverter == output_driver(k)
 
 
 @pytest.mark.parametrize("name, k", FED)

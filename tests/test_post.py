@@ -352,6 +352,8 @@ def test_mismatch(run_dir, capsys):
         assert figures[f"beta_test_{k + 1}_ps"] == pytest.approx(TEST_BETAS[k] / PS, abs=1e-4)
         assert figures[f"beta_test_difference_{k + 1}_ps"] == pytest.approx(
             (TEST_BETAS[k] - BETAS[k]) / PS, abs=1e-4)
+        assert figures[f"test_difference_sq_{k + 1}_ps2"] == pytest.approx(
+            ((TEST_BETAS[k] - BETAS[k]) / PS) ** 2, rel=1e-4)
         assert figures[f"straight_skew_{k + 1}_ps"] == pytest.approx(STRAIGHT[k] / PS, abs=1e-4)
         assert figures[f"crossed_skew_{k + 1}_ps"] == pytest.approx(CROSSED[k] / PS, abs=1e-4)
         assert figures[f"twist_{k + 1}"] == twists[k]

@@ -83,6 +83,7 @@ def mismatch(run_dir, vdd):
             (f"beta_in_{k}_ps", fit.intercept / ahead / PS),
             (f"beta_test_{k}_ps", test_beta / PS),
             (f"beta_test_difference_{k}_ps", (test_beta - fit.intercept) / PS),
+            (f"test_difference_sq_{k}_ps2", ((test_beta - fit.intercept) / PS) ** 2),
             (f"read_{k}", read.code),
             (f"twist_{k}", twist),
             (f"straight_skew_{k}_ps", crossbar_skew(untwisted[1], k) / PS),
