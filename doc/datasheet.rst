@@ -18,7 +18,11 @@ offset. Each stage is reset by the falling edges of its inputs, so the inputs ar
 
 Stage 1 is drawn and every chain bench simulates its extracted netlist (capacitance only).
 Stages 2 to 4, the edge buffers and the control drivers are schematics with estimated wire
-loads. Every figure below names its run. "CI" is ``signoff run signoff/timeamp.toml`` in a clean
+loads. Stages 2 to 4 drive their outputs and arbiters through a two-inverter buffer. Every
+figure below names its run. The figures that name commit 657371b, or "this design" in runs
+outside CI, were taken on the circuit before those buffers and before the resized stage-2 input
+and test edge drivers; the README's results table gives the rows from the clean-clone CI run of
+commit c477d3c, and the tables below are still to be brought up to it. "CI" is ``signoff run signoff/timeamp.toml`` in a clean
 clone of this tree, which runs every bench at tt, ss_hot and ff_cold and the mismatch rows
 with 30 fixed-seed samples at tt. "signoff sim" is one bench run on its own on the same design.
 

@@ -610,3 +610,57 @@ holds the sequencer in reset while series sources hold those twists for two puls
 +3 ps at the project's tolerance. At tt the gain reads 128.59 against 130.21 from the old deck,
 and at ss_hot 168.71 against 168.7. A third short run applies one 0 ps pulse untwisted for the
 output offset before the trim.
+
+Test-mode readings that differ from the offset in use
+-----------------------------------------------------
+
+A mismatch run of 30 samples at tt with seeds other than the project's (1 to 30) read 73 of 77
+eligible stages right, 0.948 against the polarity row's 0.95, and every miss read b with β
+positive. The CI run of commit 657371b gave the difference between each stage's test-mode output
+difference and its β as 1.71, 3.43, 8.19 and 23.1 ps rms at stages 1 to 4, which with σβ of 2.57,
+10.3, 24.2 and 87.9 ps and the arbiter offsets misreads about one eligible stage in twenty. The
+polarity row was met or missed by the draw. Four project rows (test_difference_1 to
+test_difference_4) now hold the mean square of that difference to the value at which each stage
+misreads at most 2.5 % of its eligible stages (2.1, 2.8, 4.1 and 10.6 ps rms).
+
+The cause is the shape of the edge at the core inputs. In use each core is fed through the
+crossbar from the preceding stage's output, whose 20 to 80 % rise at the core inputs was 27, 183,
+386 and 905 ps at stages 1 to 4 at tt; in test mode it is fed through the short from its own test
+edge driver, with 102, 164, 148 and 336 ps. The core's first inverter switches near the top of a
+slow edge, where the pass gates' nmos cut off and the pmos alone carries the edge, so each
+path's own mismatch enters the reading at that point. Copies of stage 2 with other output loads
+and with arb_en held (signoff sim runs at tt outside CI, whose folders were not kept) left the
+difference as it was, which ruled out the arbiter's load.
+
+Attempts, each on 30 samples of the mismatch bench at tt with stage 1 extracted (outside CI):
+
+- An output buffer of two inverters behind stages 2 to 4 alone, so that each core sees a fast
+  edge: the stage-3 and stage-4 differences fell, stage 2's stayed near 3.5 ps rms.
+- Stage-2 crossbar and short pass gates of 10/10 µm: stage 2 at 2.70 ps rms, power at 100 MHz
+  0.984 mW, and the offset after trim 3.06 ps at sample 26, which missed the binding row. Left
+  out.
+- 20 µm nmos with a 3 µm pmos: stage 2 at 1.70 ps rms, power 0.998 mW, offset after trim
+  3.08 ps. Left out.
+- A weak pmos in stage 2's first core inverter: stage 2 near 1.1 ps rms, but the steady gain at
+  100 MHz fell by 16 % to 62.6, more than a tenth worse on a listed miss. Left out.
+- A buffer behind stage 1 moved stage 2's difference by nothing measurable, so stage 1, which is
+  drawn, is unchanged.
+
+The buffered stage 4 first misread at ss_hot (sample 3, test-mode difference +9.6 ps) because its
+arbiter still read the core's slow edge; the arbiters of stages 2 to 4 now read the buffered
+output with a 1/0.3 µm first nmos. The fix kept is: a two-inverter output buffer in stages 2 to
+4 (1/2 then 2/6 µm), stage 2's crossbar and short as 16 µm nmos with a minimum pmos and its first
+core inverter at 4/0.3 µm nmos, so that the core times its input low on the edge where both
+paths shape it alike, wider delay gates in stages 2 and 3 to keep the gain, and test edge drivers
+of stages 2 to 4 sized so that the core inputs rise within 7 % of their rise in use at tt (stage
+1's through a taper, which brings its rise from 3.7 to 2.4 times the one in use).
+
+The clean-clone CI run of commit c477d3c (stage 1 extracted, stages 2 to 4 schematic) gives the
+test-mode differences as 2.15, 1.23, 11.2 and 6.86 ps² mean square (1.47, 1.11, 3.35 and 2.62 ps
+rms) at stages 1 to 4, reads 82 of 82 eligible stages right, and gives the arbiter offsets as
+1.14, 1.57, 1.72 and 1.45 ps. The same run gives a worst offset after trim of 2.93 ps (sample
+26), the gain as 114.1, 151.1 and 94.8 at tt, ss_hot and ff_cold, 0.993 mW at 100 MHz, and at
+100 MHz a steady gain of 69.2 (74.6 before, −7 %) with a memory of 1.34 % of full scale (1.10 %
+before, 21 % more, on a listed miss). The offset before trim, a stretch row, fell from 4.09 to
+3.58 ps. The buffers cost about 12 to 15 % more CPU time a chain run (trim bench at tt, paired
+runs on one host).

@@ -200,6 +200,12 @@ is not built yet.
        extracted, by flattening the temperature and supply slope of the stage gains (the latch
        and delay feedback pmos of every stage).
      - project rows gain_slow_cold and gain_fast_hot_low_supply, and make crossings
+   * - M4
+     - Test-mode readings differed from the offsets in use (23 ps rms, stage 4); polarity held
+       by the draw.
+     - major
+     - Buffered outputs in stages 2 to 4, reshaped stage-2 input, test drivers matched to use.
+     - rows test_difference_1 to 4
    * - R19
      - The power bench printed power_mw whatever its edge count, so a stalled chain, which draws
        less, met the power row, and a unit test asserted that case as a pass.

@@ -30,40 +30,44 @@ mismatch rows take 30 fixed-seed samples at tt.
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| total gain over ±5 ps | 50 to 200 | 150.9 (119.0 at tt, 101.0 at ff_cold) | ss_hot | CI, sweep | met |
-| deviation from the best-fit line | ≤ 5 % | 1.16 % | ff_cold | CI, sweep | met |
-| input-referred offset after trim | ≤ 3 ps | 2.57 ps | tt, sample 10 of 30 | CI, mismatch | met |
-| RMS offset after over before trim | ≤ 0.9 (mean margin ≥ 0) | margin 14369 ps² | tt, 30 samples | CI, mismatch | met |
-| polarity test matches β sign | ≥ 95 % (margin ≥ 0) | 0.095 | tt, 30 samples | CI, mismatch | met |
-| added jitter, .noise estimate | ≤ 1.5 ps | 0.111 ps (0.063 at tt, 0.041 at ff_cold) | ss_hot | CI, noise | met |
-| power at 100 MHz | ≤ 1 mW | 0.959 mW, every edge of fourteen | tt | CI, power | met |
-| gain after the sequencer's trim (d_cosim) | 50 to 200 | 168.7 (128.6 at tt, 104.9 at ff_cold) | ss_hot | CI, trim | met |
-| model gain against transistors, six blocks from their own benches | ≤ 5 % | 0.20 % (0.19 at tt, 0.19 at ss_hot) | ff_cold | CI, model | met |
+| total gain over ±5 ps | 50 to 200 | 151.1 (114.1 at tt, 94.8 at ff_cold) | ss_hot | CI, sweep | met |
+| deviation from the best-fit line | ≤ 5 % | 1.12 % | ff_cold | CI, sweep | met |
+| input-referred offset after trim | ≤ 3 ps | 2.93 ps | tt, sample 26 of 30 | CI, mismatch | met |
+| RMS offset after over before trim | ≤ 0.9 (mean margin ≥ 0) | margin 7102 ps² | tt, 30 samples | CI, mismatch | met |
+| polarity test matches β sign | ≥ 95 % (margin ≥ 0) | 0.137 (82 of 82 eligible stages) | tt, 30 samples | CI, mismatch | met |
+| added jitter, .noise estimate | ≤ 1.5 ps | 0.107 ps (0.054 at tt, 0.034 at ff_cold) | ss_hot | CI, noise | met |
+| power at 100 MHz | ≤ 1 mW | 0.993 mW, every edge of fourteen | tt | CI, power | met |
+| gain after the sequencer's trim (d_cosim) | 50 to 200 | 169.1 (123.1 at tt, 97.9 at ff_cold) | ss_hot | CI, trim | met |
+| model gain against transistors, six blocks from their own benches | ≤ 5 % | 0.62 % (0.37 at tt, 0.13 at ff_cold) | ss_hot | CI, model | met |
 | trim at every corner: eligible stages misread, twist lines off the rule, stages whose sign is not (−1)^twist (project rows, every corner and tt alone) | 0 | 0 | samples 1 to 3 at each corner | CI, trim | met |
 | power bench edges missing or out of order (project row) | 0 | 0 | tt | CI, power | met |
 | inputs_low misses (project row) | 0 | 0 | every corner | CI, quiet | met |
 | runts at the stage-1 input, test mode at eight phases (project row) | 0 | 0 | every corner | CI, runt | met |
-| gain at ss, 1.7 V, −20 °C (project row) | 50 to 200 | 64.6 | | CI, sweep | met |
-| gain at ff, 1.7 V, 100 °C (project row) | 50 to 200 | 164.4 | | CI, sweep | met |
-| stage-1 gain α1, drawn stage (stage-1 configuration) | 2.8 to 3.55 | 3.039 (3.108 at tt, 3.217 at ss_hot) | ff_cold | CI, stage1 | met |
+| mean square of each stage's test-mode output difference less β (project rows) | 4.41, 7.84, 16.81, 112.36 ps² | 2.15, 1.23, 11.2, 6.86 ps² | tt, 30 samples | CI, mismatch | met |
+| gain at ss, 1.7 V, −20 °C (project row) | 50 to 200 | 62.2 | | CI, sweep | met |
+| gain at ff, 1.7 V, 100 °C (project row) | 50 to 200 | 168.7 | | CI, sweep | met |
+| stage-1 gain α1, drawn stage (stage-1 configuration) | 2.8 to 3.55 | 3.162 (3.239 at tt, 3.361 at ss_hot) | ff_cold | CI, stage1 | met |
 | sequencer bench around the model, failures | 0 | 0 | | CI, logic (Icarus) | met |
 | sequencer outputs unknown after reset | 0 | 0 | | CI, logic (Icarus) | met |
 | re-twist bench around the model, failures (project row, beyond the specification) | 0 | 0 of 68587 checks | | CI, retwist (Icarus) | met |
 | routed sequencer setup and hold slack | ≥ 0 | 0.982 ns, 0.156 ns | slow and fast, 5 % derate | CI, flow | met |
 | routed sequencer violations | 0 | 0 | | CI, flow | met |
-| offset before trim (stretch) | ≤ 3 ps | 4.09 ps | tt, sample 23 | CI, mismatch | missed |
-| arbiter offset σ at each stage output (stretch, the plan's budget) | ≤ 0.3 ps | 3.22 ps (1.14, 2.36, 3.22 and 2.93 ps for stages 1 to 4) | stage 3, tt, 30 samples | CI, arbiter | missed |
-| jitter at tt (stretch) | ≤ 0.7 ps | 0.063 ps | tt | CI, noise | met |
-| deviation over ±10 ps (stretch) | ≤ 5 % | 6.01 % | ff_cold | CI, sweep_wide | missed |
+| offset before trim (stretch) | ≤ 3 ps | 3.58 ps | tt, sample 1 | CI, mismatch | missed |
+| arbiter offset σ at each stage output (stretch, the plan's budget) | ≤ 0.3 ps | 1.72 ps (1.14, 1.57, 1.72 and 1.45 ps for stages 1 to 4) | stage 3, tt, 30 samples | CI, arbiter | missed |
+| jitter at tt (stretch) | ≤ 0.7 ps | 0.054 ps | tt | CI, noise | met |
+| deviation over ±10 ps (stretch) | ≤ 5 % | 5.98 % | ff_cold | CI, sweep_wide | missed |
 
 Every row of `signoff run signoff/timeamp.toml` is met, its four planted faults
 (stage3_delay_lengths, arbiter4_swapped, vote_early and retwist_apply_early) are caught, and
-both configurations end with SIGNOFF PASS. The sweep, sweep_wide and power benches apply ΔT in
+both configurations end with SIGNOFF PASS (clean-clone CI run of commit c477d3c, stage 1
+extracted, stages 2 to 4 schematic; the polarity row read 82 of 82 eligible stages right). The
+datasheet's tables outside this one still name the runs of commit 657371b, the circuit before
+the buffered outputs of stages 2 to 4, until they are brought up to date. The sweep, sweep_wide and power benches apply ΔT in
 an order that changes sign and size from each pulse to the next. The ta_edge_in inverter that
 drives inputs_low was added before this run, and since ngspice draws mismatch device by device,
 the 30 samples are not the same draws as in earlier runs. signoff/pending holds no row of a
 sign-off run. It lists what is not met outside the rows: the 100 MHz rate at the slow corners,
-the gain at 100 MHz (74.6 against 119.0 at tt, with a memory of 1.10 % of full scale between
+the gain at 100 MHz (69.2 against 114.1 at tt, with a memory of 1.34 % of full scale between
 pulses of equal ΔT after races of opposite sign, power bench in CI), the late release of a
 pulse after test mode, the finer runt bench, and the parts of the periodic re-twist that are not
 built.
@@ -96,6 +100,15 @@ synchroniser MTBF bench (``make mtbf``, outside CI, with a unit test) and change
 whole `signoff run signoff/timeamp.toml` of the same commit pinned to two cores
 (`taskset -c 0,1`), with nothing else running on those cores, ended SIGNOFF PASS in 78.0 min of
 wall time and 148.8 CPU-min, the faults 9.2 min of it.
+
+The table and the paragraph above are of commit 657371b. The clean-clone `.ci/run` of commit
+c477d3c (the buffered outputs of stages 2 to 4), with an empty HOME, exited 0 in 35.6 min of wall
+time and 217.6 CPU-min on one 8-core host, and in 100.9 min and 665.6 CPU-min on a slower 8-core
+host, where the sweep at tt alone took 7.4 CPU-min a run against 3.7. Both are over the aim of 200
+CPU-min for a 2-core machine. On the slower host the trim bench at tt, run side by side on the
+two commits, took 11.7 % more CPU time on c477d3c than on abee19b (66.4 against 59.5 CPU-min for
+four runs), and a largest time step of 100 or 250 ps in the sweep in place of 20 ps moved the gain
+at tt by 0.7 and 1.1 %, so it was not taken. Bringing CI back under 200 CPU-min is open.
 
 ## Use
 
