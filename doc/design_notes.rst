@@ -662,5 +662,5 @@ rms) at stages 1 to 4, reads 82 of 82 eligible stages right, and gives the arbit
 26), the gain as 114.1, 151.1 and 94.8 at tt, ss_hot and ff_cold, 0.993 mW at 100 MHz, and at
 100 MHz a steady gain of 69.2 (74.6 before, −7 %) with a memory of 1.34 % of full scale (1.10 %
 before, 21 % more, on a listed miss). The offset before trim, a stretch row, fell from 4.09 to
-3.58 ps. The buffers cost about 12 to 15 % more CPU time a chain run (trim bench at tt, paired
-runs on one host).
+3.58 ps. The buffers cost more CPU time a chain run: 11.7 % for the trim bench at tt and 15 % for
+the sweep at tt, each from runs of both commits side by side on one host.

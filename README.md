@@ -69,8 +69,8 @@ the 30 samples are not the same draws as in earlier runs. signoff/pending holds 
 sign-off run. It lists what is not met outside the rows: the 100 MHz rate at the slow corners,
 the gain at 100 MHz (69.2 against 114.1 at tt, with a memory of 1.34 % of full scale between
 pulses of equal ΔT after races of opposite sign, power bench in CI), the late release of a
-pulse after test mode, the finer runt bench, and the parts of the periodic re-twist that are not
-built.
+pulse after test mode, the finer runt bench, the parts of the periodic re-twist that are not
+built, and the CI time over its aim of 200 CPU-min.
 
 Minutes of each run from the file times of the last clean-clone CI run, in which every run
 shared the 8 cores with up to seven others:
@@ -104,7 +104,8 @@ wall time and 148.8 CPU-min, the faults 9.2 min of it.
 The table and the paragraph above are of commit 657371b. The clean-clone `.ci/run` of commit
 c477d3c (the buffered outputs of stages 2 to 4), with an empty HOME, exited 0 in 35.6 min of wall
 time and 217.6 CPU-min on one 8-core host, and in 100.9 min and 665.6 CPU-min on a slower 8-core
-host, where the sweep at tt alone took 7.4 CPU-min a run against 3.7. Both are over the aim of 200
+host, where a sweep run at tt took 7.4 CPU-min (three runs of `signoff sim` side by side)
+against 3.7 min a run by the file times of the first host's CI run. Both are over the aim of 200
 CPU-min for a 2-core machine. On the slower host the trim bench at tt, run side by side on the
 two commits, took 11.7 % more CPU time on c477d3c than on abee19b (66.4 against 59.5 CPU-min for
 four runs), and a largest time step of 100 or 250 ps in the sweep in place of 20 ps moved the gain
