@@ -66,7 +66,9 @@ Pins
 
 The sequencer (rtl/ta_sequencer.sv, sky130_fd_sc_hd cells on vddd) drives the control pins of
 the analog macro and reads its arbiter outputs and inputs_low, which the macro drives from the
-input buffer's NOR through a buffer on vddd. All other inputs are synchronous to clk.
+input buffer's NOR through a buffer on vddd. All other inputs are synchronous to clk. Bit k−1
+of a_first, b_first, twist, polarity and undecided belongs to stage k (a_firstk, b_firstk,
+twistk).
 
 .. list-table::
    :header-rows: 1
@@ -210,7 +212,7 @@ Characteristics
      - 0.063
      - 0.111
      - 0.041
-   * - deviation over ±10 ps, % (stretch)
+   * - deviation over ±10 ps in 2 ps steps, % (stretch)
      - ≤ 5
      - 2.47
      - 0.94

@@ -55,7 +55,7 @@ mismatch rows take 30 fixed-seed samples at tt.
 | offset before trim (stretch) | ≤ 3 ps | 3.58 ps | tt, sample 1 | CI, mismatch | missed |
 | arbiter offset σ at each stage output (stretch, the plan's budget) | ≤ 0.3 ps | 1.72 ps (1.14, 1.57, 1.72 and 1.45 ps for stages 1 to 4) | stage 3, tt, 30 samples | CI, arbiter | missed |
 | jitter at tt (stretch) | ≤ 0.7 ps | 0.054 ps | tt | CI, noise | met |
-| deviation over ±10 ps (stretch) | ≤ 5 % | 5.98 % | ff_cold | CI, sweep_wide | missed |
+| deviation over ±10 ps in 2 ps steps (stretch) | ≤ 5 % | 5.98 % | ff_cold | CI, sweep_wide | missed |
 
 Every row of `signoff run signoff/timeamp.toml` is met, its four planted faults
 (stage3_delay_lengths, arbiter4_swapped, vote_early and retwist_apply_early) are caught, and
