@@ -555,6 +555,14 @@ Over the 30 samples at tt (CI):
      - 2.57, 10.3, 24.2, 87.9 ps
      - above budget
 
+The project row offset_after_trim_rms holds the mean square of the offset after trim over the
+30 samples to at most 0.64 ps² (0.8 ps rms), so that the 3 ps limit on the worst sample is
+met with margin and not by the draw. On the current circuit (clean-clone CI run of commit
+0c5f0bf, stage 1 extracted) it is 1.81 ps² (1.34 ps rms) with a worst sample of 2.93 ps
+(sample 26), so the row is missed and listed in signoff/pending. The twist rule leaves each
+sample ±(|b1| − |b2| + |b3| − |b4|) of the stage offsets referred to the input, and stage 1
+alone leaves its 0.85 ps rms (Design notes, Spread of the offset after trim).
+
 The polarity row holds with 76 of 77 eligible stages read right. These 30 samples are other
 draws than those of earlier runs, because the inverter added to ta_edge_in for inputs_low comes
 before later devices in ngspice's order of mismatch draws.

@@ -664,3 +664,52 @@ rms) at stages 1 to 4, reads 82 of 82 eligible stages right, and gives the arbit
 before, 21 % more, on a listed miss). The offset before trim, a stretch row, fell from 4.09 to
 3.58 ps. The buffers cost more CPU time a chain run: 11.7 % for the trim bench at tt and 15 % for
 the sweep at tt, each from runs of both commits side by side on one host.
+
+Spread of the offset after trim
+-------------------------------
+
+A mismatch run of 30 samples at tt with seeds 31 to 60 (outside CI, its folder not kept) gave
+a worst offset after trim of 3.09 ps against the 3 ps limit, and the CI run of commit 0c5f0bf 2.93 ps (sample 26): the limit
+was met or missed by the draw. The project row offset_after_trim_rms now holds the mean square
+of the offset after trim over the 30 samples to 0.64 ps² (0.8 ps rms). The CI run of commit
+0c5f0bf gives 1.81 ps² (1.34 ps rms), so the row is missed and listed in signoff/pending.
+
+Cause. The twist rule takes each stage's sign alone, so the offset after trim is
+±(|b1| − |b2| + |b3| − |b4|), where bk is stage k's offset referred to the chain input. Its
+mean square is (2/π)(σ1 − σ2 + σ3 − σ4)² + (1 − 2/π)(σ1² + σ2² + σ3² + σ4²). The CI run gives
+σ of 0.85, 1.07, 0.73 and 0.58 ps, and the rule applied by the real-number model to the exact
+signs of each sample's β gives 1.17 ps rms. The reads of stage 1 disagree with the sign of β1
+in 7 of the 30 samples, all of them below the 4 ps at which a stage is eligible, and with the
+twists that the sequencer read the model gives 1.34 ps rms, the same as the transistor chain.
+Stage 1, which is drawn, alone leaves its 0.85 ps rms whatever the later stages do; with stage 1
+as it is the rule reaches 0.72 ps rms at best (stage 2 equal to stage 1, stages 3 and 4 free of
+offset), before the read errors. The row needs a stage 1 with less offset and reads of it that
+follow β1 more closely.
+
+A threshold-shift run outside the project, not kept (the mismatch deck's chain at tt with the
+kit's mismatch off, a 2 ps input and each device's threshold moved by its own σ in turn), gave
+the stage offsets referred to the input as 1.00, 0.75 and 0.61 ps rms for stages 2 to 4 (four
+stage-4 devices of 68 were not run). In
+stages 2 and 3 the output inverter's pmos (6/0.3 and 3/0.45 µm), on the slow latch edge, gives
+36 and 42 % of that variance, and the output buffer's first nmos (1/0.15 µm) 14 and 8 %; in
+stage 4 the latch feedback nmos gives 72 %.
+
+Attempts, each left out:
+
+1. Stage-2 output inverter pmos at the same area with a lower W/L (3/0.6 µm) and a 2/0.3 µm
+   first buffer nmos, in the threshold-shift run: the pmos share rose (0.61 to 0.67 ps for the
+   pair), the stage-2 output path fell only from 0.72 to 0.69 ps, and stage 2's gain rose from
+   3.01 to 3.35.
+2. Twice the output inverter pmos and its dummy in stages 2 and 3 (12/0.3 and 6/0.45 µm) with
+   2/0.3 µm first buffer nmos in both, on 30 samples of the mismatch bench at tt (signoff sim,
+   stage 1 extracted, outside CI): 1.41 ps² (1.19 ps rms), worst 2.56 ps, but 1.0115 mW at 100
+   MHz against 1 mW, a gain of 133 at tt against 114, and at 100 MHz a steady gain of 61.0
+   against 69.2 (12 % lower) with the first pulse after idle 21.1 % off the line against 11.0 %.
+3. Stage 2 alone with a 12/0.3 µm output pmos, its dummy kept at 6/0.3 µm and a 2/0.3 µm first
+   buffer nmos, on the same bench: 1.32 ps² (1.15 ps rms), worst 2.69 ps, but 1.0057 mW and a
+   gain of 139 at tt, which scaled alike would take the slow, low-RC crossing from 171 to
+   about 209, above 200.
+
+Power at 100 MHz is 0.993 mW at tt. Attempt 2 added 14.4 µm² of gate on the switching nodes of
+stages 2 and 3 for 18.5 µW, about 1.3 µW a µm², and attempt 3 4.5 µm² for 12.7 µW, so that
+the 7 µW left fits only a few µm² without a saving elsewhere. The circuit is unchanged.

@@ -341,6 +341,7 @@ def test_mismatch(run_dir, capsys):
     after = cascade(ALPHAS, BETAS, twists) / PS
     assert figures["offset_in_before_ps"] == pytest.approx(abs(before) / gain, rel=1e-5)
     assert figures["offset_in_after_ps"] == pytest.approx(abs(after) / gain, rel=1e-5)
+    assert figures["offset_in_after_sq_ps2"] == pytest.approx((after / gain) ** 2, rel=1e-5)
     assert figures["offset_power_margin_ps2"] == pytest.approx(0.81 * before**2 - after**2,
                                                                rel=1e-5)
     ahead = 1.0

@@ -71,6 +71,7 @@ def mismatch(run_dir, vdd):
     figures = [
         ("offset_in_before_ps", abs(before) / gain),
         ("offset_in_after_ps", abs(after) / gain),
+        ("offset_in_after_sq_ps2", (after / gain) ** 2),
         ("offset_power_margin_ps2", 0.81 * before**2 - after**2),
         ("polarity_margin", score.margin),
     ]

@@ -33,6 +33,7 @@ mismatch rows take 30 fixed-seed samples at tt.
 | total gain over ±5 ps | 50 to 200 | 151.1 (114.1 at tt, 94.8 at ff_cold) | ss_hot | CI, sweep | met |
 | deviation from the best-fit line | ≤ 5 % | 1.12 % | ff_cold | CI, sweep | met |
 | input-referred offset after trim | ≤ 3 ps | 2.93 ps | tt, sample 26 of 30 | CI, mismatch | met |
+| offset after trim, rms over the 30 samples (project row, so that the row above holds with margin) | ≤ 0.8 ps (0.64 ps² mean square) | 1.34 ps (1.81 ps²) | tt, 30 samples | CI, mismatch | missed |
 | RMS offset after over before trim | ≤ 0.9 (mean margin ≥ 0) | margin 7102 ps² | tt, 30 samples | CI, mismatch | met |
 | polarity test matches β sign | ≥ 95 % (margin ≥ 0) | 0.137 (82 of 82 eligible stages) | tt, 30 samples | CI, mismatch | met |
 | added jitter, .noise estimate | ≤ 1.5 ps | 0.107 ps (0.054 at tt, 0.034 at ff_cold) | ss_hot | CI, noise | met |
@@ -57,16 +58,22 @@ mismatch rows take 30 fixed-seed samples at tt.
 | jitter at tt (stretch) | ≤ 0.7 ps | 0.054 ps | tt | CI, noise | met |
 | deviation over ±10 ps in 2 ps steps (stretch) | ≤ 5 % | 5.98 % | ff_cold | CI, sweep_wide | missed |
 
-Every row of `signoff run signoff/timeamp.toml` is met, its four planted faults
-(stage3_delay_lengths, arbiter4_swapped, vote_early and retwist_apply_early) are caught, and
-both configurations end with SIGNOFF PASS (clean-clone CI run of commit c477d3c, stage 1
-extracted, stages 2 to 4 schematic; the polarity row read 82 of 82 eligible stages right). The
+Every row of `signoff run signoff/timeamp.toml` but the project row offset_after_trim_rms is
+met and its four planted faults (stage3_delay_lengths, arbiter4_swapped, vote_early and
+retwist_apply_early) are caught (clean-clone CI run of commit c477d3c, stage 1 extracted,
+stages 2 to 4 schematic; the polarity row read 82 of 82 eligible stages right).
+signoff/ta_stage1.toml ends with SIGNOFF PASS. signoff/timeamp.toml ends with SIGNOFF OPEN,
+because offset_after_trim_rms, added after that run on the same circuit, is missed: the
+offset after trim has a spread at which a run of 30 samples can pass 3 ps by the draw (3.09 ps
+on seeds 31 to 60), and three attempts on stages 2 and 3 left it missed (Design notes, Spread of the offset after
+trim). The offset after trim figures come from the clean-clone CI run of commit 0c5f0bf,
+whose circuit is that of c477d3c. The
 datasheet's tables outside this one still name the runs of commit 657371b, the circuit before
 the buffered outputs of stages 2 to 4, until they are brought up to date. The sweep, sweep_wide and power benches apply ΔT in
 an order that changes sign and size from each pulse to the next. The ta_edge_in inverter that
 drives inputs_low was added before this run, and since ngspice draws mismatch device by device,
-the 30 samples are not the same draws as in earlier runs. signoff/pending holds no row of a
-sign-off run. It lists what is not met outside the rows: the 100 MHz rate at the slow corners,
+the 30 samples are not the same draws as in earlier runs. signoff/pending holds that row. It
+also lists what is not met outside the rows: the 100 MHz rate at the slow corners,
 the gain at 100 MHz (69.2 against 114.1 at tt, with a memory of 1.34 % of full scale between
 pulses of equal ΔT after races of opposite sign, power bench in CI), the late release of a
 pulse after test mode, the finer runt bench, the parts of the periodic re-twist that are not
