@@ -559,7 +559,9 @@ The project row offset_after_trim_rms holds the mean square of the offset after 
 30 samples to at most 0.64 ps² (0.8 ps rms), so that the 3 ps limit on the worst sample is
 met with margin and not by the draw. On the current circuit (clean-clone CI run of commit
 0c5f0bf, stage 1 extracted) it is 1.81 ps² (1.34 ps rms) with a worst sample of 2.93 ps
-(sample 26), so the row is missed and listed in signoff/pending. The twist rule leaves each
+(sample 26), so the row is missed and listed in signoff/pending. Another draw of 30 samples
+(``signoff sim signoff/timeamp.toml mismatch --samples 30 --seed 31 --corner tt`` on commit
+41b6988, outside CI) gives 1.79 ps² and a worst sample of 3.87 ps, over the 3 ps limit. The twist rule leaves each
 sample ±(|b1| − |b2| + |b3| − |b4|) of the stage offsets referred to the input, and stage 1
 alone leaves its 0.85 ps rms (Design notes, Spread of the offset after trim).
 

@@ -668,11 +668,14 @@ the sweep at tt, each from runs of both commits side by side on one host.
 Spread of the offset after trim
 -------------------------------
 
-A mismatch run of 30 samples at tt with seeds 31 to 60 (outside CI, its folder not kept) gave
-a worst offset after trim of 3.09 ps against the 3 ps limit, and the CI run of commit 0c5f0bf 2.93 ps (sample 26): the limit
-was met or missed by the draw. The project row offset_after_trim_rms now holds the mean square
+A mismatch run of 30 samples at tt on another draw (``signoff sim signoff/timeamp.toml mismatch
+--samples 30 --seed 31 --corner tt`` on commit 41b6988, stage 1 extracted, outside CI, samples
+310001 to 310030) gives a worst offset after trim of 3.87 ps (sample 310012) and a second
+sample at 3.004 ps, against the 3 ps limit, where the CI run of commit 0c5f0bf gives 2.93 ps
+(sample 26): the limit is met or missed by the draw. The project row offset_after_trim_rms now holds the mean square
 of the offset after trim over the 30 samples to 0.64 ps² (0.8 ps rms). The CI run of commit
-0c5f0bf gives 1.81 ps² (1.34 ps rms), so the row is missed and listed in signoff/pending.
+0c5f0bf gives 1.81 ps² (1.34 ps rms) and the draw of seed 31 1.79 ps², so the row is missed
+and listed in signoff/pending.
 
 Cause. The twist rule takes each stage's sign alone, so the offset after trim is
 ±(|b1| − |b2| + |b3| − |b4|), where bk is stage k's offset referred to the chain input. Its

@@ -207,7 +207,7 @@ is not built yet.
      - Buffered outputs in stages 2 to 4, reshaped stage-2 input, test drivers matched to use.
      - rows test_difference_1 to 4
    * - M5
-     - Offset after trim met by the draw: 1.34 ps rms, 3.09 ps worst on other seeds.
+     - Offset after trim met by the draw: 1.34 ps rms, 3.87 ps worst on another draw.
      - minor
      - Not mended after three attempts; drawn stage 1 alone leaves 0.85 ps rms.
      - row offset_after_trim_rms, listed in signoff/pending

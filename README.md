@@ -64,9 +64,10 @@ retwist_apply_early) are caught (clean-clone CI run of commit c477d3c, stage 1 e
 stages 2 to 4 schematic; the polarity row read 82 of 82 eligible stages right).
 signoff/ta_stage1.toml ends with SIGNOFF PASS. signoff/timeamp.toml ends with SIGNOFF OPEN,
 because offset_after_trim_rms, added after that run on the same circuit, is missed: the
-offset after trim has a spread at which a run of 30 samples can pass 3 ps by the draw (3.09 ps
-on seeds 31 to 60), and three attempts on stages 2 and 3 left it missed (Design notes, Spread of the offset after
-trim). The offset after trim figures come from the clean-clone CI run of commit 0c5f0bf,
+offset after trim has a spread at which a run of 30 samples can pass 3 ps by the draw (another
+draw, `signoff sim signoff/timeamp.toml mismatch --samples 30 --seed 31 --corner tt` outside CI
+on commit 41b6988, gives 3.87 ps at sample 310012 and 1.79 ps² mean square), and three attempts
+on stages 2 and 3 left it missed (Design notes, Spread of the offset after trim). The offset after trim figures come from the clean-clone CI run of commit 0c5f0bf,
 whose circuit is that of c477d3c. The
 datasheet's tables outside this one still name the runs of commit 657371b, the circuit before
 the buffered outputs of stages 2 to 4, until they are brought up to date. The sweep, sweep_wide and power benches apply ΔT in
